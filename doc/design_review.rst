@@ -1,0 +1,219 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    design review findings and their tests
+.. ----------------------------------------------------------------------------
+
+==========================================
+Hokvane Downconverter Core, Design Review
+==========================================
+
+The plan of the downconverter core was read once against the requirements,
+before any design work began. Three independent readings each looked for one
+kind of fault across the whole design (normal operation, limits and mode
+changes, and the budgets). The findings came from reading the plan and from a
+schematic-level trial netlist, and the plan was corrected for each of them. A
+second reading of the corrected plan found two further cases.
+
+Each test or run is named where it is built in this release. Where it is not
+built yet, the step of the plan that will run it is named instead.
+
+1. Findings
+===========
+
+The nine findings of the design review are listed below with the change made
+to the plan and the test or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Gain budget did not add up, and the worst corner for gain (ss, 0.81 V,
+       85 C, bcs passives) was not locked
+     - high
+     - Corner slow_lowres locked. Gain budgeted stage by stage at 0.3 and
+       1.2 GHz. MP at GMP lets ZL rise to 300 ohm. Cm kept at its size
+       because of area.
+     - Conversion bench at slow_lowres, 0.3 and 1.2 GHz, in the core at
+       schematic level and again on the extracted core in the layout of the
+       core
+   * - 2
+     - M1 sized for gm + gmb = 1/Rs gives 76 ohm per side with its drain
+       load, so V1/V0 is 4 instead of kappa
+     - high
+     - M1 widened or given more current until Re(Zin) = Rs at 0.6 GHz
+       (gm + gmb of about 24 to 30 mS). kappa stays R1/Rs.
+     - .ac run of one half at 0.6 GHz printing Re(Zin) and V1/V0, in the
+       sizing study
+   * - 3
+     - Row-end dummy on a signal diffusion appears as an extra device in LVS
+     - high
+     - Such a dummy is an off device in the schematic or sits on its own
+       Activ island, chosen per cell. hk_cg_device draws its end dummies as
+       off devices on the source diffusion (drain on S, gate, source and bulk
+       on VSS). The end dummies of hk_cs_pair sit on VSS diffusion and are
+       dropped by LVS.
+     - LVS of hk_cg_device in the signoff run. hk_switch_quad in the
+       remaining primitives.
+   * - 4
+     - One open NMOS switch gate costs 0.3 to 0.6 dB in the trial (at most
+       1.45 dB by analysis), which is inside the gain margin
+     - high
+     - The design is not weakened. switch_gate_open stays as a listed miss
+       with this analysis. Binding row rf_feedthrough (at most -30 dB) added,
+       with the entry switch_gate_open_feedthrough on the same patch.
+     - Conversion bench with the patch at all corners and frf, in the core at
+       schematic level. Fault entries in the layout of the core.
+   * - 5
+     - Kappa and CG-width faults fail in one direction only
+     - medium
+     - Kappa patch cuts M3 to 30 % of its fingers. CG patch halves M1 alone
+       and leaves its replica in hk_bias.
+     - Noise and match benches with each patch at the four corners, in the
+       core at schematic level. Fault entries in the layout of the core.
+   * - 6
+     - Volterra intercept 3 dB below the bench, with the gate coupling and
+       gmb left out
+     - medium
+     - Zout = Rs/2 = 25 ohm for port power. Coupling transfer applied at each
+       frequency a kernel carries. M1 derivatives taken in V0 with gate and
+       bulk held.
+     - Unit case with K1 = 1 and K3 = -1/3 (10 dBm for one half, 13 dBm at
+       the port) and a comparison with the two-tone bench within 1 dB at one
+       bias, in the Volterra study
+   * - 7
+     - Guard-ring check blind to an rppd without its ring
+     - medium
+     - The check requires a closed ptap ring around every rppd body. The
+       fault is planted in hk_cs_pair.
+     - Tests of hokvane.guardring drawing a kit rppd with and without a ring.
+       guard_ring_missing must fail the check in the signoff run. The case
+       with an hk_rppd cell comes in the remaining primitives.
+   * - 8
+     - Current tables disagreed and the spare current was overstated
+     - medium
+     - Current budget taken from the trial. MP is in the baseline and its
+       noise cost is budgeted.
+     - Supply bench at fast and operating point at slow and slow_lowres, in
+       the core at schematic level. supply_current on the extracted core in
+       the layout of the core.
+   * - 9
+     - Noise figure above 5 dB at slow and slow_lowres before extraction once
+       the fixes above were in (5.1 and 5.5 dB)
+     - high
+     - M2 widened to 240 um at about the same current, M1 to 160 um, MP
+       lengthened to 1 um (4.4 and 4.7 dB in the trial). Gain and noise are
+       swept together for more margin. If analysis and three recorded
+       attempts show the row out of reach, it is printed as unmet with its
+       best figure.
+     - Noise bench at slow and slow_lowres on the schematic, in the sizing
+       study
+
+2. Cases from a second reading
+==============================
+
+The two cases below were found by a second reading of the corrected plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A
+     - PMOS half of the ring never conducts, so a PMOS gate on the wrong LO
+       phase passes LVS and all rows
+     - high
+     - Mixer common mode becomes a port of the core (VCM)
+     - Row pmos_ring_conversion (conversion at VCM near VDD - 0.15 V), in the
+       remaining primitives and the core at schematic level
+   * - B
+     - Volterra model terminates second-order products in Rs = 50 ohm, but
+       the balun centre tap shorts them
+     - medium
+     - Second-order kernels solved with a 0 ohm source, first and third order
+       with Rs = 50 ohm
+     - Unit test of A2 = 0 at V0 and the fault volterra_common_mode_source,
+       in the Volterra study
+
+2.1 Case A
+----------
+
+The mixer nodes sit at a common mode of about 0.15 V and an LO gate goes no
+lower than 0 V, so the source-gate voltage of a PMOS switch is at most
+0.15 V, which is below its threshold. A booster that lifts the high level of
+the LO does not change this, because a PMOS switch is turned on by the low
+level. The statement in the architecture, section 1, that the PMOS half takes
+part once the LO is boosted does not hold.
+
+With VCM near VDD - 0.15 V and the present LO, only the PMOS switches
+conduct. A conversion run at that common mode must show conversion with the
+same IF phase as the run at the normal common mode, where only the NMOS
+switches conduct. The rule is part of the description of the switch quad and
+the bias cell. The row pmos_ring_conversion is listed as open in
+signoff/pending until the remaining primitives and the core at schematic
+level are built. The operating-point run is in section 3.
+
+2.2 Case B
+----------
+
+The half-circuit of the reference terminates V0 in Rs at all orders
+(Design of a Low-Voltage and Low-Distortion Mixer Through Volterra-Series
+Analysis, Section III, equations (2) to (7)). In the core the second-order
+currents of the two M1 devices are in phase, and the grounded centre tap of
+the ideal balun is a short for them, so V0 carries no second-order voltage.
+The node voltages for a second-order M1 current i2 are given below, with M1
+matched to 50 ohm and R1 = 300 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Node
+     - Core (0 ohm common-mode source)
+     - Model with Rs = 50 ohm
+   * - V0
+     - 0
+     - 25 ohm x i2
+   * - V1
+     - -R1 i2 = -300 ohm x i2
+     - -150 ohm x i2
+
+The difference moves the predicted CS gate bias of best IIP3. The comparison
+with equation (13) is derived with the same split of source impedances. The
+Volterra model is not built yet, so the rule is recorded for the Volterra
+study and the fault volterra_common_mode_source is listed as open in
+signoff/pending.
+
+3. Operating-point run
+======================
+
+The on-resistance of one switch of the planned size was found at the slow
+corner (ss, 0.81 V, 85 C) with 10 mV across it, by `make study-switch-ron`
+(ngspice 45, deck benches/studies/switch_ron.spice). The NMOS gate is at VDD
+and the PMOS gate at 0 V, which are the LO's two levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Common mode
+     - NMOS, W = 20 um
+     - PMOS, W = 40 um
+   * - 0.15 V
+     - 236 ohm
+     - 21 Mohm
+   * - 0.66 V (VDD - 0.15 V)
+     - 44 Mohm
+     - 247 ohm
+
+At the planned common mode the PMOS switch is off by five orders of
+magnitude, and at VDD - 0.15 V the roles swap, so the PMOS-only run can see
+the phase of the PMOS gates.

@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------------------
+# tech.py    SG13G2 layers and drawing rules
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# GDS layers
+# ------------------------------------------------------------------------------
+
+ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
+CONT      = (6, 0)
+NSD       = (7, 0)
+METAL1    = (8, 0)
+METAL1PIN = (8, 2)
+METAL1TXT = (8, 25)
+METAL2    = (10, 0)
+METAL2PIN = (10, 2)
+METAL2TXT = (10, 25)
+PSD       = (14, 0)
+VIA1      = (19, 0)
+SALBLOCK  = (28, 0)
+VIA2      = (29, 0)
+METAL3    = (30, 0)
+METAL3PIN = (30, 2)
+METAL3TXT = (30, 25)
+NWELL     = (31, 0)
+POLYRES   = (128, 0)
+EXTBLOCK  = (111, 0)
+
+PIN_LAYERS = {
+    METAL1: (METAL1PIN, METAL1TXT),
+    METAL2: (METAL2PIN, METAL2TXT),
+    METAL3: (METAL3PIN, METAL3TXT),
+}
+
+# ------------------------------------------------------------------------------
+# Rules in nm (SG13G2 Layout Rules)
+# ------------------------------------------------------------------------------
+
+DBU = 0.001
+
+GATE_L          = 130     # Gat.a
+POLY_ENDCAP     = 180     # Gat.b
+POLY_SPACE      = 180     # Gat.c
+POLY_ACTIV      = 70      # Gat.d
+CONT_SIZE       = 160     # Cnt.a
+CONT_SPACE      = 180     # Cnt.b
+CONT_ACTIV_ENC  = 70      # Cnt.c
+CONT_POLY_ENC   = 70      # Cnt.d
+CONT_GATE       = 110     # Cnt.f
+CONT_POLY_ACTIV = 140     # Cnt.e
+ACTIV_SPACE     = 210     # Act.b
+M1_WIDTH        = 160     # M1.a
+M1_SPACE        = 180     # M1.b
+M1_WIDE_SPACE   = 220     # M1.e
+VIA_SIZE        = 190     # V1.a
+VIA_SPACE       = 220     # V1.b
+VIA_ENC         = 10      # V1.c
+VIA_ENC_END     = 50      # V1.c1
+MN_WIDTH        = 200     # Mn.a
+MN_SPACE        = 210     # Mn.b
+MN_WIDE_SPACE   = 240     # Mn.e
+PSD_ACTIV_ENC   = 30      # pSD.c1
+NWELL_ACTIV_ENC = 310     # NW.c
+NWELL_NTAP_ENC  = 240     # NW.e
+
+# ------------------------------------------------------------------------------
+# Kit PCell library
+# ------------------------------------------------------------------------------
+
+def load_pcells():
+    """Registers the kit's SG13_dev library and returns it."""
+    library = db.Library.library_by_name("SG13_dev")
+    if library is not None:
+        return library
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the SG13_dev PCells cannot be loaded")
+    klayout_dir = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout")
+    for path in ("python", "python/pycell4klayout-api/source/python"):
+        full = os.path.join(klayout_dir, path)
+        if full not in sys.path:
+            sys.path.append(full)
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise RuntimeError("the kit's PCell library SG13_dev did not register")
+    return library
