@@ -6,13 +6,14 @@ PYTHON   ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/downconverter.toml
 GDS_DIR  := build/gds
-CELLS    := hk_cg_device hk_cs_pair
+CELLS    := hk_cg_device hk_cs_pair hk_switch_quad hk_cmim_array_2p hk_cmim_array_4p \
+            hk_rppd_300 hk_rppd_20k hk_rppd_10k hk_rppd_divider hk_bias
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 SOURCES  := $(wildcard hokvane/*.py hokvane/layout/*.py)
 
 include xschem/netlist.mk
 
-.PHONY: all views gds guardring pytest signoff test clean study-switch-ron
+.PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd
 
 all: views signoff
 
@@ -55,3 +56,21 @@ study-switch-ron:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
 	cp benches/studies/switch_ron.spice build/studies/
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b switch_ron.spice | tee switch_ron.out
+
+# the deck reads the extracted arrays from ../extracted and exits 1 when either is off
+study-cmim-capacitance: gds netlists
+	$(SIGNOFF) extract $(CONFIG) hk_cmim_array_2p hk_cmim_array_4p --to build/extracted
+	mkdir -p build/studies
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/cmim_capacitance.spice build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b cmim_capacitance.spice > cmim_capacitance.out; \
+	  status=$$?; cat cmim_capacitance.out; exit $$status
+
+# resistance at the typical corner and current density at slow and fast, on the extracted cells
+study-rppd: gds netlists
+	$(SIGNOFF) extract $(CONFIG) hk_rppd_300 hk_rppd_20k hk_rppd_10k hk_rppd_divider --to build/extracted
+	mkdir -p build/studies
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/rppd_resistance.spice \
+	  benches/studies/rppd_density.spice build/studies/
+	cd build/studies && for deck in rppd_resistance rppd_density; do \
+	  PDK=ihp-sg13g2 ngspice -b $$deck.spice > $$deck.out; status=$$?; cat $$deck.out; \
+	  test $$status -eq 0 || exit $$status; done

@@ -57,8 +57,8 @@ to the plan and the test or run that shows it.
        off devices on the source diffusion (drain on S, gate, source and bulk
        on VSS). The end dummies of hk_cs_pair sit on VSS diffusion and are
        dropped by LVS.
-     - LVS of hk_cg_device in the signoff run. hk_switch_quad in the
-       remaining primitives.
+     - LVS of hk_cg_device and hk_switch_quad in the signoff run, each with
+       its off dummies on the signal diffusion
    * - 4
      - One open NMOS switch gate costs 0.3 to 0.6 dB in the trial (at most
        1.45 dB by analysis), which is inside the gain margin
@@ -90,9 +90,9 @@ to the plan and the test or run that shows it.
      - medium
      - The check requires a closed ptap ring around every rppd body. The
        fault is planted in hk_cs_pair.
-     - Tests of hokvane.guardring drawing a kit rppd with and without a ring.
-       guard_ring_missing must fail the check in the signoff run. The case
-       with an hk_rppd cell comes in the remaining primitives.
+     - Tests of hokvane.guardring drawing a kit rppd with and without a ring,
+       and hk_rppd_20k with its ring removed. guard_ring_missing must fail
+       the check in the signoff run.
    * - 8
      - Current tables disagreed and the spare current was overstated
      - medium
@@ -132,8 +132,8 @@ The two cases below were found by a second reading of the corrected plan.
        phase passes LVS and all rows
      - high
      - Mixer common mode becomes a port of the core (VCM)
-     - Row pmos_ring_conversion (conversion at VCM near VDD - 0.15 V), in the
-       remaining primitives and the core at schematic level
+     - VCM is a port of hk_bias. Row pmos_ring_conversion (conversion at VCM
+       near VDD - 0.15 V) in the core at schematic level
    * - B
      - Volterra model terminates second-order products in Rs = 50 ohm, but
        the balun centre tap shorts them
@@ -157,9 +157,9 @@ With VCM near VDD - 0.15 V and the present LO, only the PMOS switches
 conduct. A conversion run at that common mode must show conversion with the
 same IF phase as the run at the normal common mode, where only the NMOS
 switches conduct. The rule is part of the description of the switch quad and
-the bias cell. The row pmos_ring_conversion is listed as open in
-signoff/pending until the remaining primitives and the core at schematic
-level are built. The operating-point run is in section 3.
+the bias cell, and hk_bias brings VCM out as a port. The row
+pmos_ring_conversion is listed as open in signoff/pending until the core at
+schematic level and its conversion bench are built. The operating-point run is in section 3.
 
 2.2 Case B
 ----------

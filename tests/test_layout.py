@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from hokvane.layout import cells, tech
+from hokvane.layout import bias, cells, switch, tech
 
 
 def gates(cell):
@@ -49,3 +49,95 @@ def test_cs_pair_gate_count():
     assert result.fingers == {"G2": 120, "G3": 20}
     assert result.off_dummies == 0
     assert gates(cell).count() == 150
+
+
+# ------------------------------------------------------------------------------
+# hk_switch_quad
+# ------------------------------------------------------------------------------
+
+def test_switch_rows_put_each_if_node_on_its_own_rows():
+    rows, sources = switch.switch_rows(10, 4)
+    assert sources == ["IFP", "IFN", "IFP", "IFN"]
+    for units, source in zip(rows, sources):
+        names = {"IFP": {"S1", "S4"}, "IFN": {"S2", "S3"}}[source]
+        assert set(units) == names
+        assert all(units.count(name) == 5 for name in names)
+
+
+def test_switch_rows_refuse_odd_rows_and_uneven_units():
+    with pytest.raises(ValueError):
+        switch.switch_rows(10, 3)
+    with pytest.raises(ValueError):
+        switch.switch_rows(5, 4)
+
+
+def test_switch_devices_take_opposite_phases():
+    nmos = switch.switch_devices("nmos")
+    pmos = switch.switch_devices("pmos")
+    for name in switch.SWITCHES:
+        assert nmos[name].drain == pmos[name].drain
+        assert {nmos[name].gate, pmos[name].gate} == {"LOP", "LON"}
+    assert nmos["S1"].gate == nmos["S2"].gate == "LOP"
+    assert nmos["S3"].gate == nmos["S4"].gate == "LON"
+
+
+def test_switch_quad_gate_count():
+    layout = cells.new_layout()
+    cell, result = switch.hk_switch_quad(layout)
+    # 40 NMOS and 80 PMOS fingers, with two end dummies in each of 6 rows
+    assert gates(cell).count() == 132
+    assert result.off_dummies == 12
+    assert result.fingers == {"LOP": 20, "LON": 20, "pLOP": 40, "pLON": 40}
+    assert [c.name for c in layout.each_cell()] == ["hk_switch_quad"]
+
+
+def test_switch_quad_refuses_odd_fingers():
+    with pytest.raises(ValueError):
+        switch.hk_switch_quad(cells.new_layout(), nmos_fingers=9)
+
+
+@pytest.mark.parametrize("ratio, units, rows", [(3, 1, 1), (5, 1, 1), (2, 2, 1), (3, 2, 1), (6, 10, 5)])
+def test_ratio_rows_never_lose_units(ratio, units, rows):
+    for row in cells.ratio_rows(ratio, units, rows):
+        assert row.count("B") == units // rows
+        assert row.count("A") == ratio * units // rows
+
+
+# ------------------------------------------------------------------------------
+# hk_bias
+# ------------------------------------------------------------------------------
+
+def test_bias_replicas_and_mirror():
+    layout = cells.new_layout()
+    cell, arrays = bias.hk_bias(layout)
+    assert [result.fingers for result, _, _ in arrays] == [{"VBCG": 4}, {"VBCS": 8}, {"VBP": 2}]
+    assert [result.ring_kind for result, _, _ in arrays] == ["ptap", "ptap", "ntap"]
+    # 14 device fingers and two end dummies in each of three arrays
+    assert gates(cell).count() == 20
+
+
+def test_bias_subcells_and_buses():
+    layout = cells.new_layout()
+    cell, _ = bias.hk_bias(layout)
+    children = sorted(layout.cell(index).name for index in cell.each_child_cell())
+    assert children == ["hk_cmim_array_2p", "hk_rppd_divider"]
+    bypasses = [inst for inst in cell.each_inst() if inst.cell.name == "hk_cmim_array_2p"]
+    assert len(bypasses) == len(bias.BYPASSES) == 3
+    texts = {shape.text.string
+             for shape in cell.shapes(layout.layer(*tech.METAL4TXT)).each()}
+    assert texts == set(bias.BUSES)
+
+
+def test_bias_cs_mirror_ratio():
+    layout = cells.new_layout()
+    result = bias.cs_replica_array(layout.create_cell("probe"))
+    # six CS replica fingers and two mirror fingers share VBCS
+    assert result.fingers == {"VBCS": 8}
+    assert set(result.spines) == {"VBCS", "VBP"}
+
+
+def test_bias_stack_refuses_a_box_too_small_for_a_via():
+    layout = cells.new_layout()
+    cell = layout.create_cell("probe")
+    with pytest.raises(ValueError):
+        bias.stack(cell, (0, 0, 200, 200), 1, 3)

@@ -14,6 +14,7 @@ BAR_HEIGHT     = 300
 BAR_OVERHANG   = 100
 SPINE_WIDTH    = 600
 RING_CLEARANCE = 500
+GRID           = tech.GRID
 
 
 @dataclass
@@ -38,6 +39,7 @@ class ArraySpec:
     length: int = tech.GATE_L
     finger_width: int = FINGER_WIDTH
     labels: dict = field(default_factory=dict)
+    row_sources: list = None
 
 
 @dataclass
@@ -46,6 +48,8 @@ class ArrayResult:
     ring_kind: str
     off_dummies: int
     fingers: dict
+    spines: dict = field(default_factory=dict)
+    activ_x1: int = 0
 
 
 def _pitch(length):
@@ -78,7 +82,11 @@ def draw_array(cell, spec):
     pitch = _pitch(length)
     half_metal = 105
 
-    row_nets = [_row_nets(units, spec.devices, spec.source) for units in spec.rows]
+    sources = spec.row_sources or [spec.source] * len(spec.rows)
+    if len(sources) != len(spec.rows):
+        raise ValueError("row_sources must name one source net for each row")
+    row_nets = [_row_nets(units, spec.devices, source)
+                for units, source in zip(spec.rows, sources)]
     fingers = len(row_nets[0][1])
     if any(len(gates) != fingers for _, gates in row_nets):
         raise ValueError("every row must hold the same number of fingers")
@@ -194,19 +202,23 @@ def draw_array(cell, spec):
     ring_box = (inner[0] - guard.RING_WIDTH, inner[1] - guard.RING_WIDTH,
                 inner[2] + guard.RING_WIDTH, inner[3] + guard.RING_WIDTH)
 
-    # tracks: one Metal2 strap for each strip net, vias on its own strips
+    # tracks: one Metal2 strap for each strip net of a row, vias on its own strips
     track_span = (TRACK_MARGIN, width - TRACK_MARGIN)
     track_nets = []
     for strips, _ in row_nets:
         for net in strips:
             if net not in track_nets:
                 track_nets.append(net)
-    count = len(track_nets)
-    height = (track_span[1] - track_span[0] - (count - 1) * TRACK_GAP) // count
     tracks = {}
     for row, (strips, _) in enumerate(row_nets):
         base = row_bottoms[row] + track_span[0]
-        for order, net in enumerate(track_nets):
+        row_tracks = [net for net in track_nets if net in strips]
+        count = len(row_tracks)
+        height = (track_span[1] - track_span[0] - (count - 1) * TRACK_GAP) // count
+        height -= height % (2 * GRID)
+        if height < tech.VIA_SIZE + 2 * tech.VIA_ENC_END:
+            raise ValueError(f"{count} tracks do not fit in a row of {width} nm")
+        for order, net in enumerate(row_tracks):
             y0 = base + order * (height + TRACK_GAP)
             y1 = y0 + height
             x0 = _strip_centre(1, length) - 150
@@ -233,8 +245,10 @@ def draw_array(cell, spec):
                   if net != spec.ring_net]
     spine_nets = list(dict.fromkeys(spine_nets))
     span = activ_x1
+    spines = {}
     for order, net in enumerate(spine_nets):
         centre = (2 * order + 1) * span // (2 * len(spine_nets))
+        centre -= centre % GRID
         x0 = centre - SPINE_WIDTH // 2
         x1 = centre + SPINE_WIDTH // 2
         spans = tracks[net]
@@ -244,6 +258,7 @@ def draw_array(cell, spec):
         for y0, y1 in spans:
             draw.via2(cell, x0, y0, x1, y1)
         draw.port(cell, tech.METAL3, spec.labels.get(net, net), x0, low, x1, high)
+        spines[net] = (x0, low, x1, high)
 
     off_dummies = 0
     for strips, _ in row_nets:
@@ -254,4 +269,4 @@ def draw_array(cell, spec):
             counts[net] = counts.get(net, 0) + 1
     ring_kind = "ptap" if spec.kind == "nmos" else "ntap"
     return ArrayResult(inner=inner, ring_kind=ring_kind, off_dummies=off_dummies,
-                       fingers=counts)
+                       fingers=counts, spines=spines, activ_x1=activ_x1)

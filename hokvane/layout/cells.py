@@ -38,7 +38,10 @@ def ratio_rows(ratio, units, rows):
         places.add(left)
     sequence = ["B" if place in places else "A" for place in range(per_row)]
     if sequence != sequence[::-1]:
-        sequence = _mirror_fix(sequence)
+        mirrored = _mirror_fix(sequence)
+        # an odd count of B in an even row has no mirror-symmetric place
+        if mirrored.count("B") == per_row_b:
+            sequence = mirrored
     return [list(sequence) for _ in range(rows)]
 
 
@@ -93,3 +96,9 @@ def hk_cs_pair(layout, kind="nmos", ratio=6, units=10, rows=5, name="hk_cs_pair"
     result = draw_array(cell, spec)
     ring_port(cell, result, nets["ring"])
     return cell, result
+
+
+CELLS = {
+    "hk_cg_device": hk_cg_device,
+    "hk_cs_pair":   hk_cs_pair,
+}

@@ -16,12 +16,17 @@ def box(cell, layer, x0, y0, x1, y1):
 def cut_positions(low, high, size, space, margin):
     """Centres of as many cuts of the given size as fit between low and high."""
     span = high - low - 2 * margin
-    if span < size:
-        return []
-    count = (span - size) // (size + space) + 1
-    used = count * size + (count - 1) * space
-    start = low + margin + (span - used) // 2 + size // 2
-    return [start + index * (size + space) for index in range(count)]
+    count = (span - size) // (size + space) + 1 if span >= size else 0
+    while count > 0:
+        used = count * size + (count - 1) * space
+        # first edge on the grid, inside the margin on both sides
+        edge = low + margin + (span - used) // 2
+        for candidate in (edge + (-edge) % tech.GRID, edge - edge % tech.GRID):
+            if candidate >= low + margin and candidate + used <= high - margin:
+                start = candidate + size // 2
+                return [start + index * (size + space) for index in range(count)]
+        count -= 1
+    return []
 
 
 def cut_array(cell, layer, x0, y0, x1, y1, size, space, margin):

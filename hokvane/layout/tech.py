@@ -28,6 +28,14 @@ VIA2      = (29, 0)
 METAL3    = (30, 0)
 METAL3PIN = (30, 2)
 METAL3TXT = (30, 25)
+VIA3      = (49, 0)
+METAL4    = (50, 0)
+METAL4PIN = (50, 2)
+METAL4TXT = (50, 25)
+VIA4      = (66, 0)
+METAL5    = (67, 0)
+TOPVIA1   = (125, 0)
+TOPMETAL1 = (126, 0)
 NWELL     = (31, 0)
 POLYRES   = (128, 0)
 EXTBLOCK  = (111, 0)
@@ -36,13 +44,15 @@ PIN_LAYERS = {
     METAL1: (METAL1PIN, METAL1TXT),
     METAL2: (METAL2PIN, METAL2TXT),
     METAL3: (METAL3PIN, METAL3TXT),
+    METAL4: (METAL4PIN, METAL4TXT),
 }
 
 # ------------------------------------------------------------------------------
 # Rules in nm (SG13G2 Layout Rules)
 # ------------------------------------------------------------------------------
 
-DBU = 0.001
+DBU  = 0.001
+GRID = 5         # drawing grid in nm
 
 GATE_L          = 130     # Gat.a
 POLY_ENDCAP     = 180     # Gat.b
@@ -68,6 +78,13 @@ MN_WIDE_SPACE   = 240     # Mn.e
 PSD_ACTIV_ENC   = 30      # pSD.c1
 NWELL_ACTIV_ENC = 310     # NW.c
 NWELL_NTAP_ENC  = 240     # NW.e
+VIA_ARRAY_SPACE = 290     # V1.b1 to V4.b1, arrays over 3 x 3
+TOPVIA_SIZE     = 420     # TV1.a
+TOPVIA_SPACE    = 420     # TV1.b
+TOPVIA_M5_ENC   = 100     # TV1.c
+TOPVIA_TM1_ENC  = 420     # TV1.d
+TM1_WIDTH       = 1640    # TM1.a
+MIM_TM1_SPACE   = 600     # MIM.e
 
 # ------------------------------------------------------------------------------
 # Kit PCell library

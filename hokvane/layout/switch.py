@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------
+# switch.py    NMOS-PMOS switch quad of the ring mixer
+# ------------------------------------------------------------------------------
+
+import klayout.db as db
+
+from . import draw, tech
+from .array import ArraySpec, Device, draw_array
+from .guard import RING_WIDTH
+from .cells import ring_port
+
+ARRAY_GAP = 2000
+
+# Switch nodes and LO phases of the ring. Each transmission gate joins an
+# XP/XN node to an IF node, and its PMOS takes the LO phase opposite to its NMOS.
+SWITCHES = {
+    "S1": ("XP", "IFP", "LOP"),
+    "S2": ("XN", "IFN", "LOP"),
+    "S3": ("XP", "IFN", "LON"),
+    "S4": ("XN", "IFP", "LON"),
+}
+OPPOSITE = {"LOP": "LON", "LON": "LOP"}
+
+
+def interleave(first, second, count):
+    """Units of two devices alternated in pairs, count of each."""
+    sequence = []
+    for index in range(count):
+        pair = [first, second] if index % 2 == 0 else [second, first]
+        sequence += pair
+    return sequence
+
+
+def switch_rows(units, rows):
+    """Rows of units, alternating between the IFP and IFN diffusions.
+
+    Each row shares one IF node as its source diffusion and holds the two
+    switches of that node, so the row ends sit on the IF node.
+    """
+    if rows % 2:
+        raise ValueError(f"{rows} rows do not split between IFP and IFN")
+    if units % (rows // 2):
+        raise ValueError(f"{units} units of each switch do not fill {rows} rows")
+    per_row = units // (rows // 2)
+    layout_rows = []
+    sources = []
+    for row in range(rows):
+        if row % 2 == 0:
+            layout_rows.append(interleave("S1", "S4", per_row))
+            sources.append("IFP")
+        else:
+            layout_rows.append(interleave("S3", "S2", per_row))
+            sources.append("IFN")
+    return layout_rows, sources
+
+
+def switch_devices(kind):
+    devices = {}
+    for name, (node, _, phase) in SWITCHES.items():
+        gate = phase if kind == "nmos" else OPPOSITE[phase]
+        devices[name] = Device(gate=gate, drain=node)
+    return devices
+
+
+def switch_array(cell, kind, fingers, rows):
+    """One row type of the quad, each switch of the given finger count."""
+    if fingers % 2:
+        raise ValueError(f"{fingers} fingers do not make whole two-finger units")
+    layout_rows, sources = switch_rows(fingers // 2, rows)
+    ring_net = "VSS" if kind == "nmos" else "VDD"
+    spec = ArraySpec(
+        kind=kind,
+        rows=layout_rows,
+        devices=switch_devices(kind),
+        source=sources[0],
+        ring_net=ring_net,
+        row_sources=sources,
+    )
+    result = draw_array(cell, spec)
+    ring_port(cell, result, ring_net)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# hk_switch_quad
+# ------------------------------------------------------------------------------
+
+def hk_switch_quad(layout, nmos_fingers=10, pmos_fingers=20, nmos_rows=2, pmos_rows=4,
+                   name="hk_switch_quad"):
+    """Four transmission gates, NMOS row below and PMOS row above in its NWell."""
+    cell = layout.create_cell(name)
+    nmos = switch_array(cell, "nmos", nmos_fingers, nmos_rows)
+
+    pmos_cell = layout.create_cell(f"{name}_pmos")
+    pmos = switch_array(pmos_cell, "pmos", pmos_fingers, pmos_rows)
+    columns = {net: (x0, x1) for net, (x0, _, x1, _) in nmos.spines.items()}
+    if columns != {net: (x0, x1) for net, (x0, _, x1, _) in pmos.spines.items()}:
+        raise ValueError("the NMOS and PMOS arrays must put their spines in the same columns")
+
+    # PMOS array above the NMOS ring, its NWell clear of the ptap ring
+    nmos_top = nmos.inner[3] + RING_WIDTH
+    pmos_bottom = pmos.inner[1] - RING_WIDTH - tech.NWELL_NTAP_ENC
+    shift = nmos_top + ARRAY_GAP - pmos_bottom
+    instance = cell.insert(db.CellInstArray(pmos_cell.cell_index(), db.Trans(0, shift)))
+    instance.flatten()
+    layout.delete_cell(pmos_cell.cell_index())
+
+    # spines run through both arrays
+    for net, (x0, low, x1, _) in nmos.spines.items():
+        high = pmos.spines[net][3] + shift
+        draw.box(cell, tech.METAL3, x0, low, x1, high)
+
+    nmos.fingers.update({f"p{net}": count for net, count in pmos.fingers.items()})
+    nmos.off_dummies += pmos.off_dummies
+    return cell, nmos
+
+
+CELLS = {
+    "hk_switch_quad": hk_switch_quad,
+}

@@ -1,0 +1,113 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -80 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -40 0 0 {name=p2 lab=VCM}
+C {iopin.sym} -200 0 0 0 {name=p3 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RD1
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 0 -30 0 -60 {lab=VSS}
+N 0 30 0 60 {lab=VSS}
+C {lab_pin.sym} 0 -60 0 0 {name=p4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 60 0 0 {name=p5 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=R1
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 120 -30 120 -60 {lab=VDD}
+N 120 30 120 60 {lab=t1}
+C {lab_pin.sym} 120 -60 0 0 {name=p6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 60 0 0 {name=p7 sig_type=std_logic lab=t1}
+C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=R2
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 240 -30 240 -60 {lab=t2}
+N 240 30 240 60 {lab=t1}
+C {lab_pin.sym} 240 -60 0 0 {name=p8 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 240 60 0 0 {name=p9 sig_type=std_logic lab=t1}
+C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=R3
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 360 -30 360 -60 {lab=t2}
+N 360 30 360 60 {lab=t3}
+C {lab_pin.sym} 360 -60 0 0 {name=p10 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 360 60 0 0 {name=p11 sig_type=std_logic lab=t3}
+C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=R4
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 480 -30 480 -60 {lab=t4}
+N 480 30 480 60 {lab=t3}
+C {lab_pin.sym} 480 -60 0 0 {name=p12 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 480 60 0 0 {name=p13 sig_type=std_logic lab=t3}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R5
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 600 -30 600 -60 {lab=t4}
+N 600 30 600 60 {lab=VCM}
+C {lab_pin.sym} 600 -60 0 0 {name=p14 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 600 60 0 0 {name=p15 sig_type=std_logic lab=VCM}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R6
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 720 -30 720 -60 {lab=VSS}
+N 720 30 720 60 {lab=VCM}
+C {lab_pin.sym} 720 -60 0 0 {name=p16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 60 0 0 {name=p17 sig_type=std_logic lab=VCM}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RD2
+w=1e-6
+l=19.19e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 840 -30 840 -60 {lab=VSS}
+N 840 30 840 60 {lab=VSS}
+C {lab_pin.sym} 840 -60 0 0 {name=p18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 60 0 0 {name=p19 sig_type=std_logic lab=VSS}

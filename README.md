@@ -44,11 +44,31 @@ The repository is laid out as below.
 
 ## 4. Cells
 
-The cells below are built in this release step. Each is generated on a 2 um unit finger at L = 0.13 um, inside a closed ptap ring that is its VSS port. Areas are the bounding boxes that signoff reports, rounded, from the `signoff run signoff/downconverter.toml` that `make test` ran on 2026-12-22 (hk_cg_device.area_um2=157.47, hk_cs_pair.area_um2=298.59).
+Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml` printed in `make test` on 2026-12-22.
 
-| Cell         | Devices                                                    | Ports          | Area       |
-|--------------|------------------------------------------------------------|----------------|------------|
-| hk_cg_device | M1, 80 fingers in 4 rows, 8 off dummies on the source diffusion | D G S VSS | 157 um2    |
-| hk_cs_pair   | M2:M3 = 120:20 fingers in 5 rows, common-centroid, shorted dummies | D G2 G3 VSS | 299 um2 |
+| Cell             | Contents                                                                      | Ports                          | Area      |
+|------------------|-------------------------------------------------------------------------------|--------------------------------|-----------|
+| hk_cg_device     | M1, 80 fingers in 4 rows, 8 off dummies on the source diffusion               | D G S VSS                      | 157 um2   |
+| hk_cs_pair       | M2:M3 = 120:20 fingers in 5 rows, common-centroid, shorted dummies            | D G2 G3 VSS                    | 299 um2   |
+| hk_switch_quad   | four transmission gates, NMOS 10 and PMOS 20 fingers each, shared diffusion   | XP XN IFP IFN LOP LON VDD VSS  | 338 um2   |
+| hk_cmim_array_2p | 2 x 2 units, 2.0 pF                                                           | PLUS MINUS                     | 1460 um2  |
+| hk_cmim_array_4p | 4 x 2 units, 4.0 pF                                                           | PLUS MINUS                     | 2897 um2  |
+| hk_rppd_300      | two 2 um segments in parallel, 300 ohm (R1 and ZL)                            | PLUS MINUS VSS                 | 120 um2   |
+| hk_rppd_20k      | four 5 kohm units in series (Rb)                                              | PLUS MINUS VSS                 | 221 um2   |
+| hk_rppd_10k      | two 5 kohm units in series (Rm)                                               | PLUS MINUS VSS                 | 160 um2   |
+| hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
+| hk_bias          | CG replica (4 fingers), CS replica (6), mirror (2), MP replica (2, L = 1 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
 
-The rows share their gate bars, and every net leaves its cell on a Metal3 column with its label. The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an rppd body is not enclosed by a closed, contacted and Metal1-strapped tap ring of the right type within 10 um. The cells, rows and faults that are not built yet are listed in `signoff/pending`.
+Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
+
+The mirror in hk_bias is a third of the CS replica, so it sinks IBCS/3 (50 uA at the planned 150 uA) from the MP replica. The bypasses hold VBCG and VCM to VSS and VBP to VDD, and lie over the devices and the Metal4 buses. VCM is a port, so a testbench can hold the mixer common mode near VDD - 0.15 V, where only the PMOS switches conduct. The row pmos_ring_conversion runs the ring there and requires conversion with the IF phase of the NMOS ring, which fails when a PMOS gate sits on the wrong LO phase.
+
+The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an rppd body is not enclosed by a closed, contacted and Metal1-strapped tap ring of the right type within 10 um. The studies below compare the extracted passives with hand calculations from the kit's models. Their figures are in doc/cmim_capacitance.rst and doc/rppd_resistors.rst.
+
+| Command                       | What it does                                                              |
+|-------------------------------|---------------------------------------------------------------------------|
+| `make study-cmim-capacitance` | capacitance of the extracted arrays against Ca and Cp of cap_cmim          |
+| `make study-rppd`             | resistance of the extracted resistors at typical, current density at slow and fast |
+| `make study-switch-ron`       | on-resistance of one switch at the slow corner (design review, section 3)  |
+
+The cells, rows and faults that are not built yet are listed in `signoff/pending`.
