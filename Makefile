@@ -12,12 +12,13 @@ GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 SOURCES  := $(wildcard hokvane/*.py hokvane/layout/*.py)
 
 include xschem/netlist.mk
+include benches/bench.mk
 
-.PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd
+.PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point
 
 all: views signoff
 
-views: gds netlists
+views: gds netlists benches
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -54,8 +55,10 @@ clean:
 study-switch-ron:
 	mkdir -p build/studies
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
-	cp benches/studies/switch_ron.spice build/studies/
-	cd build/studies && PDK=ihp-sg13g2 ngspice -b switch_ron.spice | tee switch_ron.out
+	cp benches/studies/switch_ron.spice benches/studies/switch_ron_typical.spice build/studies/
+	cd build/studies && for deck in switch_ron switch_ron_typical; do \
+	  PDK=ihp-sg13g2 ngspice -b $$deck.spice > $$deck.out; status=$$?; cat $$deck.out; \
+	  test $$status -eq 0 || exit $$status; done
 
 # the deck reads the extracted arrays from ../extracted and exits 1 when either is off
 study-cmim-capacitance: gds netlists
@@ -74,3 +77,11 @@ study-rppd: gds netlists
 	cd build/studies && for deck in rppd_resistance rppd_density; do \
 	  PDK=ihp-sg13g2 ngspice -b $$deck.spice > $$deck.out; status=$$?; cat $$deck.out; \
 	  test $$status -eq 0 || exit $$status; done
+
+# signoff supplies the corners, models and cells of the schematic; the study
+# is registered in a configuration of its own, so it is no row of the core
+study-operating-point: netlists
+	mkdir -p build/studies
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "oppoint"\ndeck = "benches/studies/operating_point.spice"\n' \
+	  > build/studies/oppoint.toml
+	$(SIGNOFF) sim build/studies/oppoint.toml oppoint --schematic

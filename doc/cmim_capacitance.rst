@@ -114,19 +114,12 @@ lower-impedance side where there is a choice.
 4. Runs
 =======
 
-The figures above were made by the commands below, run from the repository
-root. The deck reads the extracted netlists from ``../extracted`` relative to
-its run folder, with the kit's ``.spiceinit`` copied beside it.
-
-.. code-block:: sh
-
-   .venv/bin/python -m hokvane.layout.build --out build/gds hk_cmim_array_2p hk_cmim_array_4p
-   make build/xschem/hk_cmim_array_2p.spice build/xschem/hk_cmim_array_4p.spice
-   signoff run signoff/downconverter.toml --only drc,lvs,pex -j 2 --out build/helper-cmim/signoff
-   signoff extract signoff/downconverter.toml hk_cmim_array_2p hk_cmim_array_4p --to build/helper-cmim/extracted
-   mkdir -p build/helper-cmim/studies
-   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/cmim_capacitance.spice build/helper-cmim/studies/
-   cd build/helper-cmim/studies && PDK=ihp-sg13g2 ngspice -b cmim_capacitance.spice
+The signoff figures above were made by `signoff run
+signoff/downconverter.toml --only drc,lvs,pex`, and the capacitance by
+`make study-cmim-capacitance`, which extracts both arrays to build/extracted
+and runs benches/studies/cmim_capacitance.spice in build/studies beside the
+kit's .spiceinit. The deck exits with status 1 when either array is more
+than 2 % off its hand value.
 
 The slow and fast corners were not run. Their capacitor values scale Ca by
 0.9 and 1.1 in the model, which the wiring capacitance does not follow.

@@ -217,3 +217,56 @@ and the PMOS gate at 0 V, which are the LO's two levels.
 At the planned common mode the PMOS switch is off by five orders of
 magnitude, and at VDD - 0.15 V the roles swap, so the PMOS-only run can see
 the phase of the PMOS gates.
+
+4. Findings from the schematic
+==============================
+
+The findings below came from runs of the core at schematic level. The
+first changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 34 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - With MP and its replica at L = 1 um, the replica needs a VSG of
+       0.78 V at 31 uA, so VBP sits at 0.12 V (typical) and 0.06 V (slow).
+       The NMOS half of the mirror is then in triode, MP carries 0.61 mA
+       instead of 1.2 mA and GMP falls to 0.27 V (typical) and 0.20 V
+       (slow).
+     - high
+     - MP and its replica at L = 0.5 um, the replica 4 fingers and MP 96
+       fingers (1:24), fed with IBCS/3 by the mirror. In the core VBP is
+       0.30 V (typical) and 0.19 V (slow), MP carries 0.96 mA and GMP is
+       0.32 V (typical) and 0.24 V (slow). The lower MP current against the
+       plan comes from the mirror's VDS of 0.30 V against 0.55 V of the CS
+       replica. GMP at slow leaves M2 little above its saturation voltage,
+       which is an input to the sizing study.
+     - Operating point of the core at the four corners, and the noise
+       bench, which sees the larger gm of MP (7.3 mS at typical), in the
+       sizing study
+
+   * - 11
+     - The two-tone row is read at -30 dBm per tone, where IM3 of the
+       typical corner rises 3.56 dB per dB up to -25 dBm instead of 3. The
+       figure at -30 dBm (-3.45 dBm) lies 0.63 dB below the intercept read
+       at -45 dBm (-2.82 dBm), where the slope is 3.03 dB per dB.
+     - low
+     - None to the bench, because the level of the row is part of the
+       locked specification. The figure at -30 dBm is the lower of the two,
+       so the row errs on the safe side. The sizing study reads the
+       intercept at both levels.
+     - Two-tone bench at -45, -35, -30 and -25 dBm at typical (section 6
+       of the two-tone bench's document)
+
+The figures at L = 1 um come from a first operating-point run of hk_bias
+with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um
+come from the operating point of the core. The operating point of the
+whole core at the four corners is printed by `make study-operating-point`,
+which runs benches/studies/operating_point.spice on the schematic with
+`signoff sim --schematic`.

@@ -131,10 +131,9 @@ The cells were built and checked with the commands below.
 
 .. code-block:: sh
 
-   .venv/bin/python -m hokvane.layout.build --out build/gds hk_rppd_300 hk_rppd_20k hk_rppd_10k hk_rppd_divider
-   make build/xschem/hk_rppd_300.spice    # and the other three cells
-   signoff run signoff/downconverter.toml --only drc,lvs,pex -j 2 --out build/helper-rppd/signoff
-   .venv/bin/python -m hokvane.guardring build/gds/hk_rppd_300.gds    # and the other three
+   make views
+   signoff run signoff/downconverter.toml --only drc,lvs,pex
+   make guardring
 
 The results are given below. The guard-ring distance is the largest distance
 from a point of an rppd body to the inner edge of its ring, against a limit
@@ -178,13 +177,11 @@ of 10 um.
 5. Resistance
 =============
 
-The extracted netlists were written by
-``signoff extract signoff/downconverter.toml hk_rppd_300 hk_rppd_20k hk_rppd_10k hk_rppd_divider --to build/helper-rppd/extracted``.
-benches/studies/rppd_resistance.spice measures them at the typical corner
-(res_typ, 27 C). The two-terminal cells are probed with 10 mV and the divider
-is driven from 0.9 V. The deck was run as ``PDK=ihp-sg13g2 ngspice -b
-rppd_resistance.spice`` in build/helper-rppd/studies, beside the kit's
-.spiceinit.
+``make study-rppd`` extracts the four cells to build/extracted and runs
+benches/studies/rppd_resistance.spice and rppd_density.spice in
+build/studies, beside the kit's .spiceinit. The first deck measures the
+cells at the typical corner (res_typ, 27 C). The two-terminal cells are
+probed with 10 mV and the divider is driven from 0.9 V.
 
 The table compares the simulated values with the formula of section 1
 (5000.2 ohm for the unit segment, 599.7 ohm for the wide segment).
@@ -239,8 +236,8 @@ figure. benches/studies/rppd_density.spice drives the extracted cells at the
 slow corner (wcs, 85 C, 0.81 V) and the fast corner (bcs, -40 C, 0.99 V). R1
 and ZL are fed from VDD with their planned currents (1.2 and 1.6 mA). Rb and
 Rm carry almost no DC, so each is given the whole supply as a bound. The
-divider is driven from the VDD of the corner. The deck was run as
-``PDK=ihp-sg13g2 ngspice -b rppd_density.spice`` in build/helper-rppd/studies.
+divider is driven from the VDD of the corner. The deck is the second one that
+``make study-rppd`` runs.
 
 The table gives the current per um of total resistor width (4 um for
 hk_rppd_300, 1 um for the others).

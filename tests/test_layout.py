@@ -110,10 +110,10 @@ def test_ratio_rows_never_lose_units(ratio, units, rows):
 def test_bias_replicas_and_mirror():
     layout = cells.new_layout()
     cell, arrays = bias.hk_bias(layout)
-    assert [result.fingers for result, _, _ in arrays] == [{"VBCG": 4}, {"VBCS": 8}, {"VBP": 2}]
+    assert [result.fingers for result, _, _ in arrays] == [{"VBCG": 4}, {"VBCS": 8}, {"VBP": 4}]
     assert [result.ring_kind for result, _, _ in arrays] == ["ptap", "ptap", "ntap"]
-    # 14 device fingers and two end dummies in each of three arrays
-    assert gates(cell).count() == 20
+    # 16 device fingers and two end dummies in each of three arrays
+    assert gates(cell).count() == 22
 
 
 def test_bias_subcells_and_buses():

@@ -50,9 +50,9 @@ C {lab_pin.sym} 380 0 0 0 {name=p16 sig_type=std_logic lab=VBCS}
 C {lab_pin.sym} 420 30 0 1 {name=p17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=p18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1
-l=1u
-w=4u
-ng=2
+l=0.5u
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -19,3 +19,4 @@ set HOKVANE_XSCHEM_DIR [file dirname [file normalize [info script]]]
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 append XSCHEM_LIBRARY_PATH :$HOKVANE_XSCHEM_DIR
+append XSCHEM_LIBRARY_PATH :[file normalize $HOKVANE_XSCHEM_DIR/../benches]

@@ -8,7 +8,7 @@ from . import cmim, draw, guard, rppd, tech
 from .array import ArraySpec, Device, draw_array
 from .cells import ring_port
 
-MP_LENGTH = 1000
+MP_LENGTH = 500
 
 
 def cg_replica_array(cell):
@@ -46,10 +46,10 @@ def cs_replica_array(cell):
 
 
 def mp_replica_array(cell):
-    """MP replica, two fingers of L = 1 um, diode-connected at VBP."""
+    """MP replica, four fingers of L = 0.5 um, diode-connected at VBP."""
     spec = ArraySpec(
         kind="pmos",
-        rows=[["P"]],
+        rows=[["P", "P"]],
         devices={"P": Device(gate="VBP", drain="VBP")},
         source="VDD",
         ring_net="VDD",

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -103,7 +105,16 @@ def load_pcells():
         full = os.path.join(klayout_dir, path)
         if full not in sys.path:
             sys.path.append(full)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes its preprocessed modules under fixed names in
+    # the temp folder, so builds that run side by side collide. Each load gets
+    # a private temp folder.
+    private = tempfile.mkdtemp(prefix="hokvane-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise RuntimeError("the kit's PCell library SG13_dev did not register")

@@ -1,0 +1,109 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pmosring bench, hokvane downconverter core} -400 -700 0 0 0.4 0.4 {}
+T {Conversion of the NMOS ring at the VCM of the divider, then of the PMOS ring with VCM held at VDD - 0.15 V through RVCM. The IF of the second run is projected on the IF phase of the first.} -400 -640 0 0 0.25 0.25 {}
+C {hk_downconverter.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -100 -100 0 0 {name=l1 sig_type=std_logic lab=RFP}
+C {lab_pin.sym} -100 -60 0 0 {name=l2 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} -100 -20 0 0 {name=l3 sig_type=std_logic lab=LOP}
+C {lab_pin.sym} -100 20 0 0 {name=l4 sig_type=std_logic lab=LON}
+C {lab_pin.sym} -100 60 0 0 {name=l5 sig_type=std_logic lab=IBCG}
+C {lab_pin.sym} -100 100 0 0 {name=l6 sig_type=std_logic lab=IBCS}
+C {lab_pin.sym} 100 -40 0 0 {name=l7 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 100 0 0 0 {name=l8 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 100 40 0 0 {name=l9 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 0 -160 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 160 0 0 {name=l11 sig_type=std_logic lab=0}
+C {vsource.sym} -300 200 0 0 {name=VDD1 value=\{vdd\}}
+C {lab_pin.sym} -300 170 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -300 230 0 0 {name=l13 sig_type=std_logic lab=0}
+C {isource.sym} -200 200 0 0 {name=IBCG1 value=\{ibcg\}}
+C {lab_pin.sym} -200 170 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 230 0 0 {name=l15 sig_type=std_logic lab=IBCG}
+C {isource.sym} -100 200 0 0 {name=IBCS1 value=\{ibcs\}}
+C {lab_pin.sym} -100 170 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -100 230 0 0 {name=l17 sig_type=std_logic lab=IBCS}
+C {res.sym} -600 -100 0 0 {name=RS value=50 m=1}
+C {lab_pin.sym} -600 -130 0 0 {name=l18 sig_type=std_logic lab=SRC}
+C {lab_pin.sym} -600 -70 0 0 {name=l19 sig_type=std_logic lab=PORT}
+C {balun.sym} -400 -100 0 0 {name=xbalun}
+C {lab_pin.sym} -500 -100 0 0 {name=l20 sig_type=std_logic lab=PORT}
+C {lab_pin.sym} -300 -120 0 0 {name=l21 sig_type=std_logic lab=RFP}
+C {lab_pin.sym} -300 -80 0 0 {name=l22 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} -400 -20 0 0 {name=l23 sig_type=std_logic lab=0}
+C {capa.sym} 300 200 0 0 {name=CIFP value=1p m=1}
+C {lab_pin.sym} 300 170 0 0 {name=l24 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 300 230 0 0 {name=l25 sig_type=std_logic lab=0}
+C {capa.sym} 400 200 0 0 {name=CIFN value=1p m=1}
+C {lab_pin.sym} 400 170 0 0 {name=l26 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 400 230 0 0 {name=l27 sig_type=std_logic lab=0}
+C {res.sym} 500 200 0 0 {name=RIF value=10k m=1}
+C {lab_pin.sym} 500 170 0 0 {name=l28 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 500 230 0 0 {name=l29 sig_type=std_logic lab=IFN}
+C {vsource.sym} 0 300 0 0 {name=VLOP value="pulse(0 \{vdd\} 0 20p 20p \{0.5/flo-20p\} \{1/flo\})"}
+C {lab_pin.sym} 0 270 0 0 {name=l30 sig_type=std_logic lab=LOP}
+C {lab_pin.sym} 0 330 0 0 {name=l31 sig_type=std_logic lab=0}
+C {vsource.sym} 100 300 0 0 {name=VLON value="pulse(\{vdd\} 0 0 20p 20p \{0.5/flo-20p\} \{1/flo\})"}
+C {lab_pin.sym} 100 270 0 0 {name=l32 sig_type=std_logic lab=LON}
+C {lab_pin.sym} 100 330 0 0 {name=l33 sig_type=std_logic lab=0}
+C {vsource.sym} -700 -100 0 0 {name=VRF value="sin(0 \{vemf\} \{frf\})"}
+C {lab_pin.sym} -700 -130 0 0 {name=l34 sig_type=std_logic lab=SRC}
+C {lab_pin.sym} -700 -70 0 0 {name=l35 sig_type=std_logic lab=0}
+C {vsource.sym} 600 300 0 0 {name=VVCM value=\{vdd-0.15\}}
+C {lab_pin.sym} 600 270 0 0 {name=l36 sig_type=std_logic lab=VCMSET}
+C {lab_pin.sym} 600 330 0 0 {name=l37 sig_type=std_logic lab=0}
+C {res.sym} 600 200 0 0 {name=RVCM value=1e12 m=1}
+C {lab_pin.sym} 600 170 0 0 {name=l38 sig_type=std_logic lab=VCMSET}
+C {lab_pin.sym} 600 230 0 0 {name=l39 sig_type=std_logic lab=VCM}
+C {bsource.sym} 700 0 0 0 {name=BIFC VAR=V FUNC="(v(IFP)-v(IFN))*cos(2*pi*20e6*time)"}
+C {lab_pin.sym} 700 -30 0 0 {name=l40 sig_type=std_logic lab=ifc}
+C {lab_pin.sym} 700 30 0 0 {name=l41 sig_type=std_logic lab=0}
+C {bsource.sym} 800 0 0 0 {name=BIFS VAR=V FUNC="(v(IFP)-v(IFN))*sin(2*pi*20e6*time)"}
+C {lab_pin.sym} 800 -30 0 0 {name=l42 sig_type=std_logic lab=ifs}
+C {lab_pin.sym} 800 30 0 0 {name=l43 sig_type=std_logic lab=0}
+C {bsource.sym} 900 0 0 0 {name=BRFC VAR=V FUNC="(v(RFP)-v(RFN))*cos(2*pi*\{frf\}*time)"}
+C {lab_pin.sym} 900 -30 0 0 {name=l44 sig_type=std_logic lab=rfc}
+C {lab_pin.sym} 900 30 0 0 {name=l45 sig_type=std_logic lab=0}
+C {bsource.sym} 1000 0 0 0 {name=BRFS VAR=V FUNC="(v(RFP)-v(RFN))*sin(2*pi*\{frf\}*time)"}
+C {lab_pin.sym} 1000 -30 0 0 {name=l46 sig_type=std_logic lab=rfs}
+C {lab_pin.sym} 1000 30 0 0 {name=l47 sig_type=std_logic lab=0}
+C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
+.option rshunt=1e12
+.param frf=6e8 ibcg=60u ibcs=150u pin_dbm=-40
+.param flo=\{frf-20e6\}
+.param vemf=\{sqrt(400*1e-3*10**(pin_dbm/10))\}
+.csparam frf=\{frf\}
+.control
+set num_threads=1
+tran 5p 150n 0 5p
+meas tran nifc integ v(ifc) from=100n to=150n
+meas tran nifs integ v(ifs) from=100n to=150n
+meas tran nrfc integ v(rfc) from=100n to=150n
+meas tran nrfs integ v(rfs) from=100n to=150n
+meas tran nvcm avg v(VCM) from=100n to=150n
+alter RVCM = 1
+tran 5p 150n 0 5p
+meas tran pifc integ v(ifc) from=100n to=150n
+meas tran pifs integ v(ifs) from=100n to=150n
+meas tran prfc integ v(rfc) from=100n to=150n
+meas tran prfs integ v(rfs) from=100n to=150n
+meas tran pvcm avg v(VCM) from=100n to=150n
+let nifc = tran1.nifc
+let nifs = tran1.nifs
+let nvcm = tran1.nvcm
+let nif = sqrt(nifc^2 + nifs^2)
+let prf = sqrt(prfc^2 + prfs^2)
+let nmos_gain_db = 20*log10(nif/sqrt(tran1.nrfc^2 + tran1.nrfs^2))
+let pmos_gain_db = 20*log10(sqrt(pifc^2 + pifs^2)/prf)
+let inphase = (pifc*nifc + pifs*nifs)/nif/prf
+let inphase_gain_db = -200
+if inphase > 1e-10
+  let inphase_gain_db = 20*log10(inphase)
+end
+print nvcm pvcm nmos_gain_db pmos_gain_db inphase_gain_db
+.endc
+"}

@@ -1,0 +1,237 @@
+.. ----------------------------------------------------------------------------
+.. benches_conversion.rst    conversion, supply and PMOS ring benches
+.. ----------------------------------------------------------------------------
+
+==============================================================
+Hokvane Downconverter Core, Conversion, Supply and PMOS Ring
+==============================================================
+
+1. Design
+=========
+
+The three benches run the whole core in transient with the LO switching
+from 0 V to VDD at frf - 20 MHz (20 ps edges, 50 % duty), the IF load of
+1 pF from each IF output to VSS and 10 kohm between them, and the ideal bias
+currents IBCG = 60 uA and IBCS = 150 uA drawn from VDD. The RF tone of
+-40 dBm available power comes from the 50 ohm port through the ideal 1:2
+balun. Each tone is read over exactly one IF period (100 to 150 ns) by
+behavioural sources that multiply the waveform by cos and sin at the exact
+frequency, and by `meas integ` of the products. The window holds a whole
+number of periods of the RF, the LO and the IF at every frf of the rows,
+because all of them are multiples of 20 MHz.
+
+The figures that the benches print are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 62
+
+   * - Bench
+     - Figure
+     - Meaning
+   * - conversion
+     - gain_db
+     - IF (20 MHz) of IFP-IFN over the RF at RFP-RFN, row conversion_gain
+   * - conversion
+     - feedthrough_db
+     - frf component of IFP-IFN over the RF at RFP-RFN, row rf_feedthrough
+   * - conversion
+     - stage_gm_db
+     - GMP-GMN at frf over RFP-RFN
+   * - conversion
+     - stage_cm_db
+     - XP-XN at frf over GMP-GMN
+   * - conversion
+     - stage_switch_db
+     - IF of IFP-IFN over XP-XN at frf
+   * - supply
+     - idd_ma
+     - mean current of the VDD source from 100 to 150 ns, LO at 1.18 GHz,
+       row supply_current. The bias sources draw from VDD, so it holds
+       IBCG and IBCS.
+   * - pmosring
+     - inphase_gain_db
+     - IF of the PMOS ring projected on the IF phase of the NMOS ring, over
+       the RF, row pmos_ring_conversion (-200 when the projection is not
+       positive)
+   * - pmosring
+     - nmos_gain_db, pmos_gain_db
+     - magnitude of the conversion in the two runs
+   * - pmosring
+     - nvcm, pvcm
+     - mixer common mode in the two runs
+
+The pmosring bench runs the conversion twice. The first run leaves VCM to
+the divider in hk_bias, so only the NMOS switches conduct. The second run
+holds VCM at VDD - 0.15 V through a 1 ohm resistor (1e12 ohm in the first
+run), so only the PMOS switches conduct. The PMOS of each transmission gate
+takes the LO phase opposite to its NMOS, so both runs must give the same IF
+phase.
+
+2. Figures on the Schematic
+===========================
+
+The figures below were made by the commands
+
+.. code-block:: sh
+
+   make benches
+   signoff sim signoff/downconverter.toml conversion --schematic
+   signoff sim signoff/downconverter.toml supply --schematic
+   signoff sim signoff/downconverter.toml pmosring --schematic
+
+which run every corner. The conversion gain and feedthrough in dB at each
+corner and frf are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12 12
+
+   * - Corner
+     - Gain 0.3
+     - Gain 0.6
+     - Gain 0.9
+     - Gain 1.2
+     - Feed 0.3
+     - Feed 0.6
+     - Feed 0.9
+     - Feed 1.2
+   * - typical
+     - 11.06
+     - 11.04
+     - 10.80
+     - 10.50
+     - -85.6
+     - -97.7
+     - -74.1
+     - -109.6
+   * - slow
+     - 10.19
+     - 10.14
+     - 9.91
+     - 9.61
+     - -86.9
+     - -99.2
+     - -74.9
+     - -111.3
+   * - slow_lowres
+     - 9.27
+     - 9.29
+     - 9.13
+     - 8.90
+     - -87.6
+     - -99.9
+     - -76.6
+     - -112.0
+   * - fast
+     - 11.80
+     - 11.80
+     - 11.57
+     - 11.26
+     - -85.3
+     - -97.2
+     - -91.1
+     - -109.0
+
+The worst gain is 8.90 dB (slow_lowres, 1.2 GHz), 2.9 dB above the limit,
+and the worst feedthrough is -74.1 dB (typical, 0.9 GHz). The supply
+current and the PMOS ring figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - idd_ma
+     - nmos_gain_db
+     - pmos_gain_db
+     - inphase_gain_db
+     - nvcm (V)
+     - pvcm (V)
+   * - typical
+     - 8.48
+     - 11.04
+     - 11.01
+     - 11.01
+     - 0.150
+     - 0.750
+   * - slow
+     - 7.59
+     - 10.14
+     - 10.08
+     - 10.07
+     - 0.135
+     - 0.660
+   * - slow_lowres
+     - 8.03
+     - 9.29
+     - 9.23
+     - 9.22
+     - 0.135
+     - 0.660
+   * - fast
+     - 9.38
+     - 11.80
+     - 11.76
+     - 11.76
+     - 0.165
+     - 0.840
+
+The supply current is 9.38 mA at the fast corner, 0.62 mA inside the limit.
+It is higher than the 7.8 mA of the current budget at typical (8.48 mA),
+because M2 and M3 draw 2.88 mA per half against the budget's 2.55 mA.
+
+3. Conversion Gain by Hand
+==========================
+
+The gain at typical and 0.6 GHz is compared stage by stage with a hand
+calculation. The small-signal figures come from `make study-operating-point`
+(typical): gm1 = 16.76 mS, gmb1 = 1.96 mS, gds1 = 1.08 mS, gm2 = 31.55 mS,
+gds2 = 2.47 mS, gm3 = 5.26 mS, gds3 = 0.41 mS and gds of MP = 0.11 mS. The
+switch on-resistance is 108 ohm at typical (`make study-switch-ron`). The
+coupling through Cc is taken as 0.86 for M2 and 0.97 for M3, the figures of
+the Volterra plan.
+
+* CG gain: V1/V0 = (gm1 + gmb1 + gds1) R1 / (1 + gds1 R1) = 4.49.
+* Transconductance of a half: 0.86 gm2 + 0.97 gm3 x 4.49 = 50.0 mS.
+* Load at GMP: ZL = 300 ohm, the output conductances (2.99 mS) and the Cm
+  branch, 1/(j w Cm) + Ron + 1/(j w 1 pF) = 108 - j332 ohm, in parallel give
+  |Z| = 130 ohm. The node capacitance at GMP is left out.
+* Cm to the switch node: |108 - j265| / |108 - j332| = 0.821.
+* Switch node to IF: 2/pi for ideal commutation.
+
+The hand figures and those that the conversion bench prints at typical and
+0.6 GHz are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage
+     - Hand
+     - Bench
+     - Difference
+   * - RFP-RFN to GMP-GMN
+     - 16.2 dB
+     - 13.6 dB
+     - 2.6 dB
+   * - Cm to the switch node
+     - -1.7 dB
+     - -0.9 dB
+     - 0.8 dB
+   * - Switch node to IF
+     - -3.9 dB
+     - -1.7 dB
+     - 2.2 dB
+   * - Total
+     - 10.6 dB
+     - 11.0 dB
+     - 0.4 dB
+
+The total agrees within 0.4 dB and every stage within 2.6 dB, so a factor
+of 2 (6 dB) in any stage would show. The first stage is lower in the bench
+because the hand calculation leaves out the drain capacitance at GMP and the
+Miller capacitance of M2 and M3, which load GMP. The switch stage of the
+bench lies 2.2 dB above the 2/pi of ideal commutation into a
+high-impedance load, which this hand model does not explain. The trial of
+the plan gave -1.5 to -2.8 dB for the same stage.

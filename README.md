@@ -27,7 +27,7 @@ The project needs the tools below. The EDA tools and the kit are taken from the 
 | ngspice 45           | simulation                                                        |
 | Python 3.11, pytest  | tests                                                             |
 
-CACE is planned to drive the xschem benches for the datasheet once the benches exist. No bench is written yet, so CACE is not installed or run. No package that the project asked for was refused.
+The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. CACE, which the plan names for the characterisation sweeps of the datasheet, is not installed or run yet, because the datasheet is not written yet. No package that the project asked for was refused.
 
 ## 3. Layout
 
@@ -35,7 +35,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators (hokvane.layout) and the guard-ring check        |
+| hokvane/    | layout generators (hokvane.layout), the guard-ring check and the post-processing of the two-tone bench (hokvane.bench) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -57,7 +57,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 | hk_rppd_20k      | four 5 kohm units in series (Rb)                                              | PLUS MINUS VSS                 | 221 um2   |
 | hk_rppd_10k      | two 5 kohm units in series (Rm)                                               | PLUS MINUS VSS                 | 160 um2   |
 | hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
-| hk_bias          | CG replica (4 fingers), CS replica (6), mirror (2), MP replica (2, L = 1 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
+| hk_bias          | CG replica (4 fingers), CS replica (6), mirror (2), MP replica (4, L = 0.5 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
 
@@ -71,4 +71,19 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 | `make study-rppd`             | resistance of the extracted resistors at typical, current density at slow and fast |
 | `make study-switch-ron`       | on-resistance of one switch at the slow corner (design review, section 3)  |
 
-The cells, rows and faults that are not built yet are listed in `signoff/pending`.
+## 5. Core and testbenches
+
+The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. They have no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. MP is a kit device of 96 fingers at L = 0.5 um, 24 times its replica in hk_bias, and the core has the port VCM besides those of the plan.
+
+The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below.
+
+| Bench      | Rows                                   | Document                      |
+|------------|----------------------------------------|-------------------------------|
+| conversion | conversion_gain, rf_feedthrough        | doc/benches_conversion.rst    |
+| supply     | supply_current                         | doc/benches_conversion.rst    |
+| pmosring   | pmos_ring_conversion                   | doc/benches_conversion.rst    |
+| noise      | noise_figure, noise_figure_mismatch    | doc/benches_noise_match.rst   |
+| match      | s11                                    | doc/benches_noise_match.rst   |
+| twotone    | iip3, iip3_mismatch                    | doc/benches_twotone.rst       |
+
+The operating point of the core at the four corners is printed by `make study-operating-point`. The cells, rows and faults that are not built yet are listed in `signoff/pending`.

@@ -1,0 +1,26 @@
+# Testbenches
+
+Every row of the specification is measured by an xschem testbench in this folder. `make benches` netlists each one to `build/benches/NAME.spice` (rule in `bench.mk`), with the first text line of the testbench as the deck's title line. signoff runs the decks as the `[[bench]]` entries of `signoff/downconverter.toml`, and supplies the models, the corner, the temperature and the cells.
+
+## 1. Conventions
+
+The DUT is `hk_downconverter`, whose ports are, in order, RFP RFN LOP LON IBCG IBCS IFP IFN VCM VDD VSS. Inner nets are probed as `v(xdut.gmp)`, `v(xdut.gmn)`, `v(xdut.xp)` and `v(xdut.xn)`. The CS gate bias is the net of the port IBCS, the diode node of the CS replica. VCM is left open unless a bench moves the mixer common mode.
+
+Every bench uses the source, LO and load below.
+
+| Item      | Definition                                                                                      |
+|-----------|-------------------------------------------------------------------------------------------------|
+| RF source | single-ended 50 ohm port (RS between the source and PORT), ideal 1:2 impedance balun `balun.sym` with its centre tap at VSS |
+| Power     | available power of the 50 ohm port per tone, EMF amplitude sqrt(8 x 50 ohm x P)                  |
+| LO        | LOP and LON from 0 V to {vdd}, 50 % duty, 20 ps edges, at frf - 20 MHz                          |
+| LO static | LOP at {vdd} and LON at 0 V, for .ac, .noise and the transconductor two-tone run                |
+| IF load   | 1 pF from each IF output to VSS and 10 kohm between IFP and IFN                                  |
+| Bias      | ideal currents from VDD into IBCG and IBCS (params ibcg = 60 uA and ibcs = 150 uA)               |
+
+The twotone bench writes its waveform to its run folder, and its post script (`python3 -m hokvane.bench.twotone`) reads the tones by exact-frequency integrals. The other benches compute their figures in ngspice.
+
+Each deck sets `.option rshunt=1e12`, runs ngspice with `set num_threads=1`, takes the supply from {vdd} and the RF frequency from {frf} with defaults given by `.param`, and prints each figure as `name = number`. Braces in an attribute of a testbench are escaped as `\{` and `\}`.
+
+## 2. Running a bench
+
+`signoff sim signoff/downconverter.toml BENCH --schematic --corner typical --at frf=6e8` runs one bench on the schematic and prints its figures and the rows they meet. The corners are typical, slow, slow_lowres and fast.
