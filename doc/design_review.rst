@@ -38,16 +38,19 @@ to the plan and the test or run that shows it.
      - Corner slow_lowres locked. Gain budgeted stage by stage at 0.3 and
        1.2 GHz. MP at GMP lets ZL rise to 300 ohm. Cm kept at its size
        because of area.
-     - Conversion bench at slow_lowres, 0.3 and 1.2 GHz, in the core at
-       schematic level and again on the extracted core in the layout of the
-       core
+     - Conversion bench at the four corners and frf, on the schematic:
+       8.90 dB worst (slow_lowres, 1.2 GHz). Again on the extracted core
+       in the layout of the core
    * - 2
      - M1 sized for gm + gmb = 1/Rs gives 76 ohm per side with its drain
        load, so V1/V0 is 4 instead of kappa
      - high
      - M1 widened or given more current until Re(Zin) = Rs at 0.6 GHz
        (gm + gmb of about 24 to 30 mS). kappa stays R1/Rs.
-     - .ac run of one half at 0.6 GHz printing Re(Zin) and V1/V0, in the
+     - The match bench prints Zin at 0.6 GHz, 59.4 - j13.6 ohm at typical
+       and 51 to 68 ohm in real part over the corners, so M1 is still short
+       of the match. V1/V0 is 4.49 at typical by hand from the operating
+       point (conversion bench's document, section 3). M1 is widened in the
        sizing study
    * - 3
      - Row-end dummy on a signal diffusion appears as an extra device in LVS
@@ -66,15 +69,18 @@ to the plan and the test or run that shows it.
      - The design is not weakened. switch_gate_open stays as a listed miss
        with this analysis. Binding row rf_feedthrough (at most -30 dB) added,
        with the entry switch_gate_open_feedthrough on the same patch.
-     - Conversion bench with the patch at all corners and frf, in the core at
-       schematic level. Fault entries in the layout of the core.
+     - Conversion bench with the patch at the four corners and frf, on the
+       schematic: gain 8.51 dB or more (listed miss), feedthrough -11.6 to
+       +1.5 dB (caught). The layout part of the patch and the fault entries
+       on the extracted core come with the layout of the core
    * - 5
      - Kappa and CG-width faults fail in one direction only
      - medium
      - Kappa patch cuts M3 to 30 % of its fingers. CG patch halves M1 alone
        and leaves its replica in hk_bias.
-     - Noise and match benches with each patch at the four corners, in the
-       core at schematic level. Fault entries in the layout of the core.
+     - Noise and match benches with each patch at the four corners, on the
+       schematic: each row fails at three corners and holds at fast. The
+       fault entries catch on the extracted core once the core is laid out
    * - 6
      - Volterra intercept 3 dB below the bench, with the gate coupling and
        gmb left out
@@ -98,20 +104,21 @@ to the plan and the test or run that shows it.
      - medium
      - Current budget taken from the trial. MP is in the baseline and its
        noise cost is budgeted.
-     - Supply bench at fast and operating point at slow and slow_lowres, in
-       the core at schematic level. supply_current on the extracted core in
-       the layout of the core.
+     - Supply bench at the four corners on the schematic: 9.38 mA worst
+       (fast). Operating point by `make study-operating-point`.
+       supply_current on the extracted core in the layout of the core
    * - 9
      - Noise figure above 5 dB at slow and slow_lowres before extraction once
        the fixes above were in (5.1 and 5.5 dB)
      - high
      - M2 widened to 240 um at about the same current, M1 to 160 um, MP
-       lengthened to 1 um (4.4 and 4.7 dB in the trial). Gain and noise are
+       lengthened to 1 um (4.4 and 4.7 dB in the trial), later set to
+       0.5 um by finding 10. Gain and noise are
        swept together for more margin. If analysis and three recorded
        attempts show the row out of reach, it is printed as unmet with its
        best figure.
-     - Noise bench at slow and slow_lowres on the schematic, in the sizing
-       study
+     - Noise bench at the four corners on the schematic: 4.64 dB worst
+       (slow_lowres), with MP at the sizes of finding 10
 
 2. Cases from a second reading
 ==============================

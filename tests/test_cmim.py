@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hokvane.layout import cells, cmim
+from hokvane.layout import cells, cmim, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "studies" / "cmim_capacitance.spice"
@@ -45,7 +45,7 @@ def arrays():
 @pytest.mark.parametrize("name, units", [("hk_cmim_array_2p", 4), ("hk_cmim_array_4p", 8)])
 def test_unit_count_and_size(arrays, name, units):
     cell, result = arrays[name]
-    plates = region(cell, cmim.MIM)
+    plates = region(cell, tech.MIM)
     assert result.units == units
     assert plates.count() == units
     for plate in plates.each():
@@ -72,30 +72,30 @@ def test_nominal_values(arrays):
 @pytest.mark.parametrize("name", ["hk_cmim_array_2p", "hk_cmim_array_4p"])
 def test_each_plate_net_is_one_polygon(arrays, name):
     cell, _ = arrays[name]
-    top = region(cell, cmim.TOPMETAL1)
-    bottom = region(cell, cmim.METAL5)
-    plates = region(cell, cmim.MIM)
+    top = region(cell, tech.TOPMETAL1)
+    bottom = region(cell, tech.METAL5)
+    plates = region(cell, tech.MIM)
     assert top.count() == 1
     assert bottom.count() == 1
-    assert (region(cell, cmim.VMIM) - top).is_empty()
+    assert (region(cell, tech.VMIM) - top).is_empty()
     assert (plates.sized(cmim.MIM_M5_ENC) - bottom).is_empty()
 
 
 @pytest.mark.parametrize("name", ["hk_cmim_array_2p", "hk_cmim_array_4p"])
 def test_ports_are_labelled_on_their_plates(arrays, name):
     cell, _ = arrays[name]
-    top = region(cell, cmim.TOPMETAL1)
-    bottom = region(cell, cmim.METAL5)
-    plus = texts(cell, cmim.TOPMETAL1TXT)
-    minus = texts(cell, cmim.METAL5TXT)
+    top = region(cell, tech.TOPMETAL1)
+    bottom = region(cell, tech.METAL5)
+    plus = texts(cell, tech.TOPMETAL1TXT)
+    minus = texts(cell, tech.METAL5TXT)
     assert [text for text, _ in plus] == ["PLUS"]
     assert [text for text, _ in minus] == ["MINUS"]
     assert top.interacting(db.Region(db.Box(plus[0][1], plus[0][1]).enlarged(1))).count() == 1
     at_minus = db.Region(db.Box(minus[0][1], minus[0][1]).enlarged(1))
     assert bottom.interacting(at_minus).count() == 1
-    assert region(cell, cmim.MIM).interacting(at_minus).is_empty()
-    assert not region(cell, cmim.TOPMETAL1PIN).is_empty()
-    assert not region(cell, cmim.METAL5PIN).is_empty()
+    assert region(cell, tech.MIM).interacting(at_minus).is_empty()
+    assert not region(cell, tech.TOPMETAL1PIN).is_empty()
+    assert not region(cell, tech.METAL5PIN).is_empty()
 
 
 # ------------------------------------------------------------------------------
@@ -123,7 +123,7 @@ def test_bad_arguments_raise(columns, rows, unit_w, unit_l):
 def test_units_at_the_limits_are_drawn(unit_w, unit_l):
     layout = cells.new_layout()
     cell, _ = cmim.cmim_array(layout, "edge", 1, 1, unit_w, unit_l)
-    plates = region(cell, cmim.MIM)
+    plates = region(cell, tech.MIM)
     assert plates.count() == 1
     assert plates.bbox().width() == unit_w
     assert plates.bbox().height() == unit_l

@@ -11,18 +11,19 @@ from .cells import ring_port
 MP_LENGTH = 500
 
 
+def _replicas(cell, kind, units, devices, length=tech.GATE_L):
+    """One row of diode-connected replicas in their ring."""
+    supply = "VSS" if kind == "nmos" else "VDD"
+    spec = ArraySpec(kind=kind, rows=[units], devices=devices, source=supply,
+                     ring_net=supply, length=length)
+    result = draw_array(cell, spec)
+    ring_port(cell, result, supply)
+    return result
+
+
 def cg_replica_array(cell):
     """CG replica, four fingers, diode-connected at VBCG."""
-    spec = ArraySpec(
-        kind="nmos",
-        rows=[["G", "G"]],
-        devices={"G": Device(gate="VBCG", drain="VBCG")},
-        source="VSS",
-        ring_net="VSS",
-    )
-    result = draw_array(cell, spec)
-    ring_port(cell, result, "VSS")
-    return result
+    return _replicas(cell, "nmos", ["G", "G"], {"G": Device(gate="VBCG", drain="VBCG")})
 
 
 def cs_replica_array(cell):
@@ -30,34 +31,17 @@ def cs_replica_array(cell):
 
     The mirror sinks a third of IBCS from the MP replica.
     """
-    spec = ArraySpec(
-        kind="nmos",
-        rows=[["A", "A", "B", "A"]],
-        devices={
-            "A": Device(gate="VBCS", drain="VBCS"),
-            "B": Device(gate="VBCS", drain="VBP"),
-        },
-        source="VSS",
-        ring_net="VSS",
-    )
-    result = draw_array(cell, spec)
-    ring_port(cell, result, "VSS")
-    return result
+    devices = {
+        "A": Device(gate="VBCS", drain="VBCS"),
+        "B": Device(gate="VBCS", drain="VBP"),
+    }
+    return _replicas(cell, "nmos", ["A", "A", "B", "A"], devices)
 
 
 def mp_replica_array(cell):
     """MP replica, four fingers of L = 0.5 um, diode-connected at VBP."""
-    spec = ArraySpec(
-        kind="pmos",
-        rows=[["P", "P"]],
-        devices={"P": Device(gate="VBP", drain="VBP")},
-        source="VDD",
-        ring_net="VDD",
-        length=MP_LENGTH,
-    )
-    result = draw_array(cell, spec)
-    ring_port(cell, result, "VDD")
-    return result
+    return _replicas(cell, "pmos", ["P", "P"], {"P": Device(gate="VBP", drain="VBP")},
+                     length=MP_LENGTH)
 
 
 # ------------------------------------------------------------------------------
@@ -111,7 +95,7 @@ def port_boxes(child):
     """Pin boxes of a cell by label, on any metal."""
     layout = child.layout()
     boxes = {}
-    for metal, (pin, text) in PIN_SHAPES.items():
+    for metal, (pin, text) in tech.PIN_LAYERS.items():
         pins = [shape.box for shape in child.shapes(layout.layer(*pin)).each() if shape.is_box()]
         for shape in child.shapes(layout.layer(*text)).each():
             point = shape.text.trans.disp
@@ -121,12 +105,6 @@ def port_boxes(child):
     return boxes
 
 
-PIN_SHAPES = {
-    tech.METAL1: ((8, 2), (8, 25)),
-    tech.METAL3: ((30, 2), (30, 25)),
-    tech.METAL5: ((67, 2), (67, 25)),
-    tech.TOPMETAL1: ((126, 2), (126, 25)),
-}
 
 
 def bus_y(net, base):

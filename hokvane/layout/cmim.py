@@ -9,24 +9,6 @@ import klayout.db as db
 from . import draw, tech
 
 # ------------------------------------------------------------------------------
-# GDS layers
-# ------------------------------------------------------------------------------
-
-MIM          = (36, 0)
-VMIM         = (129, 0)
-METAL5       = (67, 0)
-METAL5PIN    = (67, 2)
-METAL5TXT    = (67, 25)
-TOPMETAL1    = (126, 0)
-TOPMETAL1PIN = (126, 2)
-TOPMETAL1TXT = (126, 25)
-
-PIN_LAYERS = {
-    METAL5:    (METAL5PIN, METAL5TXT),
-    TOPMETAL1: (TOPMETAL1PIN, TOPMETAL1TXT),
-}
-
-# ------------------------------------------------------------------------------
 # Rules in nm (SG13G2 Layout Rules) and model values
 # ------------------------------------------------------------------------------
 
@@ -70,14 +52,6 @@ def unit_capacitance(unit_w, unit_l):
     return CA * w * l + CP * 2 * (w + l)
 
 
-def label(cell, metal, name, x0, y0, x1, y1):
-    pin, text = PIN_LAYERS[metal]
-    draw.box(cell, pin, x0, y0, x1, y1)
-    layout = cell.layout()
-    cell.shapes(layout.layer(*text)).insert(
-        db.Text(name, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
-
-
 def _check(columns, rows, unit_w, unit_l):
     for key, value in (("columns", columns), ("rows", rows)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
@@ -116,7 +90,7 @@ def cmim_array(layout, name, columns, rows, unit_w, unit_l):
 
     # bottom plates share one Metal5 sheet
     minus = (0, 0, width, height)
-    draw.box(cell, METAL5, *minus)
+    draw.box(cell, tech.METAL5, *minus)
 
     # The top plates are joined by one TopMetal1 sheet. It stays inside the
     # outer MIM edges (MIM.e) and fills the gaps between the unit plates,
@@ -124,17 +98,17 @@ def cmim_array(layout, name, columns, rows, unit_w, unit_l):
     plate = _unit_plate(unit).transformed(origin)
     plus = (plate.left, plate.bottom,
             (columns - 1) * pitch_x + plate.right, (rows - 1) * pitch_y + plate.top)
-    draw.box(cell, TOPMETAL1, *plus)
+    draw.box(cell, tech.TOPMETAL1, *plus)
 
     # ports, top plate first
-    label(cell, TOPMETAL1, "PLUS", *plus)
-    label(cell, METAL5, "MINUS", 0, 0, MIM_M5_ENC, height)
+    draw.port(cell, tech.TOPMETAL1, "PLUS", *plus)
+    draw.port(cell, tech.METAL5, "MINUS", 0, 0, MIM_M5_ENC, height)
     return cell, CmimArray(columns, rows, unit_w, unit_l, plus, minus)
 
 
 def _unit_plate(unit):
     layout = unit.layout()
-    region = db.Region(unit.begin_shapes_rec(layout.layer(*TOPMETAL1)))
+    region = db.Region(unit.begin_shapes_rec(layout.layer(*tech.TOPMETAL1)))
     if region.is_empty():
         raise RuntimeError("the kit's cmim PCell drew no TopMetal1 plate")
     return region.bbox()

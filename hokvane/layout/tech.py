@@ -36,8 +36,14 @@ METAL4PIN = (50, 2)
 METAL4TXT = (50, 25)
 VIA4      = (66, 0)
 METAL5    = (67, 0)
+METAL5PIN = (67, 2)
+METAL5TXT = (67, 25)
+MIM       = (36, 0)
+VMIM      = (129, 0)
 TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPMETAL1PIN = (126, 2)
+TOPMETAL1TXT = (126, 25)
 NWELL     = (31, 0)
 POLYRES   = (128, 0)
 EXTBLOCK  = (111, 0)
@@ -47,6 +53,8 @@ PIN_LAYERS = {
     METAL2: (METAL2PIN, METAL2TXT),
     METAL3: (METAL3PIN, METAL3TXT),
     METAL4: (METAL4PIN, METAL4TXT),
+    METAL5: (METAL5PIN, METAL5TXT),
+    TOPMETAL1: (TOPMETAL1PIN, TOPMETAL1TXT),
 }
 
 # ------------------------------------------------------------------------------
