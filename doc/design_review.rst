@@ -271,6 +271,17 @@ first changed the plan.
      - Two-tone bench at -45, -35, -30 and -25 dBm at typical (section 6
        of the two-tone bench's document)
 
+   * - 12
+     - ZL carries 1.92 mA at typical and 2.11 mA at fast in the core, more
+       than the 1.6 mA that hk_rppd_300 was drawn for. Its 2.0 um Metal1
+       buses, rated at 1 mA/um, would carry more than their rating at fast.
+     - medium
+     - Buses of hk_rppd_300 widened to 3.0 um. The density study feeds R1
+       and ZL with their currents at fast (1.33 and 2.11 mA), 28 % and 44 %
+       of the rppd rating.
+     - `make study-operating-point` and `make study-rppd`, and a test of
+       the bus width in tests/test_rppd.py
+
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um
 come from the operating point of the core. The operating point of the

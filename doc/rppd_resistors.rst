@@ -62,7 +62,7 @@ CELL.area_um2 figure of the signoff run in section 4.
      - 300 ohm
      - 2 in parallel, 2 x 4.37 um
      - 2
-     - 119.56 um2
+     - 141.68 um2
    * - hk_rppd_20k
      - Rb
      - 20 kohm
@@ -103,9 +103,10 @@ labelled on the left side of the ring.
 3. Layout and schematic
 =======================
 
-The generators are in hokvane.layout.rppd. hk_rppd_300 has a 2.0 um Metal1
-bus on each side, because ZL may carry 1.6 mA and Metal1 is rated at
-1 mA/um (SG13G2 Process Specification, section 2.15). The other ports have
+The generators are in hokvane.layout.rppd. hk_rppd_300 has a 3.0 um Metal1
+bus on each side, because ZL carries up to 2.11 mA in the core (fast corner,
+`make study-operating-point`) and Metal1 is rated at 1 mA/um (SG13G2 Process
+Specification, section 2.15). The other ports have
 0.8 um pads for a Via1 from above. Every segment in a row is 0.36 um from
 its neighbour, so the SalBlock of neighbours overlaps. A gap between 0.4 and
 0.82 um would leave a SalBlock notch below Sal.b.
@@ -152,7 +153,7 @@ of 10 um.
    * - hk_rppd_300
      - pass
      - pass, 4 devices
-     - 7.77 fF
+     - 8.22 fF
      - pass, 4 bodies
      - 4.96 um
    * - hk_rppd_20k
@@ -234,7 +235,8 @@ The kit rates rppd at 1.2 mA per um of width (IMRPPD, 11 years at 105 C,
 SG13G2 Process Specification, section 2.8). The PCell's Imax uses the same
 figure. benches/studies/rppd_density.spice drives the extracted cells at the
 slow corner (wcs, 85 C, 0.81 V) and the fast corner (bcs, -40 C, 0.99 V). R1
-and ZL are fed from VDD with their planned currents (1.2 and 1.6 mA). Rb and
+and ZL are fed from VDD with their largest currents in the core, 1.33 and
+2.11 mA at the fast corner of `make study-operating-point`. Rb and
 Rm carry almost no DC, so each is given the whole supply as a bound. The
 divider is driven from the VDD of the corner. The deck is the second one that
 ``make study-rppd`` runs.
@@ -250,14 +252,14 @@ hk_rppd_300, 1 um for the others).
      - slow
      - fast
      - Share of rating (worst)
-   * - R1, hk_rppd_300, 1.2 mA
-     - 0.300 mA/um
-     - 0.300 mA/um
-     - 25 %
-   * - ZL, hk_rppd_300, 1.6 mA
-     - 0.400 mA/um
-     - 0.400 mA/um
-     - 33 %
+   * - R1, hk_rppd_300, 1.33 mA
+     - 0.333 mA/um
+     - 0.333 mA/um
+     - 28 %
+   * - ZL, hk_rppd_300, 2.11 mA
+     - 0.528 mA/um
+     - 0.528 mA/um
+     - 44 %
    * - Rb, hk_rppd_20k, whole supply
      - 0.036 mA/um
      - 0.055 mA/um
@@ -273,12 +275,13 @@ hk_rppd_300, 1 um for the others).
 
 By hand, the divider draws 0.81 V over 33.3 kohm (24.3 uA) at the slow corner
 and 0.99 V over 26.8 kohm (36.9 uA) at the fast corner, as simulated. VCM is
-0.135 V and 0.165 V there. The currents are the planned ones. The density is
-measured again on the core's operating point when the benches exist.
+0.135 V and 0.165 V there. R1 and ZL are given the currents of the
+schematic's operating point, so the density is measured again on the
+extracted core.
 
 The heads and the Metal1 of hk_rppd_300 are checked by hand against the
 ratings of section 2.15 of the SG13G2 Process Specification. Each head of a
-2 um segment carries at most 0.8 mA through a contact bar that the PCell
-rates as 6 contacts of 0.3 mA (1.8 mA). Each 2.0 um Metal1 bus carries at
-most 1.6 mA against 2.0 mA. Via1 is rated at 0.4 mA, so the level above must
-land at least 4 Via1 on each bus of ZL.
+2 um segment carries at most 1.06 mA through a contact bar that the PCell
+rates as 6 contacts of 0.3 mA (1.8 mA). Each 3.0 um Metal1 bus carries at
+most 2.11 mA against 3.0 mA. Via1 is rated at 0.4 mA, so the level above must
+land at least 6 Via1 on each bus of ZL.

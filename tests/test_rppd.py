@@ -219,10 +219,10 @@ def test_resistor_width_takes_the_widest_port_in_either_order(ports):
     assert result.resistor_width == pytest.approx(2.0)
 
 def test_load_bus_is_wide_enough_for_its_current():
-    # 1.6 mA planned in ZL, Metal1 rated 1 mA/um
+    # ZL carries up to 2.11 mA in the core (fast), Metal1 rated 1 mA/um
     _, _, result = build("hk_rppd_300")
     for x0, y0, x1, y1 in (result.ports["PLUS"], result.ports["MINUS"]):
-        assert (y1 - y0) / 1000 >= 1.6
+        assert (y1 - y0) / 1000 >= 2.11
 
 # ------------------------------------------------------------------------------
 # Bad arguments

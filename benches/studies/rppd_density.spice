@@ -14,11 +14,11 @@
 .include ../extracted/hk_rppd_20k.spice
 .include ../extracted/hk_rppd_10k.spice
 .include ../extracted/hk_rppd_divider.spice
-.param vdd=0.9 ir1=1.2m izl=1.6m
+.param vdd=0.9 ir1=1.33m izl=2.11m
 
 vdd vdd 0 {vdd}
 
-* R1 and ZL, each from VDD into its planned current
+* R1 and ZL, each from VDD into its largest current in the core (fast)
 vr1 vdd r1p 0
 xr1 r1p r1m 0 hk_rppd_300
 ir1 r1m 0 {ir1}

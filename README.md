@@ -53,7 +53,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 | hk_switch_quad   | four transmission gates, NMOS 10 and PMOS 20 fingers each, shared diffusion   | XP XN IFP IFN LOP LON VDD VSS  | 338 um2   |
 | hk_cmim_array_2p | 2 x 2 units, 2.0 pF                                                           | PLUS MINUS                     | 1460 um2  |
 | hk_cmim_array_4p | 4 x 2 units, 4.0 pF                                                           | PLUS MINUS                     | 2897 um2  |
-| hk_rppd_300      | two 2 um segments in parallel, 300 ohm (R1 and ZL)                            | PLUS MINUS VSS                 | 120 um2   |
+| hk_rppd_300      | two 2 um segments in parallel, 300 ohm (R1 and ZL)                            | PLUS MINUS VSS                 | 142 um2   |
 | hk_rppd_20k      | four 5 kohm units in series (Rb)                                              | PLUS MINUS VSS                 | 221 um2   |
 | hk_rppd_10k      | two 5 kohm units in series (Rm)                                               | PLUS MINUS VSS                 | 160 um2   |
 | hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
