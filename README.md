@@ -26,6 +26,7 @@ The project needs the tools below. The EDA tools and the kit are taken from the 
 | Magic and Netgen     | extraction and LVS, called by signoff                             |
 | ngspice 45           | simulation                                                        |
 | Python 3.11, pytest  | tests                                                             |
+| python3 with NumPy   | post-processing of the two-tone bench, which signoff runs          |
 
 The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. CACE, which the plan names for the characterisation sweeps of the datasheet, is not installed or run yet, because the datasheet is not written yet. No package that the project asked for was refused.
 
