@@ -50,7 +50,6 @@ def mp_replica_array(cell):
 
 BUS_WIDTH  = 1000
 BUS_PITCH  = 2000
-TAP_WIDTH  = 400
 CAP_GAP    = 2000
 DEVICE_GAP = 2000
 PAD_HEIGHT = 2000
@@ -82,15 +81,6 @@ def stack(cell, box, low, high):
         cuts(cell, VIAS[level - 1], box)
 
 
-def place(cell, child, x, y):
-    """Places a flattened copy of child with its box corner at (x, y)."""
-    box = child.bbox()
-    shift = db.Trans(x - box.left, y - box.bottom)
-    instance = cell.insert(db.CellInstArray(child.cell_index(), shift))
-    instance.flatten()
-    return shift
-
-
 def port_boxes(child):
     """Pin boxes of a cell by label, on any metal."""
     layout = child.layout()
@@ -103,8 +93,6 @@ def port_boxes(child):
                 if box.contains(db.Point(point.x, point.y)):
                     boxes.setdefault(shape.text.string, []).append((metal, box))
     return boxes
-
-
 
 
 def bus_y(net, base):
@@ -131,7 +119,7 @@ def place_array(cell, drawer, x, y):
     layout = cell.layout()
     child = layout.create_cell(f"{cell.name}_{drawer.__name__}")
     result = drawer(child)
-    shift = place(cell, child, x, y)
+    shift = draw.place(cell, child, x, y)
     layout.delete_cell(child.cell_index())
     ring = result.inner
     ring_box = db.Box(ring[0] - guard.RING_WIDTH, ring[1] - guard.RING_WIDTH,
@@ -212,8 +200,7 @@ def hk_bias(layout, name="hk_bias"):
         stack(cell, (box.left, box.bottom, box.right, box.top), 1, 3)
         rise(cell, box.left, box.right, box.bottom, net, base)
     ring = divider_ports["VSS"][0]
-    stack(cell, (ring.left, ring.top - 1200, ring.right, ring.top), 1, 3)
-    rise(cell, ring.left, ring.right, ring.top - 1200, "VSS", base)
+    ring_tap(cell, (ring.left, ring.bottom, ring.right, ring.top), "VSS", base)
 
     # bypass row over everything
     cap_y = 0

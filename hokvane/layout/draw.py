@@ -61,3 +61,12 @@ def port(cell, metal, name, x0, y0, x1, y1):
     layout = cell.layout()
     label = db.Text(name, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
     cell.shapes(layout.layer(*text)).insert(label)
+
+
+def place(cell, child, x, y):
+    """Places a flattened copy of child with its box corner at (x, y)."""
+    box = child.bbox()
+    shift = db.Trans(x - box.left, y - box.bottom)
+    instance = cell.insert(db.CellInstArray(child.cell_index(), shift))
+    instance.flatten()
+    return shift

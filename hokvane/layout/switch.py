@@ -2,8 +2,6 @@
 # switch.py    NMOS-PMOS switch quad of the ring mixer
 # ------------------------------------------------------------------------------
 
-import klayout.db as db
-
 from . import draw, tech
 from .array import ArraySpec, Device, draw_array
 from .guard import RING_WIDTH
@@ -99,10 +97,7 @@ def hk_switch_quad(layout, nmos_fingers=10, pmos_fingers=20, nmos_rows=2, pmos_r
 
     # PMOS array above the NMOS ring, its NWell clear of the ptap ring
     nmos_top = nmos.inner[3] + RING_WIDTH
-    pmos_bottom = pmos.inner[1] - RING_WIDTH - tech.NWELL_NTAP_ENC
-    shift = nmos_top + ARRAY_GAP - pmos_bottom
-    instance = cell.insert(db.CellInstArray(pmos_cell.cell_index(), db.Trans(0, shift)))
-    instance.flatten()
+    shift = draw.place(cell, pmos_cell, pmos_cell.bbox().left, nmos_top + ARRAY_GAP).disp.y
     layout.delete_cell(pmos_cell.cell_index())
 
     # spines run through both arrays
