@@ -28,8 +28,9 @@ netlists: $(XSCHEM_NETLISTS)
 
 # HOME is pointed at a private folder under build/, because xschem needs a writable
 # $HOME/.xschem. The log is searched for errors, because xschem exits 0 after a
-# missing symbol or a failed Tcl script.
-$(XSCHEM_OUT)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_RC)
+# missing symbol or a failed Tcl script. A netlist holds a copy of every cell
+# below it, so it depends on every schematic.
+$(XSCHEM_OUT)/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch xschem/*.sym) $(XSCHEM_RC)
 	@echo "XSCHEM $< -> $@"
 	@rm -rf $(XSCHEM_WORK)/$* $@ && mkdir -p $(XSCHEM_WORK)/$*/home/.xschem $(@D)
 	@w=$(abspath $(XSCHEM_WORK)/$*); tmp=$$w/$*.spice; log=$$w/xschem.log; \
