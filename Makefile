@@ -14,7 +14,8 @@ SOURCES  := $(wildcard hokvane/*.py hokvane/layout/*.py)
 include xschem/netlist.mk
 include benches/bench.mk
 
-.PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point
+.PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
+        test-volterra study-volterra
 
 all: views signoff
 
@@ -85,3 +86,27 @@ study-operating-point: netlists
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "oppoint"\ndeck = "benches/studies/operating_point.spice"\n' \
 	  > build/studies/oppoint.toml
 	$(SIGNOFF) sim build/studies/oppoint.toml oppoint --schematic
+
+# ------------------------------------------------------------------------------
+# Volterra model
+# ------------------------------------------------------------------------------
+
+VOLTERRA_CONFIG := build/studies/volterra.toml
+VOLTERRA_OUT    := build/studies/volterra
+VOLTERRA_BENCH  := build/studies/volterra_bench
+VOLTERRA_IBCS   := 40u,53.34u,71.13u,80u,87u,94.85u,103u,112u,126.49u,150u,168.68u,224.94u,300u
+
+test-volterra:
+	$(PYTHON) -m pytest -q tests/test_volterra.py
+
+# the sweep deck runs in a configuration of its own, so it is no row of the core
+$(VOLTERRA_CONFIG): $(CONFIG)
+	mkdir -p $(@D)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "volterra"\ndeck = "build/benches/volterra.spice"\npost = "python3 -m hokvane.volterra --table"\n' > $@
+
+# model at typical and slow, then the two-tone bench at the same CS biases
+study-volterra: netlists benches $(VOLTERRA_CONFIG)
+	$(SIGNOFF) sim $(VOLTERRA_CONFIG) volterra --schematic --corner typical,slow --out $(VOLTERRA_OUT)
+	$(SIGNOFF) sim $(CONFIG) twotone --schematic --samples 0 --corner typical,slow \
+	  --at ibcs=$(VOLTERRA_IBCS) --out $(VOLTERRA_BENCH)
+	$(PYTHON) -m hokvane.volterra.compare $(VOLTERRA_OUT)/spec/volterra $(VOLTERRA_BENCH)/spec/twotone
