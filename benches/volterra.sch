@@ -69,13 +69,13 @@ vc2g c2g 0 0.55
 xc3 c3d 0 c3g 0 hk_cs_pair
 vc3d c3d 0 0.3
 vc3g c3g 0 0.55
-xcp cpd cpg cps cps sg13_lv_pmos w=192u l=0.5u ng=96 m=1
+xcp cpd cpg cps cps sg13_lv_pmos w=288u l=0.5u ng=144 m=1
 vcpd cpd 0 0.3
 vcpg cpg 0 0.3
 vcps cps 0 0.9
 
 .option rshunt=1e12
-.param frf=6e8 spacing=1e6 ibcg=60u ibcs=150u ibcs_low=40u ibcs_high=400u bias_points=21
+.param frf=6e8 spacing=1e6 ibcg=60u ibcs=120u ibcs_low=20u ibcs_high=400u bias_points=21
 .param half_window=0.025 grid_step=0.0025 perturb=1 delta_vt=1m
 .csparam frf=\{frf\}
 .csparam spacing=\{spacing\}

@@ -46,9 +46,9 @@ def test_cg_device_refuses_partial_rows():
 def test_cs_pair_gate_count():
     layout = cells.new_layout()
     cell, result = cells.hk_cs_pair(layout)
-    assert result.fingers == {"G2": 120, "G3": 20}
+    assert result.fingers == {"G2": 144, "G3": 24}
     assert result.off_dummies == 0
-    assert gates(cell).count() == 150
+    assert gates(cell).count() == 180
 
 
 # ------------------------------------------------------------------------------

@@ -48,8 +48,8 @@ C {lab_pin.sym} 830 -250 0 0 {name=l23 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 750 -190 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MP
 l=0.5u
-w=192u
-ng=96
+w=288u
+ng=144
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -2,7 +2,7 @@
 xdut RFP RFN LOP LON IBCG IBCS IFP IFN VCM VDD 0 hk_downconverter
 vdd vdd 0 {vdd}
 ibcg vdd ibcg 60u
-ibcs vdd ibcs 150u
+ibcs vdd ibcs 120u
 rsp rfp 0 1m
 rsn rfn 0 1m
 vlop lop 0 {vdd}
@@ -31,6 +31,8 @@ let gds_m3 = @n.xdut.x1.x7.xmm3.nsg13_lv_nmos[gds]
 let id_mp  = @n.xdut.x1.xmmp.nsg13_lv_pmos[ids]
 let gm_mp  = @n.xdut.x1.xmmp.nsg13_lv_pmos[gm]
 let gds_mp = @n.xdut.x1.xmmp.nsg13_lv_pmos[gds]
-print gmp v1 vbcs vbcg vbp id_m1 gm_m1 gmb_m1 gds_m1 id_m2 gm_m2 gds_m2 id_m3 gm_m3 gds_m3 id_mp gm_mp gds_mp
+let vds_mn3  = @n.xdut.x8.xmmn3.nsg13_lv_nmos[vds]
+let vdss_mn3 = @n.xdut.x8.xmmn3.nsg13_lv_nmos[vdss]
+print gmp v1 vbcs vbcg vbp vds_mn3 vdss_mn3 id_m1 gm_m1 gmb_m1 gds_m1 id_m2 gm_m2 gds_m2 id_m3 gm_m3 gds_m3 id_mp gm_mp gds_mp
 .endc
 .end

@@ -77,7 +77,7 @@ def hk_cg_device(layout, fingers=80, rows=4, name="hk_cg_device"):
 # hk_cs_pair
 # ------------------------------------------------------------------------------
 
-def hk_cs_pair(layout, kind="nmos", ratio=6, units=10, rows=5, name="hk_cs_pair",
+def hk_cs_pair(layout, kind="nmos", ratio=6, units=12, rows=6, name="hk_cs_pair",
                nets=None):
     """Ratioed common-source pair M2:M3 = ratio:1 in two-finger units."""
     nets = nets or {"drain": "D", "gate_a": "G2", "gate_b": "G3",
