@@ -15,7 +15,7 @@ include xschem/netlist.mk
 include benches/bench.mk
 
 .PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
-        test-volterra study-volterra
+        test-volterra study-volterra study-volterra-plot study-volterra-shift
 
 all: views signoff
 
@@ -94,7 +94,8 @@ study-operating-point: netlists
 VOLTERRA_CONFIG := build/studies/volterra.toml
 VOLTERRA_OUT    := build/studies/volterra
 VOLTERRA_BENCH  := build/studies/volterra_bench
-VOLTERRA_IBCS   := 40u,53.34u,71.13u,80u,87u,94.85u,103u,112u,126.49u,150u,168.68u,224.94u,300u
+VOLTERRA_JOBS   ?= 2
+VOLTERRA_IBCS   := 25u,40u,53.34u,71.13u,80u,87u,94.85u,103u,112u,120u,126.49u,150u,168.68u,224.94u,300u,330u
 
 test-volterra:
 	$(PYTHON) -m pytest -q tests/test_volterra.py
@@ -106,7 +107,30 @@ $(VOLTERRA_CONFIG): $(CONFIG)
 
 # model at typical and slow, then the two-tone bench at the same CS biases
 study-volterra: netlists benches $(VOLTERRA_CONFIG)
-	$(SIGNOFF) sim $(VOLTERRA_CONFIG) volterra --schematic --corner typical,slow --out $(VOLTERRA_OUT)
-	$(SIGNOFF) sim $(CONFIG) twotone --schematic --samples 0 --corner typical,slow \
+	$(SIGNOFF) sim $(VOLTERRA_CONFIG) volterra --schematic --corner typical,slow -j $(VOLTERRA_JOBS) --out $(VOLTERRA_OUT)
+	$(SIGNOFF) sim $(CONFIG) twotone --schematic --samples 0 --corner typical,slow -j $(VOLTERRA_JOBS) \
 	  --at ibcs=$(VOLTERRA_IBCS) --out $(VOLTERRA_BENCH)
 	$(PYTHON) -m hokvane.volterra.compare $(VOLTERRA_OUT)/spec/volterra $(VOLTERRA_BENCH)/spec/twotone
+
+# the plot of the study's document, which needs matplotlib
+study-volterra-plot:
+	$(PYTHON) -m hokvane.volterra.compare $(VOLTERRA_OUT)/spec/volterra $(VOLTERRA_BENCH)/spec/twotone \
+	  --plot doc/volterra_iip3.png
+
+# the two-tone bench at slow with one threshold moved by -1, 0 and +1 Pelgrom
+# sigma (mn2 3.12 mV, mn3 5.41 mV, from the kit's mismatch library), to confirm
+# the model's sensitivities; the shift lines go in front of the deck's control block
+VOLTERRA_SHIFT := build/studies/volterra_shift
+build/studies/twotone_shift.spice: build/benches/twotone.spice benches/studies/threshold_shift.spice
+	mkdir -p $(@D)
+	awk '/^\.control$$/ && !done { while ((getline line < "benches/studies/threshold_shift.spice") > 0) print line; done = 1 } { print }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+study-volterra-shift: benches build/studies/twotone_shift.spice
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "twotone_shift"\ndeck = "build/studies/twotone_shift.spice"\npost = "python3 -m hokvane.bench.twotone"\n' \
+	  > build/studies/twotone_shift.toml
+	$(SIGNOFF) sim build/studies/twotone_shift.toml twotone_shift --schematic --samples 0 --corner slow \
+	  -j $(VOLTERRA_JOBS) --at device=1 --at dvt=-3.12m,0,3.12m --out $(VOLTERRA_SHIFT)/mn2
+	$(SIGNOFF) sim build/studies/twotone_shift.toml twotone_shift --schematic --samples 0 --corner slow \
+	  -j $(VOLTERRA_JOBS) --at device=2 --at dvt=-5.41m,5.41m --out $(VOLTERRA_SHIFT)/mn3

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hokvane.volterra import ModelError, device, run
+from hokvane.volterra import ModelError, compare, device, run
 from hokvane.volterra.device import Taylor, fit, terms
 from hokvane.volterra.kernels import (
     RS, ZOUT_HALF, ZOUT_PORT, Admittances, Half, Kernels, Network, iip3_dbm, two_tone,
@@ -429,16 +429,28 @@ def test_sigma_from_a_garbled_library_fails(tmp_path):
         run.pelgrom_sigma("nmos", 12e-6, 0.13e-6, pdk_root=tmp_path)
 
 
-def test_common_mode_drive_that_moves_v0_fails(tmp_path):
-    folder = write_run(tmp_path)
+def move_v0(folder, ratio):
+    """Every common-mode line gets V0 at ratio times the size of V1."""
     path = folder / "volterra_acc_nominal.txt"
     lines = path.read_text().splitlines()
-    fields = lines[1].split()
-    fields[3] = "1.0e-3"
-    lines[1] = " " + " ".join(fields)
+    for index in range(1, len(lines), 2):
+        fields = lines[index].split()
+        fields[3] = f"{ratio * math.hypot(float(fields[5]), float(fields[6])):.15e}"
+        lines[index] = " " + " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
+
+
+def test_common_mode_drive_that_moves_v0_just_past_the_limit_fails(tmp_path):
+    folder = write_run(tmp_path)
+    move_v0(folder, 1.01 * run.EVEN_V0_LIMIT)
     with pytest.raises(ModelError, match="V0 moves"):
         load(folder)
+
+
+def test_common_mode_drive_that_moves_v0_just_inside_the_limit_is_read(tmp_path):
+    folder = write_run(tmp_path)
+    move_v0(folder, 0.99 * run.EVEN_V0_LIMIT)
+    assert math.isfinite(load(folder).figures["iip3_dbm"])
 
 
 def test_missing_common_mode_file_fails(tmp_path):
@@ -446,3 +458,79 @@ def test_missing_common_mode_file_fails(tmp_path):
     (folder / "volterra_acc_nominal.txt").unlink()
     with pytest.raises(ModelError, match="volterra_acc_nominal.txt: missing"):
         load(folder)
+
+# ------------------------------------------------------------------------------
+# Comparison with the two-tone bench
+# ------------------------------------------------------------------------------
+
+
+def write_bench_run(folder, corner, ibcs_ua, vbcs, iip3, printed=True):
+    run_folder = folder / f"{corner}_frf_6e+08_ibcs_{ibcs_ua:g}u"
+    run_folder.mkdir(parents=True)
+    (run_folder / "post.log").write_text(f"iip3_dbm = {iip3}\n")
+    log = "Circuit: twotone\n" + (f"vbcs_v = {vbcs}\n" if printed else "")
+    (run_folder / "run.log").write_text(log)
+
+
+def test_bench_points_sorted_by_bias(tmp_path):
+    write_bench_run(tmp_path, "slow", 150, 0.56, -5.0)
+    write_bench_run(tmp_path, "slow", 40, 0.47, -2.0)
+    write_bench_run(tmp_path, "typical", 40, 0.46, -1.0)
+    points = compare.bench_points(tmp_path, "slow")
+    assert [round(ibcs * 1e6) for ibcs, _, _ in points] == [40, 150]
+    assert points[0][1:] == (0.47, -2.0)
+
+
+def test_bench_run_without_printed_bias_fails(tmp_path):
+    write_bench_run(tmp_path, "slow", 120, 0.54, -3.0, printed=False)
+    with pytest.raises(ModelError, match="vbcs_v"):
+        compare.bench_points(tmp_path, "slow")
+
+
+def test_bench_run_with_garbled_figure_fails(tmp_path):
+    write_bench_run(tmp_path, "slow", 120, 0.54, "nan-ish")
+    with pytest.raises(ModelError):
+        compare.bench_points(tmp_path, "slow")
+
+
+def test_bench_without_runs_at_the_corner_fails(tmp_path):
+    write_bench_run(tmp_path, "typical", 120, 0.54, -3.0)
+    with pytest.raises(ModelError, match="no two-tone runs"):
+        compare.bench_points(tmp_path, "slow")
+
+
+def comparison_row(model_best, bench_best, model_iip3, bench_iip3):
+    return {"vbcs": 0.54, "model_best_vbcs": model_best, "bench_best_vbcs": bench_best,
+            "model_iip3": model_iip3, "bench_iip3": bench_iip3}
+
+
+@pytest.mark.parametrize("model_best, bench_best", [(0.5201, 0.5000), (0.5000, 0.5201)])
+def test_bias_just_past_the_aim_is_a_miss_in_either_sense(model_best, bench_best):
+    lines = compare.report({"slow": comparison_row(model_best, bench_best, -3.0, -3.0)})
+    assert any(line.startswith("miss: slow: best VBCS") for line in lines)
+
+
+def test_bias_just_inside_the_aim_is_no_miss():
+    lines = compare.report({"slow": comparison_row(0.5199, 0.5000, -3.0, -3.0)})
+    assert lines[-1] == "every comparison within its aim"
+
+
+@pytest.mark.parametrize("model_iip3, bench_iip3", [(-3.0, -4.01), (-4.01, -3.0)])
+def test_iip3_just_past_the_aim_is_a_miss_in_either_sense(model_iip3, bench_iip3):
+    lines = compare.report({"typical": comparison_row(0.52, 0.52, model_iip3, bench_iip3)})
+    assert any(line.startswith("miss: typical: IIP3") for line in lines)
+
+
+def test_iip3_just_inside_the_aim_is_no_miss():
+    lines = compare.report({"typical": comparison_row(0.52, 0.52, -3.0, -3.99)})
+    assert lines[-1] == "every comparison within its aim"
+
+
+def test_comparison_without_a_run_at_the_present_bias_fails(tmp_path, monkeypatch):
+    for corner in compare.CORNERS:
+        for ibcs, vbcs, iip3 in ((40, 0.47, -6.0), (80, 0.50, -2.0), (150, 0.56, -5.0)):
+            write_bench_run(tmp_path / "bench", corner, ibcs, vbcs, iip3)
+    model = ({"vbcs_v": 0.54, "best_vbcs_v": 0.52, "iip3_model_dbm": -3.0}, [], {})
+    monkeypatch.setattr(compare, "model_points", lambda folder: model)
+    with pytest.raises(ModelError, match="no single two-tone run at 120 uA"):
+        compare.compare(tmp_path / "model", tmp_path / "bench")

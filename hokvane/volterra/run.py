@@ -42,6 +42,7 @@ DEVICES = {
 
 MIN_BIAS_POINTS = 5          # a best bias needs neighbours on both sides
 FIT_TOLERANCE   = 0.01       # fitted gm and gds against the simulator's, relative
+EVEN_V0_LIMIT   = 1e-3       # V0 against V1 under the common-mode drive
 HALF_EMF        = 1 / math.sqrt(2)   # EMF of one half for 1 V at the port, through the balun
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
@@ -186,7 +187,10 @@ def network_from_ac(folder, op, tag, devices):
     even = {}
     for index, frequency in enumerate(table["frequency"].real):
         v0, v1, gm = table["v0"][index], table["v1"][index], table["gm"][index]
-        if not abs(v0) <= 1e-6 * abs(v1):
+        # A threshold moved in half P alone unbalances the halves, and V0 then
+        # moves by about 1e-4 of V1. The model drops that A2, which is under 2 %
+        # of the path through X2 at the limit.
+        if not abs(v0) <= EVEN_V0_LIMIT * abs(v1):
             raise ModelError(f"{tag}: V0 moves by {abs(v0):.3g} V against {abs(v1):.3g} V at V1 "
                              f"under a common-mode drive at {frequency:.6g} Hz")
         drain = op["gm_m1"] * table["vg"][index] + a_m1 * v0 + b_m1 * v1
