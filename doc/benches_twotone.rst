@@ -36,7 +36,7 @@ and any of them can be set with ``--at``.
      - -30
      - available power of each tone at the port, in dBm
    * - ibcg, ibcs
-     - 60u, 150u
+     - 60u, 120u
      - bias reference currents
 
 The transient runs with a fixed step of 1/(160 (frf + 1 MHz)), which is
@@ -94,7 +94,7 @@ values at GMP-GMN.
      - Definition
    * - iip3_dbm
      - dBm
-     - lower of iip3_lower_dbm and iip3_upper_dbm, judged by the iip3 and iip3_mismatch rows
+     - lower of iip3_lower_dbm and iip3_upper_dbm, judged by the rows iip3, iip3_mismatch and iip3_mismatch_slow
    * - iip3_lower_dbm
      - dBm
      - intercept from the IM3 line at 2 f1 - f2 and the tone at f1
@@ -110,6 +110,12 @@ values at GMP-GMN.
    * - floor_uv
      - uV
      - RMS amplitude of the quiet lines of section 3
+
+The deck itself prints vbcs_v, the CS gate bias (net IBCS) at the first
+kept time point, just before 300 ns. The net is the bypassed diode node of
+the CS replica, so it holds its operating point there (0.53771 V at typical
+against 0.53768 V from the operating point of the Volterra study deck). The
+Volterra study reads it from each run of a sweep of IBCS.
 
 3. Input checks
 ===============
@@ -225,41 +231,48 @@ The results per corner are given below.
      - im3_lower_uv
      - im3_upper_uv
    * - typical
-     - -3.45
-     - -3.45
-     - -2.14
-     - 79.39
-     - 79.37
-     - 175.8
-     - 129.8
+     - 0.47
+     - 0.47
+     - 6.47
+     - 78.87
+     - 78.86
+     - 70.9
+     - 17.8
    * - slow
-     - -7.64
-     - -7.64
-     - -7.26
-     - 72.91
-     - 72.89
-     - 423.5
-     - 388.1
+     - -3.14
+     - -3.14
+     - -0.18
+     - 75.26
+     - 75.27
+     - 155.0
+     - 78.4
    * - slow_lowres
-     - -3.20
-     - -3.20
-     - -2.02
-     - 67.01
-     - 67.00
-     - 139.9
-     - 106.6
+     - 0.67
+     - 0.67
+     - 5.55
+     - 67.05
+     - 67.05
+     - 57.5
+     - 18.7
    * - fast
-     - -0.05
-     - -0.05
-     - 2.22
-     - 84.40
-     - 84.37
-     - 85.4
-     - 50.6
+     - 3.18
+     - 3.18
+     - 9.54
+     - 82.76
+     - 82.73
+     - 39.8
+     - 9.2
 
 The lower side is the worse one at every corner. The slow corner meets the
-row by 0.36 dB. The mismatch run (``--corner typical --at frf=6e8``, 10 samples) gave iip3_dbm from -5.05
-to -1.60 dBm. One run takes 64 s to 66 s on one core at every corner.
+row by 4.86 dB. The mismatch runs of the rows iip3_mismatch (typical) and
+iip3_mismatch_slow (slow), 10 samples each, gave iip3_dbm from -1.09 to
+2.01 dBm and from -5.10 to -0.68 dBm. These figures are those of the present
+sizes (M2:M3 = 144:24 fingers, MP 144 fingers, IBCS = 120 uA), from the run
+of every bench at the four corners in the Volterra study's document,
+section 7. Before the study (M2:M3 = 120:20, MP 96 fingers, IBCS = 150 uA)
+the bench gave -3.45, -7.64, -3.20 and -0.05 dBm at typical, slow,
+slow_lowres and fast. One run takes 64 s to 66 s on one core at every
+corner.
 
 6. Slope check
 ==============

@@ -39,7 +39,8 @@ to the plan and the test or run that shows it.
        1.2 GHz. MP at GMP lets ZL rise to 300 ohm. Cm kept at its size
        because of area.
      - Conversion bench at the four corners and frf, on the schematic:
-       8.90 dB worst (slow_lowres, 1.2 GHz). Again on the extracted core
+       8.71 dB worst (slow_lowres, 1.2 GHz) with the sizes of finding 13
+       (8.90 dB before). Again on the extracted core
        in the layout of the core
    * - 2
      - M1 sized for gm + gmb = 1/Rs gives 76 ohm per side with its drain
@@ -47,8 +48,9 @@ to the plan and the test or run that shows it.
      - high
      - M1 widened or given more current until Re(Zin) = Rs at 0.6 GHz
        (gm + gmb of about 24 to 30 mS). kappa stays R1/Rs.
-     - The match bench prints Zin at 0.6 GHz, 59.4 - j13.6 ohm at typical
-       and 51 to 68 ohm in real part over the corners, so M1 is still short
+     - The match bench prints Zin at 0.6 GHz, 58.2 - j14.6 ohm at typical
+       and 50 to 66 ohm in real part over the corners with the sizes of
+       finding 13 (59.4 - j13.6 ohm at typical before), so M1 is still short
        of the match. V1/V0 is 4.49 at typical by hand from the operating
        point (conversion bench's document, section 3). M1 is widened in the
        sizing study
@@ -70,17 +72,23 @@ to the plan and the test or run that shows it.
        with this analysis. Binding row rf_feedthrough (at most -30 dB) added,
        with the entry switch_gate_open_feedthrough on the same patch.
      - Conversion bench with the patch at the four corners and frf, on the
-       schematic: gain 8.51 dB or more (listed miss), feedthrough -11.6 to
-       +1.5 dB (caught). The layout part of the patch and the fault entries
-       on the extracted core come with the layout of the core
+       schematic, with the sizes of finding 13: gain 8.35 dB or more
+       (listed miss), feedthrough -11.5 to +1.4 dB (caught). The faults
+       check of the signoff run catches switch_gate_open_feedthrough on the
+       schematic. The layout part of the patch and the fault entries on the
+       extracted core come with the layout of the core
    * - 5
      - Kappa and CG-width faults fail in one direction only
      - medium
-     - Kappa patch cuts M3 to 30 % of its fingers. CG patch halves M1 alone
-       and leaves its replica in hk_bias.
+     - Kappa patch cuts M3 to 25 % of its fingers (6 of 24 with the sizes
+       of finding 13). CG patch halves M1 alone and leaves its replica in
+       hk_bias.
      - Noise and match benches with each patch at the four corners, on the
-       schematic: each row fails at three corners and holds at fast. The
-       fault entries catch on the extracted core once the core is laid out
+       schematic, with the sizes of finding 13: the noise figure fails at
+       all four corners (5.02 to 6.49 dB), S11 at three and holds at fast
+       (-10.36 dB). The faults check of the signoff run catches both
+       entries on the schematic, and on the extracted core once the core is
+       laid out
    * - 6
      - Volterra intercept 3 dB below the bench, with the gate coupling and
        gmb left out
@@ -89,8 +97,10 @@ to the plan and the test or run that shows it.
        frequency a kernel carries. M1 derivatives taken in V0 with gate and
        bulk held.
      - Unit case with K1 = 1 and K3 = -1/3 (10 dBm for one half, 13 dBm at
-       the port) and a comparison with the two-tone bench within 1 dB at one
-       bias, in the Volterra study
+       the port) in tests/test_volterra.py. Comparison with the two-tone
+       bench at the present bias in the Volterra study's document, section
+       5: within 1 dB at typical (+0.17 dB), 1.51 dB off at slow (a listed
+       miss of the aim, from charge nonlinearity that the model leaves out)
    * - 7
      - Guard-ring check blind to an rppd without its ring
      - medium
@@ -104,8 +114,8 @@ to the plan and the test or run that shows it.
      - medium
      - Current budget taken from the trial. MP is in the baseline and its
        noise cost is budgeted.
-     - Supply bench at the four corners on the schematic: 9.38 mA worst
-       (fast). Operating point by `make study-operating-point`.
+     - Supply bench at the four corners on the schematic: 9.41 mA worst
+       (fast) with the sizes of finding 13 (9.38 mA before). Operating point by `make study-operating-point`.
        supply_current on the extracted core in the layout of the core
    * - 9
      - Noise figure above 5 dB at slow and slow_lowres before extraction once
@@ -117,8 +127,9 @@ to the plan and the test or run that shows it.
        swept together for more margin. If analysis and three recorded
        attempts show the row out of reach, it is printed as unmet with its
        best figure.
-     - Noise bench at the four corners on the schematic: 4.64 dB worst
-       (slow_lowres), with MP at the sizes of finding 10
+     - Noise bench at the four corners on the schematic: 4.68 dB worst
+       (slow_lowres) with the sizes of finding 13 (4.64 dB with those of
+       finding 10)
 
 2. Cases from a second reading
 ==============================
@@ -195,9 +206,11 @@ matched to 50 ohm and R1 = 300 ohm.
 
 The difference moves the predicted CS gate bias of best IIP3. The comparison
 with equation (13) is derived with the same split of source impedances. The
-Volterra model is not built yet, so the rule is recorded for the Volterra
-study and the fault volterra_common_mode_source is listed as open in
-signoff/pending.
+Volterra model (hokvane.volterra) solves its second-order kernels behind the
+0 ohm common-mode source, with the common-mode network of the core taken from
+an AC run that drives the CG gate bias. The test of A2 = 0 at V0 in
+tests/test_volterra.py and the fault volterra_common_mode_source, which puts
+Rs back under the second-order currents, cover the rule.
 
 3. Operating-point run
 ======================
@@ -228,8 +241,8 @@ the phase of the PMOS gates.
 4. Findings from the schematic
 ==============================
 
-The findings below came from runs of the core at schematic level. The
-first changed the plan.
+The findings below came from runs of the core at schematic level.
+Findings 10 and 13 changed the sizes of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +294,32 @@ first changed the plan.
        of the rppd rating.
      - `make study-operating-point` and `make study-rppd`, and a test of
        the bus width in tests/test_rppd.py
+
+   * - 13
+     - IIP3 at the slow corner does not survive mismatch. A draw of seeds 1
+       to 20 of the two-tone bench at slow gave -9.32 to -5.67 dBm, 8 of
+       20 under the -8 dBm limit, and the nominal figure was -7.64 dBm. The
+       locked iip3_mismatch row draws its samples at typical only, so no row
+       saw it. At slow GMP sat at 0.24 V, which leaves M2 close to triode,
+       and the threshold of the CS replica in hk_bias moved IIP3 most
+       (0.81 dB per sigma by the Volterra model).
+     - high
+     - Row iip3_mismatch_slow (10 samples at slow). M2:M3 widened to
+       144:24 fingers, MP to 144 fingers (36 times its replica) and IBCS
+       lowered to 120 uA. GMP at slow rises to 0.29 V and IIP3 at slow to
+       -3.14 dBm, and seeds 1 to 20 at slow give -6.03 dBm at worst.
+     - Row iip3_mismatch_slow, and the draw of seeds 1 to 20 at slow, in
+       the Volterra study's document (sections 6 and 7)
+
+   * - 14
+     - The netlist of a cell held a stale copy of a changed child, because
+       the rule of a cell's netlist named only the cell's own schematic and
+       symbol. A changed hk_cs_pair gave hk_downconverter the old sizes.
+     - medium
+     - The netlist of every cell depends on every schematic and symbol
+       in xschem/.
+     - `make netlists` after a change of hk_cs_pair rebuilds the netlist of
+       hk_downconverter
 
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um

@@ -104,7 +104,7 @@ def plot(rows, path):
     axes.axhline(-8, color="black", linewidth=0.8)
     axes.set_xlabel("CS gate bias VBCS (V)")
     axes.set_ylabel("IIP3 at the 50 ohm port (dBm)")
-    axes.set_xlim(0.46, 0.66)
+    axes.set_xlim(0.43, 0.68)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()

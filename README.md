@@ -27,6 +27,7 @@ The project needs the tools below. The EDA tools and the kit are taken from the 
 | ngspice 45           | simulation                                                        |
 | Python 3.11, pytest  | tests                                                             |
 | python3 with NumPy   | post-processing of the two-tone bench, which signoff runs          |
+| matplotlib           | optional (`pip install -e ".[plot]"`), the plot of the Volterra study |
 
 The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. CACE, which the plan names for the characterisation sweeps of the datasheet, is not installed or run yet, because the datasheet is not written yet. No package that the project asked for was refused.
 
@@ -36,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators (hokvane.layout), the guard-ring check and the post-processing of the two-tone bench (hokvane.bench) |
+| hokvane/    | layout generators (hokvane.layout), the guard-ring check, the post-processing of the two-tone bench (hokvane.bench) and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -50,7 +51,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 | Cell             | Contents                                                                      | Ports                          | Area      |
 |------------------|-------------------------------------------------------------------------------|--------------------------------|-----------|
 | hk_cg_device     | M1, 80 fingers in 4 rows, 8 off dummies on the source diffusion               | D G S VSS                      | 157 um2   |
-| hk_cs_pair       | M2:M3 = 120:20 fingers in 5 rows, common-centroid, shorted dummies            | D G2 G3 VSS                    | 299 um2   |
+| hk_cs_pair       | M2:M3 = 144:24 fingers in 6 rows, common-centroid, shorted dummies            | D G2 G3 VSS                    | 351 um2   |
 | hk_switch_quad   | four transmission gates, NMOS 10 and PMOS 20 fingers each, shared diffusion   | XP XN IFP IFN LOP LON VDD VSS  | 338 um2   |
 | hk_cmim_array_2p | 2 x 2 units, 2.0 pF                                                           | PLUS MINUS                     | 1460 um2  |
 | hk_cmim_array_4p | 4 x 2 units, 4.0 pF                                                           | PLUS MINUS                     | 2897 um2  |
@@ -62,7 +63,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
 
-The mirror in hk_bias is a third of the CS replica, so it sinks IBCS/3 (50 uA at the planned 150 uA) from the MP replica. The bypasses hold VBCG and VCM to VSS and VBP to VDD, and lie over the devices and the Metal4 buses. VCM is a port, so a testbench can hold the mixer common mode near VDD - 0.15 V, where only the PMOS switches conduct. The row pmos_ring_conversion runs the ring there and requires conversion with the IF phase of the NMOS ring, which fails when a PMOS gate sits on the wrong LO phase.
+The mirror in hk_bias is a third of the CS replica, so it sinks IBCS/3 (40 uA at the present 120 uA) from the MP replica. The bypasses hold VBCG and VCM to VSS and VBP to VDD, and lie over the devices and the Metal4 buses. VCM is a port, so a testbench can hold the mixer common mode near VDD - 0.15 V, where only the PMOS switches conduct. The row pmos_ring_conversion runs the ring there and requires conversion with the IF phase of the NMOS ring, which fails when a PMOS gate sits on the wrong LO phase.
 
 The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an rppd body is not enclosed by a closed, contacted and Metal1-strapped tap ring of the right type within 10 um. The studies below compare the extracted passives with hand calculations from the kit's models. Their figures are in doc/cmim_capacitance.rst and doc/rppd_resistors.rst.
 
@@ -74,7 +75,7 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 ## 5. Core and testbenches
 
-The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. They have no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. MP is a kit device of 96 fingers at L = 0.5 um, 24 times its replica in hk_bias, and the core has the port VCM besides those of the plan.
+The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. They have no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. MP is a kit device of 144 fingers at L = 0.5 um, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan.
 
 The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below.
 
@@ -85,6 +86,19 @@ The testbenches are xschem schematics in benches/, netlisted by `make benches`. 
 | pmosring   | pmos_ring_conversion                   | doc/benches_conversion.rst    |
 | noise      | noise_figure, noise_figure_mismatch    | doc/benches_noise_match.rst   |
 | match      | s11                                    | doc/benches_noise_match.rst   |
-| twotone    | iip3, iip3_mismatch                    | doc/benches_twotone.rst       |
+| twotone    | iip3, iip3_mismatch, iip3_mismatch_slow | doc/benches_twotone.rst      |
 
 The operating point of the core at the four corners is printed by `make study-operating-point`. The cells, rows and faults that are not built yet are listed in `signoff/pending`.
+
+## 6. Volterra model
+
+The Volterra model of one transconductor half (hokvane.volterra) predicts IIP3 and the CS gate bias of best IIP3 at a corner. Its device coefficients come from ngspice DC sweeps of copies of M1, M2, M3 and MP at the operating point of the core, run by the study deck benches/volterra.sch, and its network from AC runs of the core. The model, its comparison with the two-tone bench and the mismatch study are in doc/volterra_study.rst.
+
+| Command                     | What it does                                                                   |
+|-----------------------------|--------------------------------------------------------------------------------|
+| `make test-volterra`        | the model's unit tests (tests/test_volterra.py), which `make test` runs as well |
+| `make study-volterra`       | the model at typical and slow, the two-tone bench over IBCS, and their comparison |
+| `make study-volterra-plot`  | the plot of the study (doc/volterra_iip3.png) from the runs of `make study-volterra`, which needs matplotlib |
+| `make study-volterra-shift` | the two-tone bench at slow with the threshold of mn2 or mn3 moved by one Pelgrom sigma |
+
+The comparison is printed and never gates CI.
