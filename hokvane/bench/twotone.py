@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hokvane.values import read_values
+
 # ------------------------------------------------------------------------------
 # Files and limits
 # ------------------------------------------------------------------------------
@@ -39,25 +41,7 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_setup(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no setup file")
-    setup = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not name.strip() or not equals or not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
-        setup[name.strip()] = value
-    missing = [key for key in KEYS if key not in setup]
-    if missing:
-        raise BenchError(f"{path}: no value for {', '.join(missing)}")
-    return setup
+    return read_values(path, KEYS, BenchError, absent="no setup file")
 
 
 def read_waveform(path):

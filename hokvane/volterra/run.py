@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hokvane.values import NUMBER
+from hokvane.values import read_values as read_named_values
 from hokvane.volterra import ModelError
 from hokvane.volterra.device import fit
 from hokvane.volterra.kernels import RS, Admittances, Half, Network, two_tone
@@ -46,29 +48,13 @@ EVEN_V0_LIMIT   = 1e-3       # V0 against V1 under the common-mode drive
 HALF_EMF        = 1 / math.sqrt(2)   # EMF of one half for 1 V at the port, through the balun
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
 
 def read_values(path, keys):
-    """Lines of 'name = number', all of the keys present."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        if not equals or not name.strip() or not NUMBER.match(text.strip()):
-            raise ModelError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
-        values[name.strip()] = float(text)
-    missing = [key for key in keys if key not in values]
-    if missing:
-        raise ModelError(f"{path}: no value for {', '.join(missing)}")
-    return values
+    return read_named_values(path, keys, ModelError)
 
 
 def read_table(path, columns):
