@@ -127,7 +127,7 @@ build/studies/twotone_shift.spice: build/benches/twotone.spice benches/studies/t
 	  $< > $@.tmp
 	mv $@.tmp $@
 
-study-volterra-shift: benches build/studies/twotone_shift.spice
+study-volterra-shift: netlists benches build/studies/twotone_shift.spice
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "twotone_shift"\ndeck = "build/studies/twotone_shift.spice"\npost = "python3 -m hokvane.bench.twotone"\n' \
 	  > build/studies/twotone_shift.toml
 	$(SIGNOFF) sim build/studies/twotone_shift.toml twotone_shift --schematic --samples 0 --corner slow \

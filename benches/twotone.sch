@@ -85,7 +85,7 @@ set wr_vecnames
 wrdata twotone_vout.txt vout
 print pin_dbm tone1_hz tone2_hz window_start_s window_s > twotone_setup.txt
 
-* CS gate bias at the operating point, for bias sweeps
+* CS gate bias at the first kept time point, for bias sweeps
 let vbcs_v = v(ibcs)[0]
 print vbcs_v
 .endc

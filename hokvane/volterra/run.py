@@ -32,14 +32,14 @@ EVEN_NODES = ["vg"] + AC_NODES
 
 # perturbed devices of half P and the bias cell, in the deck's order
 DEVICES = {
-    "m1":  ("nmos", "M1, CG device"),
-    "m2":  ("nmos", "M2, CS device from V0"),
-    "m3":  ("nmos", "M3, CS device from V1"),
-    "mp":  ("pmos", "MP, current source at GM"),
-    "mn1": ("nmos", "CG replica in hk_bias"),
-    "mn2": ("nmos", "CS replica in hk_bias"),
-    "mn3": ("nmos", "NMOS mirror to the MP replica"),
-    "mp1": ("pmos", "MP replica in hk_bias"),
+    "m1":  "nmos",      # CG device
+    "m2":  "nmos",      # CS device from V0
+    "m3":  "nmos",      # CS device from V1
+    "mp":  "pmos",      # current source at GM
+    "mn1": "nmos",      # CG replica in hk_bias
+    "mn2": "nmos",      # CS replica in hk_bias
+    "mn3": "nmos",      # NMOS mirror to the MP replica
+    "mp1": "pmos",      # MP replica in hk_bias
 }
 
 MIN_BIAS_POINTS = 5          # a best bias needs neighbours on both sides
@@ -275,7 +275,7 @@ def study(folder):
     shifts = {}
     if setup["perturb"]:
         sizes = read_values(folder / SETUP, [f"{side}_{name}" for name in DEVICES for side in "wl"])
-        for name, (kind, _) in DEVICES.items():
+        for name, kind in DEVICES.items():
             plus = model_point(folder, setup, f"{name}_plus")
             minus = model_point(folder, setup, f"{name}_minus")
             sigma = pelgrom_sigma(kind, sizes[f"w_{name}"], sizes[f"l_{name}"])
