@@ -7,14 +7,24 @@ from dataclasses import dataclass, field
 from . import draw, guard, tech
 
 FINGER_WIDTH   = 2000
-STRIP_MARGIN   = 120
-TRACK_MARGIN   = 200
-TRACK_GAP      = 300
-BAR_HEIGHT     = 300
-BAR_OVERHANG   = 100
-SPINE_WIDTH    = 600
-RING_CLEARANCE = 500
+STRIP_MARGIN   = 120      # strip contacts inside the Activ edge
+TRACK_MARGIN   = 200      # Metal2 tracks inside the Activ edge
+TRACK_GAP      = 300      # between two Metal2 tracks of a row
+BAR_HEIGHT     = 300      # gate bar poly and Metal2
+BAR_OVERHANG   = 100      # bar poly past the outer gates
+SPINE_WIDTH    = 600      # Metal3 spine
+RING_CLEARANCE = 500      # Activ and bars to the ring's inner edge
 GRID           = tech.GRID
+
+STRIP_METAL_HALF  = 105   # half width of a strip's Metal1
+STRIP_METAL_END   = 50    # strip Metal1 past the strip's contact span
+PSD_SIDE          = 180   # pSD past the row's Activ at its ends
+PSD_EDGE          = 300   # pSD past the row's Activ above and below
+BAR_METAL_HALF    = 110   # half height of a bar's Metal1
+DUMMY_PAD_HALF    = 150   # half width of a dummy column's poly pad in a bar gap
+TRACK_END         = 150   # track past the centre of the outer drawn strips
+CONT_HALF         = tech.CONT_SIZE // 2
+VIA_HALF          = tech.VIA_SIZE // 2
 
 
 @dataclass
@@ -52,6 +62,31 @@ class ArrayResult:
     activ_x1: int = 0
 
 
+@dataclass
+class ArrayPlan:
+    """Where the steps draw: worked out once from the spec."""
+    spec: ArraySpec
+    row_nets: list
+    fingers: int
+    gate_nets: list
+    strip_count: int
+    activ_x1: int
+    row_bottoms: list
+    bars: list
+    inner: tuple = None
+    ring_box: tuple = None
+    tracks: dict = field(default_factory=dict)
+    track_nets: list = field(default_factory=list)
+
+    @property
+    def length(self):
+        return self.spec.length
+
+    @property
+    def width(self):
+        return self.spec.finger_width
+
+
 def _pitch(length):
     return tech.CONT_SIZE + 2 * tech.CONT_GATE + length
 
@@ -76,12 +111,18 @@ def _row_nets(units, devices, source):
     return strips, gates
 
 
-def draw_array(cell, spec):
-    length = spec.length
-    width = spec.finger_width
-    pitch = _pitch(length)
-    half_metal = 105
+def _square(cell, layer, x, y, half):
+    draw.box(cell, layer, x - half, y - half, x + half, y + half)
 
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def plan_array(spec):
+    """Rows, strips and bars of the array; draws nothing."""
+    length = spec.length
+    pitch = _pitch(length)
     sources = spec.row_sources or [spec.source] * len(spec.rows)
     if len(sources) != len(spec.rows):
         raise ValueError("row_sources must name one source net for each row")
@@ -104,41 +145,48 @@ def draw_array(cell, spec):
         clear = tech.POLY_ENDCAP + tech.POLY_SPACE
     else:
         clear = tech.POLY_ACTIV
-    row_pitch = width + 2 * clear + BAR_HEIGHT
+    row_pitch = spec.finger_width + 2 * clear + BAR_HEIGHT
     row_bottoms = [index * row_pitch for index in range(len(spec.rows))]
 
     def bar_net(bar_index):
         if not shared:
             return gate_nets[0]
-        first = gate_nets[0]
-        second = gate_nets[1]
-        return second if bar_index % 2 == 0 else first
+        return gate_nets[1] if bar_index % 2 == 0 else gate_nets[0]
 
     bars = []
     for bar_index in range(len(spec.rows) + 1):
         y1 = bar_index * row_pitch - clear
         bars.append((bar_net(bar_index), y1 - BAR_HEIGHT, y1))
 
-    # rows: Activ, implants, strips, gates
-    for row, (strips, gates) in enumerate(row_nets):
-        y0 = row_bottoms[row]
-        y1 = y0 + width
-        draw.box(cell, tech.ACTIV, 0, y0, activ_x1, y1)
-        if spec.kind == "pmos":
-            draw.box(cell, tech.PSD, -180, y0 - 300, activ_x1 + 180, y1 + 300)
+    return ArrayPlan(spec=spec, row_nets=row_nets, fingers=fingers, gate_nets=gate_nets,
+                     strip_count=strip_count, activ_x1=activ_x1,
+                     row_bottoms=row_bottoms, bars=bars)
 
-        for strip in range(strip_count):
+
+def draw_rows(cell, plan):
+    """Activ, implant, strip contacts and Metal1, and the gate poly of each row."""
+    length = plan.length
+    for row, (strips, gates) in enumerate(plan.row_nets):
+        y0 = plan.row_bottoms[row]
+        y1 = y0 + plan.width
+        draw.box(cell, tech.ACTIV, 0, y0, plan.activ_x1, y1)
+        if plan.spec.kind == "pmos":
+            draw.box(cell, tech.PSD, -PSD_SIDE, y0 - PSD_EDGE,
+                     plan.activ_x1 + PSD_SIDE, y1 + PSD_EDGE)
+
+        for strip in range(plan.strip_count):
             centre = _strip_centre(strip, length)
-            draw.cut_array(cell, tech.CONT, centre - 80, y0 + STRIP_MARGIN,
-                           centre + 80, y1 - STRIP_MARGIN,
+            draw.cut_array(cell, tech.CONT, centre - CONT_HALF, y0 + STRIP_MARGIN,
+                           centre + CONT_HALF, y1 - STRIP_MARGIN,
                            tech.CONT_SIZE, tech.CONT_SPACE, 0)
-            if 0 < strip < strip_count - 1:
-                draw.box(cell, tech.METAL1, centre - half_metal, y0 + STRIP_MARGIN - 50,
-                         centre + half_metal, y1 - STRIP_MARGIN + 50)
+            if 0 < strip < plan.strip_count - 1:
+                draw.box(cell, tech.METAL1, centre - STRIP_METAL_HALF,
+                         y0 + STRIP_MARGIN - STRIP_METAL_END,
+                         centre + STRIP_METAL_HALF, y1 - STRIP_MARGIN + STRIP_METAL_END)
 
         # bars[row] lies below this row, bars[row + 1] above
-        below_net, _, below_top = bars[row]
-        above_net, above_bottom, _ = bars[row + 1]
+        below_net, _, below_top = plan.bars[row]
+        above_net, above_bottom, _ = plan.bars[row + 1]
         for finger, net in enumerate(gates):
             gx0, gx1 = _gate_span(finger + 1, length)
             bottom = y0 - tech.POLY_ENDCAP
@@ -149,17 +197,21 @@ def draw_array(cell, spec):
                 top = above_bottom
             draw.box(cell, tech.GATPOLY, gx0, bottom, gx1, top)
 
-    # bars: poly, contacts over their own gates, Metal1 and Metal2
+
+def draw_bars(cell, plan):
+    """Gate bars: poly, contacts over their own gates, Metal1, Metal2, Via1."""
+    length = plan.length
+    rows = len(plan.row_nets)
     first_gate = _gate_span(1, length)[0] - BAR_OVERHANG
-    last_gate = _gate_span(fingers, length)[1] + BAR_OVERHANG
-    for bar_index, (net, y0, y1) in enumerate(bars):
+    last_gate = _gate_span(plan.fingers, length)[1] + BAR_OVERHANG
+    for bar_index, (net, y0, y1) in enumerate(plan.bars):
         draw.box(cell, tech.GATPOLY, first_gate, y0, last_gate, y1)
         centre_y = (y0 + y1) // 2
         touching = []
         if bar_index > 0:
-            touching.append(row_nets[bar_index - 1][1])
-        if bar_index < len(spec.rows):
-            touching.append(row_nets[bar_index][1])
+            touching.append(plan.row_nets[bar_index - 1][1])
+        if bar_index < rows:
+            touching.append(plan.row_nets[bar_index][1])
         contacted = set()
         for gates in touching:
             for finger, gate_net in enumerate(gates):
@@ -167,62 +219,80 @@ def draw_array(cell, spec):
                     contacted.add(finger)
         for finger in sorted(contacted):
             gx0, gx1 = _gate_span(finger + 1, length)
-            centre_x = (gx0 + gx1) // 2
-            draw.box(cell, tech.CONT, centre_x - 80, centre_y - 80, centre_x + 80, centre_y + 80)
-        draw.box(cell, tech.METAL1, first_gate, centre_y - 110, last_gate, centre_y + 110)
+            _square(cell, tech.CONT, (gx0 + gx1) // 2, centre_y, CONT_HALF)
+        draw.box(cell, tech.METAL1, first_gate, centre_y - BAR_METAL_HALF,
+                 last_gate, centre_y + BAR_METAL_HALF)
         draw.box(cell, tech.METAL2, first_gate, y0, last_gate, y1)
-        for strip in range(2, fingers + 1):
-            centre_x = _strip_centre(strip, length)
-            draw.box(cell, tech.VIA1, centre_x - 95, centre_y - 95, centre_x + 95, centre_y + 95)
+        for strip in range(2, plan.fingers + 1):
+            _square(cell, tech.VIA1, _strip_centre(strip, length), centre_y, VIA_HALF)
 
-    # dummy gates: continuous poly columns with a pad in every bar gap
-    dummy_fingers = (0, fingers + 1)
-    bottom_y = bars[0][1]
-    top_y = bars[-1][2]
-    for finger in dummy_fingers:
+
+def draw_dummies(cell, plan):
+    """Dummy gates: continuous poly columns with a pad in every bar gap,
+    contacted to the outer strip beside them."""
+    length = plan.length
+    bottom_y = plan.bars[0][1]
+    top_y = plan.bars[-1][2]
+    for finger in (0, plan.fingers + 1):
         gx0, gx1 = _gate_span(finger, length)
         centre_x = (gx0 + gx1) // 2
         draw.box(cell, tech.GATPOLY, gx0, bottom_y, gx1, top_y)
-        outer = 0 if finger == 0 else strip_count - 1
+        outer = 0 if finger == 0 else plan.strip_count - 1
         outer_x = _strip_centre(outer, length)
-        for _, y0, y1 in bars:
+        for _, y0, y1 in plan.bars:
             centre_y = (y0 + y1) // 2
-            draw.box(cell, tech.GATPOLY, centre_x - 150, y0, centre_x + 150, y1)
-            draw.box(cell, tech.CONT, centre_x - 80, centre_y - 80, centre_x + 80, centre_y + 80)
-            pad_x0 = min(outer_x - half_metal, centre_x - 150)
-            pad_x1 = max(outer_x + half_metal, centre_x + 150)
-            draw.box(cell, tech.METAL1, pad_x0, centre_y - 110, pad_x1, centre_y + 110)
+            draw.box(cell, tech.GATPOLY, centre_x - DUMMY_PAD_HALF, y0,
+                     centre_x + DUMMY_PAD_HALF, y1)
+            _square(cell, tech.CONT, centre_x, centre_y, CONT_HALF)
+            pad_x0 = min(outer_x - STRIP_METAL_HALF, centre_x - DUMMY_PAD_HALF)
+            pad_x1 = max(outer_x + STRIP_METAL_HALF, centre_x + DUMMY_PAD_HALF)
+            draw.box(cell, tech.METAL1, pad_x0, centre_y - BAR_METAL_HALF,
+                     pad_x1, centre_y + BAR_METAL_HALF)
 
-    # ring inner edge; dummy outer strips run to its top and bottom
+
+def plan_ring(cell, plan):
+    """The ring's inner and outer box; the dummies' outer strips run to its
+    top and bottom. The ring itself is drawn by the cell (guard.guard_ring)."""
+    bottom_y = plan.bars[0][1]
+    top_y = plan.bars[-1][2]
     inner = (-RING_CLEARANCE, bottom_y - RING_CLEARANCE,
-             activ_x1 + RING_CLEARANCE, top_y + RING_CLEARANCE)
-    for outer in (0, strip_count - 1):
-        centre = _strip_centre(outer, length)
-        draw.box(cell, tech.METAL1, centre - half_metal, inner[1], centre + half_metal, inner[3])
-    ring_box = (inner[0] - guard.RING_WIDTH, inner[1] - guard.RING_WIDTH,
-                inner[2] + guard.RING_WIDTH, inner[3] + guard.RING_WIDTH)
+             plan.activ_x1 + RING_CLEARANCE, top_y + RING_CLEARANCE)
+    for outer in (0, plan.strip_count - 1):
+        centre = _strip_centre(outer, plan.length)
+        draw.box(cell, tech.METAL1, centre - STRIP_METAL_HALF, inner[1],
+                 centre + STRIP_METAL_HALF, inner[3])
+    plan.inner = inner
+    plan.ring_box = (inner[0] - guard.RING_WIDTH, inner[1] - guard.RING_WIDTH,
+                     inner[2] + guard.RING_WIDTH, inner[3] + guard.RING_WIDTH)
 
-    # tracks: one Metal2 strap for each strip net of a row, vias on its own strips
-    track_span = (TRACK_MARGIN, width - TRACK_MARGIN)
+
+def draw_tracks(cell, plan):
+    """One Metal2 strap for each strip net of a row, vias on its own strips;
+    the ring net's strap runs onto the ring on both sides."""
+    spec = plan.spec
+    length = plan.length
+    track_span = (TRACK_MARGIN, plan.width - TRACK_MARGIN)
     track_nets = []
-    for strips, _ in row_nets:
+    for strips, _ in plan.row_nets:
         for net in strips:
             if net not in track_nets:
                 track_nets.append(net)
     tracks = {}
-    for row, (strips, _) in enumerate(row_nets):
-        base = row_bottoms[row] + track_span[0]
+    inner = plan.inner
+    ring_box = plan.ring_box
+    for row, (strips, _) in enumerate(plan.row_nets):
+        base = plan.row_bottoms[row] + track_span[0]
         row_tracks = [net for net in track_nets if net in strips]
         count = len(row_tracks)
         height = (track_span[1] - track_span[0] - (count - 1) * TRACK_GAP) // count
         height -= height % (2 * GRID)
         if height < tech.VIA_SIZE + 2 * tech.VIA_ENC_END:
-            raise ValueError(f"{count} tracks do not fit in a row of {width} nm")
+            raise ValueError(f"{count} tracks do not fit in a row of {plan.width} nm")
         for order, net in enumerate(row_tracks):
             y0 = base + order * (height + TRACK_GAP)
             y1 = y0 + height
-            x0 = _strip_centre(1, length) - 150
-            x1 = _strip_centre(strip_count - 2, length) + 150
+            x0 = _strip_centre(1, length) - TRACK_END
+            x1 = _strip_centre(plan.strip_count - 2, length) + TRACK_END
             if net == spec.ring_net:
                 x0, x1 = ring_box[0], ring_box[2]
                 for side_x0, side_x1 in ((ring_box[0], inner[0]), (inner[2], ring_box[2])):
@@ -235,23 +305,29 @@ def draw_array(cell, spec):
                 centre = _strip_centre(strip + 1, length)
                 for via_y in draw.cut_positions(y0, y1, tech.VIA_SIZE, tech.VIA_SPACE,
                                                 tech.VIA_ENC_END):
-                    draw.box(cell, tech.VIA1, centre - 95, via_y - 95, centre + 95, via_y + 95)
+                    _square(cell, tech.VIA1, centre, via_y, VIA_HALF)
 
-    for net, y0, y1 in bars:
+    for net, y0, y1 in plan.bars:
         tracks.setdefault(net, []).append((y0, y1))
+    plan.tracks = tracks
+    plan.track_nets = track_nets
 
-    # spines: one Metal3 column for each net that leaves the cell
-    spine_nets = [net for net in track_nets + gate_nets
+
+def draw_spines(cell, plan):
+    """One Metal3 column for each net that leaves the cell, with Via2 on
+    each of its tracks and bars and a port label; returns the spine boxes."""
+    spec = plan.spec
+    spine_nets = [net for net in plan.track_nets + plan.gate_nets
                   if net != spec.ring_net]
     spine_nets = list(dict.fromkeys(spine_nets))
-    span = activ_x1
+    span = plan.activ_x1
     spines = {}
     for order, net in enumerate(spine_nets):
         centre = (2 * order + 1) * span // (2 * len(spine_nets))
         centre -= centre % GRID
         x0 = centre - SPINE_WIDTH // 2
         x1 = centre + SPINE_WIDTH // 2
-        spans = tracks[net]
+        spans = plan.tracks[net]
         low = min(y0 for y0, _ in spans)
         high = max(y1 for _, y1 in spans)
         draw.box(cell, tech.METAL3, x0, low, x1, high)
@@ -259,14 +335,31 @@ def draw_array(cell, spec):
             draw.via2(cell, x0, y0, x1, y1)
         draw.port(cell, tech.METAL3, spec.labels.get(net, net), x0, low, x1, high)
         spines[net] = (x0, low, x1, high)
+    return spines
 
+
+def summarise(plan, spines):
+    """Off dummies, finger counts per gate net and the ring's kind."""
+    spec = plan.spec
     off_dummies = 0
-    for strips, _ in row_nets:
+    for strips, _ in plan.row_nets:
         off_dummies += (strips[0] != spec.ring_net) + (strips[-1] != spec.ring_net)
     counts = {}
-    for _, gates in row_nets:
+    for _, gates in plan.row_nets:
         for net in gates:
             counts[net] = counts.get(net, 0) + 1
     ring_kind = "ptap" if spec.kind == "nmos" else "ntap"
-    return ArrayResult(inner=inner, ring_kind=ring_kind, off_dummies=off_dummies,
-                       fingers=counts, spines=spines, activ_x1=activ_x1)
+    return ArrayResult(inner=plan.inner, ring_kind=ring_kind, off_dummies=off_dummies,
+                       fingers=counts, spines=spines, activ_x1=plan.activ_x1)
+
+
+def draw_array(cell, spec):
+    """Every step in order; the cell draws the ring at result.inner."""
+    plan = plan_array(spec)
+    draw_rows(cell, plan)
+    draw_bars(cell, plan)
+    draw_dummies(cell, plan)
+    plan_ring(cell, plan)
+    draw_tracks(cell, plan)
+    spines = draw_spines(cell, plan)
+    return summarise(plan, spines)
