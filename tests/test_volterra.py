@@ -534,3 +534,10 @@ def test_comparison_without_a_run_at_the_present_bias_fails(tmp_path, monkeypatc
     monkeypatch.setattr(compare, "model_points", lambda folder: model)
     with pytest.raises(ModelError, match="no single two-tone run at 120 uA"):
         compare.compare(tmp_path / "model", tmp_path / "bench")
+
+
+def test_sweep_on_odd_half_steps_keeps_every_point():
+    setup = {"half_window": 0.025, "grid_step": 0.0025}
+    path = Path(__file__).resolve().parent / "cases" / "volterra" / "half_step_grid.txt"
+    table = run.read_sweep(path, setup)
+    assert table["idrain"].size == 21 * 21

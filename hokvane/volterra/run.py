@@ -105,7 +105,10 @@ def read_sweep(path, setup):
     table = read_table(path, ["vx", "vy", "idrain"])
     points = grid_points(setup)
     for axis in ("vx", "vy"):
-        distinct = np.unique(np.round(table[axis] / setup["grid_step"]).astype(int))
+        # counted from the least value, so that a grid on odd half-steps does not
+        # fold pairs of points together when rounded
+        offsets = (table[axis] - table[axis].min()) / setup["grid_step"]
+        distinct = np.unique(np.round(offsets).astype(int))
         if distinct.size != points:
             raise ModelError(f"{path}: {distinct.size} values of {axis}, expected {points}")
     if table["idrain"].size != points * points:
