@@ -6,15 +6,24 @@ PYTHON   ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/downconverter.toml
 GDS_DIR  := build/gds
-CELLS    := hk_cg_device hk_cs_pair hk_switch_quad hk_cmim_array_2p hk_cmim_array_4p \
-            hk_rppd_300 hk_rppd_20k hk_rppd_10k hk_rppd_divider hk_bias
+CELLS    := hk_cg_device hk_cs_pair hk_pmos_source hk_switch_quad hk_cmim_array_2p hk_cmim_array_4p \
+            hk_rppd_300 hk_rppd_350 hk_rppd_20k hk_rppd_10k hk_rppd_divider hk_bias
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 SOURCES  := $(wildcard hokvane/*.py hokvane/layout/*.py)
+
+# The crossings of the supply and temperature ranges (architecture, section 4)
+# are run outside CI, in a configuration of their own that adds them to the
+# locked corners; resistors and capacitors are typical at the skewed corners.
+CROSSINGS_CONFIG := build/studies/crossings.toml
+CROSSINGS        := slow_cold,fast_hot_low,fast_highres,sf_hot_low,fs_hot_low
+CROSSINGS_JOBS   ?= 2
+CROSSINGS_OUT    := build/studies/crossings
 
 include xschem/netlist.mk
 include benches/bench.mk
 
 .PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
+        study-crossings study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift
 
 all: views signoff
@@ -71,7 +80,7 @@ study-cmim-capacitance: gds netlists
 
 # resistance at the typical corner and current density at slow and fast, on the extracted cells
 study-rppd: gds netlists
-	$(SIGNOFF) extract $(CONFIG) hk_rppd_300 hk_rppd_20k hk_rppd_10k hk_rppd_divider --to build/extracted
+	$(SIGNOFF) extract $(CONFIG) hk_rppd_300 hk_rppd_350 hk_rppd_20k hk_rppd_10k hk_rppd_divider --to build/extracted
 	mkdir -p build/studies
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/rppd_resistance.spice \
 	  benches/studies/rppd_density.spice build/studies/
@@ -81,11 +90,46 @@ study-rppd: gds netlists
 
 # signoff supplies the corners, models and cells of the schematic; the study
 # is registered in a configuration of its own, so it is no row of the core
-study-operating-point: netlists
-	mkdir -p build/studies
-	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "oppoint"\ndeck = "benches/studies/operating_point.spice"\n' \
-	  > build/studies/oppoint.toml
-	$(SIGNOFF) sim build/studies/oppoint.toml oppoint --schematic
+# at the four corners and the five crossings; the table gives VDS - VDSAT of
+# every biased device and exits 1 where the least is under the aim of 50 mV
+OPPOINT_OUT := build/studies/oppoint
+study-operating-point: netlists $(CROSSINGS_CONFIG)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) oppoint --schematic \
+	  --corner typical,slow,slow_lowres,fast,$(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(OPPOINT_OUT)
+	$(PYTHON) -m hokvane.bench.headroom --table $(OPPOINT_OUT)
+
+# ------------------------------------------------------------------------------
+# Crossings and studies of the sizing
+# ------------------------------------------------------------------------------
+
+# the configuration of the crossings also holds the operating-point and the
+# noise-share decks, so that they run at the locked corners and the crossings
+$(CROSSINGS_CONFIG): $(CONFIG) Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "$(CONFIG)"' '' \
+	  '[[corner]]' 'name = "slow_cold"' 'process = "ss"' 'vdd = 0.81' 'temp = -40' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' '' \
+	  '[[corner]]' 'name = "fast_hot_low"' 'process = "ff"' 'vdd = 0.81' 'temp = 85' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' '' \
+	  '[[corner]]' 'name = "fast_highres"' 'process = "ff"' 'vdd = 0.99' 'temp = -40' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' '' \
+	  '[[corner]]' 'name = "sf_hot_low"' 'process = "sf"' 'vdd = 0.81' 'temp = 85' '' \
+	  '[[corner]]' 'name = "fs_hot_low"' 'process = "fs"' 'vdd = 0.81' 'temp = 85' '' \
+	  '[[bench]]' 'name = "oppoint"' 'deck = "benches/studies/operating_point.spice"' \
+	  'post = "python3 -m hokvane.bench.headroom"' '' \
+	  '[[bench]]' 'name = "noiseshare"' 'deck = "benches/studies/noise_contributions.spice"' > $@
+	$(SIGNOFF) validate $@
+
+# every bench of the core once at each crossing, on the schematic
+study-crossings: views $(CROSSINGS_CONFIG)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) conversion supply pmosring noise match twotone --schematic \
+	  --samples 0 --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
+
+# share of each device in the output noise at 0.6 GHz, in percent
+NOISESHARE_OUT := build/studies/noiseshare
+study-noise-share: netlists $(CROSSINGS_CONFIG)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) noiseshare --schematic \
+	  --corner typical,slow,slow_lowres,fast,$(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(NOISESHARE_OUT)
 
 # ------------------------------------------------------------------------------
 # Volterra model
@@ -95,7 +139,7 @@ VOLTERRA_CONFIG := build/studies/volterra.toml
 VOLTERRA_OUT    := build/studies/volterra
 VOLTERRA_BENCH  := build/studies/volterra_bench
 VOLTERRA_JOBS   ?= 2
-VOLTERRA_IBCS   := 25u,40u,53.34u,71.13u,80u,87u,94.85u,103u,112u,120u,126.49u,150u,168.68u,224.94u,300u,330u
+VOLTERRA_IBCS   := 25u,40u,53.34u,71.13u,80u,87u,94.85u,103u,112u,115u,126.49u,150u,168.68u,224.94u,300u,330u
 
 test-volterra:
 	$(PYTHON) -m pytest -q tests/test_volterra.py
@@ -105,11 +149,14 @@ $(VOLTERRA_CONFIG): $(CONFIG)
 	mkdir -p $(@D)
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "volterra"\ndeck = "build/benches/volterra.spice"\npost = "python3 -m hokvane.volterra --table"\n' > $@
 
-# model at typical and slow, then the two-tone bench at the same CS biases
+# model at typical and slow, then the two-tone bench at the same CS biases.
+# Far from the present bias the iip3 row misses, so signoff sim exits 1 there,
+# which the study takes; it exits 2 on an error, and the comparison fails on
+# any two-tone run that left no figures.
 study-volterra: netlists benches $(VOLTERRA_CONFIG)
 	$(SIGNOFF) sim $(VOLTERRA_CONFIG) volterra --schematic --corner typical,slow -j $(VOLTERRA_JOBS) --out $(VOLTERRA_OUT)
 	$(SIGNOFF) sim $(CONFIG) twotone --schematic --samples 0 --corner typical,slow -j $(VOLTERRA_JOBS) \
-	  --at ibcs=$(VOLTERRA_IBCS) --out $(VOLTERRA_BENCH)
+	  --at ibcs=$(VOLTERRA_IBCS) --out $(VOLTERRA_BENCH) || test $$? -eq 1
 	$(PYTHON) -m hokvane.volterra.compare $(VOLTERRA_OUT)/spec/volterra $(VOLTERRA_BENCH)/spec/twotone
 
 # the plot of the study's document, which needs matplotlib

@@ -58,7 +58,6 @@ C {lab_pin.sym} 100 270 0 0 {name=l36 sig_type=std_logic lab=LON}
 C {lab_pin.sym} 100 330 0 0 {name=l37 sig_type=std_logic lab=0}
 C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value="
 * copies of M1, M2, M3 and MP, held at the operating point of half P
-* MP has the size of the device in hk_gm_half
 xc1 c1d c1g c1s 0 hk_cg_device
 vc1d c1d 0 0.5
 vc1g c1g 0 0.5
@@ -69,13 +68,13 @@ vc2g c2g 0 0.55
 xc3 c3d 0 c3g 0 hk_cs_pair
 vc3d c3d 0 0.3
 vc3g c3g 0 0.55
-xcp cpd cpg cps cps sg13_lv_pmos w=288u l=0.5u ng=144 m=1
+xcp cpd cpg cps hk_pmos_source
 vcpd cpd 0 0.3
 vcpg cpg 0 0.3
 vcps cps 0 0.9
 
 .option rshunt=1e12
-.param frf=6e8 spacing=1e6 ibcg=60u ibcs=120u ibcs_low=20u ibcs_high=400u bias_points=21
+.param frf=6e8 spacing=1e6 ibcg=60u ibcs=115u ibcs_low=20u ibcs_high=400u bias_points=21
 .param half_window=0.025 grid_step=0.0025 perturb=1 delta_vt=1m
 .csparam frf=\{frf\}
 .csparam spacing=\{spacing\}
@@ -95,8 +94,8 @@ set appendwrite
 set numdgt=15
 
 set names   = ( m1 m2 m3 mp mn1 mn2 mn3 mp1 )
-set devices = ( n.xdut.x1.x1.xmm1.nsg13_lv_nmos n.xdut.x1.x7.xmm2.nsg13_lv_nmos n.xdut.x1.x7.xmm3.nsg13_lv_nmos n.xdut.x1.xmmp.nsg13_lv_pmos n.xdut.x8.xmmn1.nsg13_lv_nmos n.xdut.x8.xmmn2.nsg13_lv_nmos n.xdut.x8.xmmn3.nsg13_lv_nmos n.xdut.x8.xmmp1.nsg13_lv_pmos )
-set copies  = ( n.xc1.xmm1.nsg13_lv_nmos n.xc2.xmm2.nsg13_lv_nmos n.xc3.xmm3.nsg13_lv_nmos n.xcp.nsg13_lv_pmos )
+set devices = ( n.xdut.x1.x1.xmm1.nsg13_lv_nmos n.xdut.x1.x7.xmm2.nsg13_lv_nmos n.xdut.x1.x7.xmm3.nsg13_lv_nmos n.xdut.x1.x9.xmmp.nsg13_lv_pmos n.xdut.x8.xmmn1.nsg13_lv_nmos n.xdut.x8.xmmn2.nsg13_lv_nmos n.xdut.x8.xmmn3.nsg13_lv_nmos n.xdut.x8.xmmp1.nsg13_lv_pmos )
+set copies  = ( n.xc1.xmm1.nsg13_lv_nmos n.xc2.xmm2.nsg13_lv_nmos n.xc3.xmm3.nsg13_lv_nmos n.xcp.xmmp.nsg13_lv_pmos )
 let device_count = 8
 let k = 1
 while k <= device_count
@@ -168,8 +167,8 @@ while s < sets
   let id_m3   = @n.xdut.x1.x7.xmm3.nsg13_lv_nmos[ids]
   let gm_m3   = @n.xdut.x1.x7.xmm3.nsg13_lv_nmos[gm]
   let gds_m3  = @n.xdut.x1.x7.xmm3.nsg13_lv_nmos[gds]
-  let id_mp   = @n.xdut.x1.xmmp.nsg13_lv_pmos[ids]
-  let gds_mp  = @n.xdut.x1.xmmp.nsg13_lv_pmos[gds]
+  let id_mp   = @n.xdut.x1.x9.xmmp.nsg13_lv_pmos[ids]
+  let gds_mp  = @n.xdut.x1.x9.xmmp.nsg13_lv_pmos[gds]
   print vdd_v ibcs_a vbcs vbcg v0 v1 vg2 vg3 vgm vbp shift id_m1 gm_m1 gmb_m1 gds_m1 id_m2 gm_m2 gds_m2 id_m3 gm_m3 gds_m3 id_mp gds_mp > volterra_op_\{$tag\}.txt
 
   * M1 in source and drain, gate and bulk held

@@ -31,24 +31,42 @@ def test_ratio_rows_refuse_uneven_split():
 def test_cg_device_gate_count():
     layout = cells.new_layout()
     cell, result = cells.hk_cg_device(layout)
-    assert result.fingers == {"G": 80}
-    assert result.off_dummies == 8
-    # 80 device gates and two dummies in each of 4 rows, each 2 um wide
-    assert gates(cell).count() == 88
+    assert result.fingers == {"G": 120}
+    assert result.off_dummies == 10
+    # 120 device gates and two dummies in each of 5 rows, each 2 um wide
+    assert gates(cell).count() == 130
     assert all(abs(polygon.bbox().height() - 2000) == 0 for polygon in gates(cell).each())
 
 
 def test_cg_device_refuses_partial_rows():
     with pytest.raises(ValueError):
-        cells.hk_cg_device(cells.new_layout(), fingers=42, rows=4)
+        cells.hk_cg_device(cells.new_layout(), fingers=42, rows=5)
 
 
 def test_cs_pair_gate_count():
     layout = cells.new_layout()
     cell, result = cells.hk_cs_pair(layout)
-    assert result.fingers == {"G2": 144, "G3": 24}
+    assert result.fingers == {"G2": 196, "G3": 28}
     assert result.off_dummies == 0
-    assert gates(cell).count() == 180
+    assert gates(cell).count() == 238
+
+
+def test_pmos_source_gate_count_and_ring():
+    layout = cells.new_layout()
+    cell, result = cells.hk_pmos_source(layout)
+    assert result.fingers == {"G": 144}
+    assert result.ring_kind == "ntap"
+    # source and ring are both VDD, so the dummies are shorted
+    assert result.off_dummies == 0
+    assert set(result.spines) == {"D", "G"}
+    # 144 device gates and two dummies in each of 6 rows, L = 0.5 um
+    assert gates(cell).count() == 156
+    assert all(polygon.bbox().width() == cells.MP_LENGTH for polygon in gates(cell).each())
+
+
+def test_pmos_source_refuses_partial_rows():
+    with pytest.raises(ValueError):
+        cells.hk_pmos_source(cells.new_layout(), fingers=100, rows=6)
 
 
 # ------------------------------------------------------------------------------
@@ -110,10 +128,10 @@ def test_ratio_rows_never_lose_units(ratio, units, rows):
 def test_bias_replicas_and_mirror():
     layout = cells.new_layout()
     cell, arrays = bias.hk_bias(layout)
-    assert [result.fingers for result, _, _ in arrays] == [{"VBCG": 4}, {"VBCS": 8}, {"VBP": 4}]
+    assert [result.fingers for result, _, _ in arrays] == [{"VBCG": 6}, {"VBCS": 10}, {"VBP": 4}]
     assert [result.ring_kind for result, _, _ in arrays] == ["ptap", "ptap", "ntap"]
-    # 16 device fingers and two end dummies in each of three arrays
-    assert gates(cell).count() == 22
+    # 20 device fingers and two end dummies in each of three arrays
+    assert gates(cell).count() == 26
 
 
 def test_bias_subcells_and_buses():
@@ -131,8 +149,8 @@ def test_bias_subcells_and_buses():
 def test_bias_cs_mirror_ratio():
     layout = cells.new_layout()
     result = bias.cs_replica_array(layout.create_cell("probe"))
-    # six CS replica fingers and two mirror fingers share VBCS
-    assert result.fingers == {"VBCS": 8}
+    # eight CS replica fingers and two mirror fingers share VBCS
+    assert result.fingers == {"VBCS": 10}
     assert set(result.spines) == {"VBCS", "VBP"}
 
 

@@ -532,7 +532,7 @@ def test_comparison_without_a_run_at_the_present_bias_fails(tmp_path, monkeypatc
             write_bench_run(tmp_path / "bench", corner, ibcs, vbcs, iip3)
     model = ({"vbcs_v": 0.54, "best_vbcs_v": 0.52, "iip3_model_dbm": -3.0}, [], {})
     monkeypatch.setattr(compare, "model_points", lambda folder: model)
-    with pytest.raises(ModelError, match="no single two-tone run at 120 uA"):
+    with pytest.raises(ModelError, match="no single two-tone run at 115 uA"):
         compare.compare(tmp_path / "model", tmp_path / "bench")
 
 

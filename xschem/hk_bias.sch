@@ -15,8 +15,8 @@ C {iopin.sym} -300 -40 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
 l=0.13u
-w=8u
-ng=4
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -27,8 +27,8 @@ C {lab_pin.sym} 20 30 0 1 {name=p9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=p10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2
 l=0.13u
-w=12u
-ng=6
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

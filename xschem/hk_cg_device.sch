@@ -22,16 +22,16 @@ C {iopin.sym} -200 0 0 0 {name=p3 lab=S}
 C {iopin.sym} -200 40 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1
 l=0.13u
-w=160u
-ng=80
+w=240u
+ng=120
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MD
 l=0.13u
-w=16u
-ng=8
+w=20u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -18,16 +18,16 @@ C {ipin.sym} -180 0 0 0 {name=p3 lab=G3}
 C {iopin.sym} -200 40 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2
 l=0.13u
-w=288u
-ng=144
+w=392u
+ng=196
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3
 l=0.13u
-w=48u
-ng=24
+w=56u
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

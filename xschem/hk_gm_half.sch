@@ -19,7 +19,7 @@ C {lab_pin.sym} 80 -20 0 0 {name=l1 sig_type=std_logic lab=V1}
 C {lab_pin.sym} -80 -20 0 0 {name=l2 sig_type=std_logic lab=VBCG}
 C {lab_pin.sym} -80 20 0 0 {name=l3 sig_type=std_logic lab=RF}
 C {lab_pin.sym} 0 60 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {hk_rppd_300.sym} 0 -250 0 0 {name=x2}
+C {hk_rppd_350.sym} 0 -250 0 0 {name=x2}
 C {lab_pin.sym} -80 -250 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -250 0 0 {name=l6 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 0 -190 0 0 {name=l7 sig_type=std_logic lab=VSS}
@@ -46,15 +46,7 @@ C {hk_rppd_300.sym} 750 -250 0 0 {name=x8}
 C {lab_pin.sym} 670 -250 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 830 -250 0 0 {name=l23 sig_type=std_logic lab=GM}
 C {lab_pin.sym} 750 -190 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MP
-l=0.5u
-w=288u
-ng=144
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 -220 0 0 {name=l25 sig_type=std_logic lab=GM}
-C {lab_pin.sym} 980 -250 0 0 {name=l26 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1020 -280 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 -250 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {hk_pmos_source.sym} 1000 -250 0 0 {name=x9}
+C {lab_pin.sym} 1000 -190 0 0 {name=l25 sig_type=std_logic lab=GM}
+C {lab_pin.sym} 920 -250 0 0 {name=l26 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1000 -310 0 0 {name=l27 sig_type=std_logic lab=VDD}

@@ -11,16 +11,17 @@
 
 .lib cornerRES.lib res_typ
 .include ../extracted/hk_rppd_300.spice
+.include ../extracted/hk_rppd_350.spice
 .include ../extracted/hk_rppd_20k.spice
 .include ../extracted/hk_rppd_10k.spice
 .include ../extracted/hk_rppd_divider.spice
-.param vdd=0.9 ir1=1.33m izl=2.11m
+.param vdd=0.9 ir1=1.32m izl=2.04m
 
 vdd vdd 0 {vdd}
 
 * R1 and ZL, each from VDD into its largest current in the core (fast)
 vr1 vdd r1p 0
-xr1 r1p r1m 0 hk_rppd_300
+xr1 r1p r1m 0 hk_rppd_350
 ir1 r1m 0 {ir1}
 vzl vdd zlp 0
 xzl zlp zlm 0 hk_rppd_300
@@ -75,7 +76,7 @@ foreach index 1 2
   let ratio = v(vcm)/v(vdd)
   let r_zl  = (v(zlp) - v(zlm))/abs(i(vzl))
   echo "corner $corner: VDD $&v(vdd) V, rating $&rating mA/um"
-  echo "  R1       hk_rppd_300      $&j_r1 mA/um    $&p_r1 % of rating"
+  echo "  R1       hk_rppd_350      $&j_r1 mA/um    $&p_r1 % of rating"
   echo "  ZL       hk_rppd_300      $&j_zl mA/um    $&p_zl % of rating"
   echo "  Rb       hk_rppd_20k      $&j_rb mA/um    $&p_rb % of rating"
   echo "  Rm       hk_rppd_10k      $&j_rm mA/um    $&p_rm % of rating"

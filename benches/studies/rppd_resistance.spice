@@ -6,6 +6,7 @@
 
 .lib cornerRES.lib res_typ
 .include ../extracted/hk_rppd_300.spice
+.include ../extracted/hk_rppd_350.spice
 .include ../extracted/hk_rppd_20k.spice
 .include ../extracted/hk_rppd_10k.spice
 .include ../extracted/hk_rppd_divider.spice
@@ -15,6 +16,8 @@
 * two-terminal cells, PLUS at a small probe voltage above MINUS and VSS
 v300 p300 0 {vprobe}
 x300 p300 0 0 hk_rppd_300
+v350 p350 0 {vprobe}
+x350 p350 0 0 hk_rppd_350
 v20k p20k 0 {vprobe}
 x20k p20k 0 0 hk_rppd_20k
 v10k p10k 0 {vprobe}
@@ -28,6 +31,7 @@ xdiv vdd vcm 0 hk_rppd_divider
 set num_threads=1
 op
 let r300    = v(p300)/abs(i(v300))
+let r350    = v(p350)/abs(i(v350))
 let r20k    = v(p20k)/abs(i(v20k))
 let r10k    = v(p10k)/abs(i(v10k))
 let idiv    = abs(i(vdd))
@@ -36,6 +40,7 @@ let rbottom = v(vcm)/idiv
 let ratio   = v(vcm)/v(vdd)
 echo "cell              resistance"
 echo "hk_rppd_300       $&r300 ohm"
+echo "hk_rppd_350       $&r350 ohm"
 echo "hk_rppd_20k       $&r20k ohm"
 echo "hk_rppd_10k       $&r10k ohm"
 echo "divider top       $&rtop ohm"

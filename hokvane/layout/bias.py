@@ -6,9 +6,7 @@ import klayout.db as db
 
 from . import cmim, draw, guard, rppd, tech
 from .array import ArraySpec, Device, draw_array
-from .cells import ring_port
-
-MP_LENGTH = 500
+from .cells import MP_LENGTH, ring_port
 
 
 def _replicas(cell, kind, units, devices, length=tech.GATE_L):
@@ -22,20 +20,20 @@ def _replicas(cell, kind, units, devices, length=tech.GATE_L):
 
 
 def cg_replica_array(cell):
-    """CG replica, four fingers, diode-connected at VBCG."""
-    return _replicas(cell, "nmos", ["G", "G"], {"G": Device(gate="VBCG", drain="VBCG")})
+    """CG replica, six fingers, diode-connected at VBCG."""
+    return _replicas(cell, "nmos", ["G", "G", "G"], {"G": Device(gate="VBCG", drain="VBCG")})
 
 
 def cs_replica_array(cell):
-    """CS replica and the NMOS half of the mirror, ratioed 6:2 on VBCS.
+    """CS replica and the NMOS half of the mirror, ratioed 8:2 on VBCS.
 
-    The mirror sinks a third of IBCS from the MP replica.
+    The mirror sinks a quarter of IBCS from the MP replica.
     """
     devices = {
         "A": Device(gate="VBCS", drain="VBCS"),
         "B": Device(gate="VBCS", drain="VBP"),
     }
-    return _replicas(cell, "nmos", ["A", "A", "B", "A"], devices)
+    return _replicas(cell, "nmos", ["A", "A", "B", "A", "A"], devices)
 
 
 def mp_replica_array(cell):

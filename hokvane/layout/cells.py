@@ -56,7 +56,7 @@ def _mirror_fix(sequence):
 # hk_cg_device
 # ------------------------------------------------------------------------------
 
-def hk_cg_device(layout, fingers=80, rows=4, name="hk_cg_device"):
+def hk_cg_device(layout, fingers=120, rows=5, name="hk_cg_device"):
     """Common-gate input device: one NMOS in rows of 2 um fingers."""
     if fingers % (2 * rows):
         raise ValueError(f"{fingers} fingers do not fill {rows} rows of whole units")
@@ -77,7 +77,7 @@ def hk_cg_device(layout, fingers=80, rows=4, name="hk_cg_device"):
 # hk_cs_pair
 # ------------------------------------------------------------------------------
 
-def hk_cs_pair(layout, kind="nmos", ratio=6, units=12, rows=6, name="hk_cs_pair",
+def hk_cs_pair(layout, kind="nmos", ratio=7, units=14, rows=7, name="hk_cs_pair",
                nets=None):
     """Ratioed common-source pair M2:M3 = ratio:1 in two-finger units."""
     nets = nets or {"drain": "D", "gate_a": "G2", "gate_b": "G3",
@@ -98,7 +98,34 @@ def hk_cs_pair(layout, kind="nmos", ratio=6, units=12, rows=6, name="hk_cs_pair"
     return cell, result
 
 
+# ------------------------------------------------------------------------------
+# hk_pmos_source
+# ------------------------------------------------------------------------------
+
+MP_LENGTH = 500
+
+
+def hk_pmos_source(layout, fingers=144, rows=6, length=MP_LENGTH, name="hk_pmos_source"):
+    """PMOS current source MP: one device in rows of 2 um fingers, source and
+    ring on VDD, so the end dummies are shorted on VDD."""
+    if fingers % (2 * rows):
+        raise ValueError(f"{fingers} fingers do not fill {rows} rows of whole units")
+    cell = layout.create_cell(name)
+    spec = ArraySpec(
+        kind="pmos",
+        rows=[["MP"] * (fingers // (2 * rows)) for _ in range(rows)],
+        devices={"MP": Device(gate="G", drain="D")},
+        source="VDD",
+        ring_net="VDD",
+        length=length,
+    )
+    result = draw_array(cell, spec)
+    ring_port(cell, result, "VDD")
+    return cell, result
+
+
 CELLS = {
-    "hk_cg_device": hk_cg_device,
-    "hk_cs_pair":   hk_cs_pair,
+    "hk_cg_device":   hk_cg_device,
+    "hk_cs_pair":     hk_cs_pair,
+    "hk_pmos_source": hk_pmos_source,
 }

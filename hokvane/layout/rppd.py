@@ -81,8 +81,9 @@ def segment_for(ohms, width):
     return Segment(width, snap(body * (width + WIDTH_GAIN_UM) / SHEET_OHMS))
 
 
-UNIT = segment_for(5000.0, 1.0)
-WIDE = segment_for(600.0, 2.0)
+UNIT    = segment_for(5000.0, 1.0)
+WIDE    = segment_for(600.0, 2.0)
+WIDE_R1 = segment_for(700.0, 2.0)
 
 
 def chain(nodes):
@@ -284,6 +285,10 @@ def hk_rppd_300(layout):
     return hk_rppd_parallel(layout, 2, WIDE, "hk_rppd_300")
 
 
+def hk_rppd_350(layout):
+    return hk_rppd_parallel(layout, 2, WIDE_R1, "hk_rppd_350")
+
+
 def hk_rppd_20k(layout):
     return hk_rppd_series(layout, 4, UNIT, "hk_rppd_20k")
 
@@ -302,6 +307,7 @@ def hk_rppd_divider(layout, top=5, bottom=1, segment=UNIT, name="hk_rppd_divider
 
 CELLS = {
     "hk_rppd_300":     hk_rppd_300,
+    "hk_rppd_350":     hk_rppd_350,
     "hk_rppd_20k":     hk_rppd_20k,
     "hk_rppd_10k":     hk_rppd_10k,
     "hk_rppd_divider": hk_rppd_divider,

@@ -11,7 +11,7 @@ from hokvane.volterra import ModelError
 from hokvane.volterra.run import best_bias, read_values, study
 
 CORNERS      = ("typical", "slow")
-PRESENT_IBCS = 120e-6
+PRESENT_IBCS = 115e-6
 BIAS_AIM_V   = 0.020        # model's best VBCS against the bench's
 IIP3_AIM_DB  = 1.0          # model's IIP3 against the bench's at the present bias
 
