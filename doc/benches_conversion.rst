@@ -12,7 +12,7 @@ Hokvane Downconverter Core, Conversion, Supply and PMOS Ring
 The three benches run the whole core in transient with the LO switching
 from 0 V to VDD at frf - 20 MHz (20 ps edges, 50 % duty), the IF load of
 1 pF from each IF output to VSS and 10 kohm between them, and the ideal bias
-currents IBCG = 60 uA and IBCS = 120 uA drawn from VDD. The RF tone of
+currents IBCG = 60 uA and IBCS = 115 uA drawn from VDD. The RF tone of
 -40 dBm available power comes from the 50 ohm port through the ideal 1:2
 balun. Each tone is read over exactly one IF period (100 to 150 ns) by
 behavioural sources that multiply the waveform by cos and sin at the exact
@@ -73,9 +73,9 @@ phase.
 
 The figures of this section and section 3 were measured on the sizes before the
 Volterra study (M2:M3 = 120:20 fingers, MP 96 fingers, IBCS = 150 uA). The
-figures of the present sizes (M2:M3 = 144:24 fingers, MP 144 fingers,
-IBCS = 120 uA), from a run of every bench at the four corners, are in the
-Volterra study's document, section 7.
+figures of the present sizes (M1 120 fingers, R1 350 ohm, M2:M3 = 196:28
+fingers, IBCS = 115 uA), from a run of every bench at the four corners and
+the five crossings, are in the sizing study's document, section 4.
 
 The figures below were made by the commands
 

@@ -101,9 +101,9 @@ samples of the row noise_figure_mismatch at each corner.
 
 The figures of this section and section 4 were measured on the sizes before the
 Volterra study (M2:M3 = 120:20 fingers, MP 96 fingers, IBCS = 150 uA). The
-figures of the present sizes (M2:M3 = 144:24 fingers, MP 144 fingers,
-IBCS = 120 uA), from a run of every bench at the four corners, are in the
-Volterra study's document, section 7.
+figures of the present sizes (M1 120 fingers, R1 350 ohm, M2:M3 = 196:28
+fingers, IBCS = 115 uA), from a run of every bench at the four corners and
+the five crossings, are in the sizing study's document, section 4.
 
 The noise figures per corner are given below. Mismatch is the range of nf_db
 over the ten samples of each corner.

@@ -36,7 +36,7 @@ and any of them can be set with ``--at``.
      - -30
      - available power of each tone at the port, in dBm
    * - ibcg, ibcs
-     - 60u, 120u
+     - 60u, 115u
      - bias reference currents
 
 The transient runs with a fixed step of 1/(160 (frf + 1 MHz)), which is
@@ -266,12 +266,13 @@ The results per corner are given below.
 The lower side is the worse one at every corner. The slow corner meets the
 row by 4.86 dB. The mismatch runs of the rows iip3_mismatch (typical) and
 iip3_mismatch_slow (slow), 10 samples each, gave iip3_dbm from -1.09 to
-2.01 dBm and from -5.10 to -0.68 dBm. These figures are those of the present
-sizes (M2:M3 = 144:24 fingers, MP 144 fingers, IBCS = 120 uA), from the run
-of every bench at the four corners in the Volterra study's document,
-section 7. Before the study (M2:M3 = 120:20, MP 96 fingers, IBCS = 150 uA)
-the bench gave -3.45, -7.64, -3.20 and -0.05 dBm at typical, slow,
-slow_lowres and fast. One run takes 64 s to 66 s on one core at every
+2.01 dBm and from -5.10 to -0.68 dBm. These figures are those of the sizes
+of the Volterra study (M2:M3 = 144:24 fingers, MP 144 fingers, IBCS =
+120 uA), from the run of every bench at the four corners in the Volterra
+study's document, section 7. The figures of the present sizes are in the
+sizing study's document, section 4. Before the Volterra study (M2:M3 =
+120:20, MP 96 fingers, IBCS = 150 uA) the bench gave -3.45, -7.64, -3.20
+and -0.05 dBm at typical, slow, slow_lowres and fast. One run takes 64 s to 66 s on one core at every
 corner.
 
 6. Slope check

@@ -48,12 +48,14 @@ to the plan and the test or run that shows it.
      - high
      - M1 widened or given more current until Re(Zin) = Rs at 0.6 GHz
        (gm + gmb of about 24 to 30 mS). kappa stays R1/Rs.
-     - The match bench prints Zin at 0.6 GHz, 58.2 - j14.6 ohm at typical
-       and 50 to 66 ohm in real part over the corners with the sizes of
-       finding 13 (59.4 - j13.6 ohm at typical before), so M1 is still short
-       of the match. V1/V0 is 4.49 at typical by hand from the operating
-       point (conversion bench's document, section 3). M1 is widened in the
-       sizing study
+     - The match bench prints Zin at 0.6 GHz. With the sizes of finding 13
+       it was 58.2 - j14.6 ohm at typical and 50 to 66 ohm in real part
+       over the corners. The sizing study widened M1 to 120 fingers at the
+       same current (R1 350 ohm, kappa 7), which gives 53.5 - j17.7 ohm at
+       typical and 46 to 61 ohm over the corners and the crossings (sizing
+       study's document, sections 3 and 4). The match is no noise lever,
+       because the gain from the port EMF to GM does not depend on Re(Zin)
+       when gm2 Rs = gm3 R1
    * - 3
      - Row-end dummy on a signal diffusion appears as an extra device in LVS
      - high
@@ -73,7 +75,9 @@ to the plan and the test or run that shows it.
        with the entry switch_gate_open_feedthrough on the same patch.
      - Conversion bench with the patch at the four corners and frf, on the
        schematic, with the sizes of finding 13: gain 8.35 dB or more
-       (listed miss), feedthrough -11.5 to +1.4 dB (caught). The faults
+       (listed miss), feedthrough -11.5 to +1.4 dB (caught). With the kept
+       sizes of the sizing study the faults check of the signoff run reads
+       a gain of 7.68 dB or more (slow_lowres, 1.2 GHz), still a miss. The faults
        check of the signoff run catches switch_gate_open_feedthrough on the
        schematic. The layout part of the patch and the fault entries on the
        extracted core come with the layout of the core
@@ -282,7 +286,9 @@ Findings 10 and 13 changed the sizes of the plan.
        so the row errs on the safe side. The sizing study reads the
        intercept at both levels.
      - Two-tone bench at -45, -35, -30 and -25 dBm at typical (section 6
-       of the two-tone bench's document)
+       of the two-tone bench's document). On the sizes of the sizing study
+       the figure at -30 dBm is 1.09 dB above the one at -45 dBm at typical
+       and 2.84 dB below it at slow (sizing study's document, section 4)
 
    * - 12
      - ZL carries 1.92 mA at typical and 2.11 mA at fast in the core, more

@@ -58,11 +58,17 @@ CELL.area_um2 figure of the signoff run in section 4.
      - Dummies
      - Area
    * - hk_rppd_300
-     - R1 and ZL
+     - ZL
      - 300 ohm
      - 2 in parallel, 2 x 4.37 um
      - 2
      - 141.68 um2
+   * - hk_rppd_350
+     - R1
+     - 350 ohm
+     - 2 in parallel, 2 x 5.145 um
+     - 2
+     - 150.25 um2
    * - hk_rppd_20k
      - Rb
      - 20 kohm
@@ -93,7 +99,7 @@ labelled on the left side of the ring.
    * - Cell
      - Port order
      - Note
-   * - hk_rppd_300, hk_rppd_20k, hk_rppd_10k
+   * - hk_rppd_300, hk_rppd_350, hk_rppd_20k, hk_rppd_10k
      - PLUS MINUS VSS
      - VSS is the ring and the substrate
    * - hk_rppd_divider
@@ -103,8 +109,9 @@ labelled on the left side of the ring.
 3. Layout and schematic
 =======================
 
-The generators are in hokvane.layout.rppd. hk_rppd_300 has a 3.0 um Metal1
-bus on each side, because ZL carries up to 2.11 mA in the core (fast corner,
+The generators are in hokvane.layout.rppd. hk_rppd_300 and hk_rppd_350 have
+a 3.0 um Metal1 bus on each side, because ZL carried up to 2.11 mA in the
+core before the sizing study and carries 2.04 mA now (fast corner,
 `make study-operating-point`) and Metal1 is rated at 1 mA/um (SG13G2 Process
 Specification, section 2.15). The other ports have
 0.8 um pads for a Via1 from above. Every segment in a row is 0.36 um from
@@ -178,14 +185,15 @@ of 10 um.
 5. Resistance
 =============
 
-``make study-rppd`` extracts the four cells to build/extracted and runs
+``make study-rppd`` extracts the five cells to build/extracted and runs
 benches/studies/rppd_resistance.spice and rppd_density.spice in
 build/studies, beside the kit's .spiceinit. The first deck measures the
 cells at the typical corner (res_typ, 27 C). The two-terminal cells are
 probed with 10 mV and the divider is driven from 0.9 V.
 
 The table compares the simulated values with the formula of section 1
-(5000.2 ohm for the unit segment, 599.7 ohm for the wide segment).
+(5000.2 ohm for the unit segment, 599.7 ohm for the wide segment and
+699.9 ohm for the segment of R1).
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +206,10 @@ The table compares the simulated values with the formula of section 1
    * - hk_rppd_300
      - 299.86 ohm
      - 299.856 ohm
+     - below 0.01 %
+   * - hk_rppd_350
+     - 349.93 ohm
+     - 349.93 ohm
      - below 0.01 %
    * - hk_rppd_20k
      - 20,000.9 ohm
@@ -235,14 +247,15 @@ The kit rates rppd at 1.2 mA per um of width (IMRPPD, 11 years at 105 C,
 SG13G2 Process Specification, section 2.8). The PCell's Imax uses the same
 figure. benches/studies/rppd_density.spice drives the extracted cells at the
 slow corner (wcs, 85 C, 0.81 V) and the fast corner (bcs, -40 C, 0.99 V). R1
-and ZL are fed from VDD with their largest currents in the core, 1.33 and
-2.11 mA at the fast corner of `make study-operating-point`. Rb and
+and ZL are fed from VDD with their largest currents in the core, 1.32 and
+2.04 mA at the fast corner of `make study-operating-point` on the sizes of
+the sizing study (1.33 and 2.11 mA before it). Rb and
 Rm carry almost no DC, so each is given the whole supply as a bound. The
 divider is driven from the VDD of the corner. The deck is the second one that
 ``make study-rppd`` runs.
 
 The table gives the current per um of total resistor width (4 um for
-hk_rppd_300, 1 um for the others).
+hk_rppd_300 and hk_rppd_350, 1 um for the others).
 
 .. list-table::
    :header-rows: 1
@@ -252,14 +265,14 @@ hk_rppd_300, 1 um for the others).
      - slow
      - fast
      - Share of rating (worst)
-   * - R1, hk_rppd_300, 1.33 mA
-     - 0.333 mA/um
-     - 0.333 mA/um
+   * - R1, hk_rppd_350, 1.32 mA
+     - 0.330 mA/um
+     - 0.330 mA/um
      - 28 %
-   * - ZL, hk_rppd_300, 2.11 mA
-     - 0.528 mA/um
-     - 0.528 mA/um
-     - 44 %
+   * - ZL, hk_rppd_300, 2.04 mA
+     - 0.510 mA/um
+     - 0.510 mA/um
+     - 43 %
    * - Rb, hk_rppd_20k, whole supply
      - 0.036 mA/um
      - 0.055 mA/um
@@ -281,7 +294,7 @@ extracted core.
 
 The heads and the Metal1 of hk_rppd_300 are checked by hand against the
 ratings of section 2.15 of the SG13G2 Process Specification. Each head of a
-2 um segment carries at most 1.06 mA through a contact bar that the PCell
+2 um segment carries at most 1.02 mA through a contact bar that the PCell
 rates as 6 contacts of 0.3 mA (1.8 mA). Each 3.0 um Metal1 bus carries at
-most 2.11 mA against 3.0 mA. Via1 is rated at 0.4 mA, so the level above must
+most 2.04 mA against 3.0 mA. Via1 is rated at 0.4 mA, so the level above must
 land at least 6 Via1 on each bus of ZL.

@@ -61,7 +61,7 @@ harmonics and the IM3 lines).
 The study deck benches/volterra.sch runs, for each set, the operating point
 of the core, DC sweeps of copies of M1, M2, M3 and MP, and AC runs of the
 core. The copies are the project's cells (hk_cg_device and hk_cs_pair with
-one gate at 0 V) and a kit PMOS of the size of MP, held at the bias of half
+one gate at 0 V) and hk_pmos_source, held at the bias of half
 P, so no ideal element enters the core. Each sweep is a grid of 21 by 21
 points, +-25 mV in steps of 2.5 mV about the bias, run with reltol = 1e-6.
 A fifth-degree polynomial is fitted by least squares and its terms up to the

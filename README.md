@@ -37,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators (hokvane.layout), the guard-ring check, the post-processing of the two-tone bench (hokvane.bench) and the Volterra model of the transconductor (hokvane.volterra) |
+| hokvane/    | layout generators (hokvane.layout), the guard-ring check, the post-processing of the two-tone bench and the headroom table of the operating point (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -46,24 +46,26 @@ The repository is laid out as below.
 
 ## 4. Cells
 
-Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml` printed in `make test` on 2026-12-22.
+Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-23, on the sizes of the sizing study (doc/sizing_study.rst).
 
 | Cell             | Contents                                                                      | Ports                          | Area      |
 |------------------|-------------------------------------------------------------------------------|--------------------------------|-----------|
-| hk_cg_device     | M1, 80 fingers in 4 rows, 8 off dummies on the source diffusion               | D G S VSS                      | 157 um2   |
-| hk_cs_pair       | M2:M3 = 144:24 fingers in 6 rows, common-centroid, shorted dummies            | D G2 G3 VSS                    | 351 um2   |
+| hk_cg_device     | M1, 120 fingers in 5 rows, 10 off dummies on the source diffusion             | D G S VSS                      | 219 um2   |
+| hk_cs_pair       | M2:M3 = 196:28 fingers in 7 rows, common-centroid, shorted dummies            | D G2 G3 VSS                    | 451 um2   |
+| hk_pmos_source   | MP, 144 fingers of L = 0.5 um in 6 rows, ntap ring on VDD, shorted dummies    | D G VDD                        | 435 um2   |
 | hk_switch_quad   | four transmission gates, NMOS 10 and PMOS 20 fingers each, shared diffusion   | XP XN IFP IFN LOP LON VDD VSS  | 338 um2   |
 | hk_cmim_array_2p | 2 x 2 units, 2.0 pF                                                           | PLUS MINUS                     | 1460 um2  |
 | hk_cmim_array_4p | 4 x 2 units, 4.0 pF                                                           | PLUS MINUS                     | 2897 um2  |
-| hk_rppd_300      | two 2 um segments in parallel, 300 ohm (R1 and ZL)                            | PLUS MINUS VSS                 | 142 um2   |
+| hk_rppd_300      | two 2 um segments in parallel, 300 ohm (ZL)                                   | PLUS MINUS VSS                 | 142 um2   |
+| hk_rppd_350      | two 2 um segments in parallel, 350 ohm (R1)                                   | PLUS MINUS VSS                 | 150 um2   |
 | hk_rppd_20k      | four 5 kohm units in series (Rb)                                              | PLUS MINUS VSS                 | 221 um2   |
 | hk_rppd_10k      | two 5 kohm units in series (Rm)                                               | PLUS MINUS VSS                 | 160 um2   |
 | hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
-| hk_bias          | CG replica (4 fingers), CS replica (6), mirror (2), MP replica (4, L = 0.5 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
+| hk_bias          | CG replica (6 fingers), CS replica (8), mirror (2), MP replica (4, L = 0.5 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
 
-The mirror in hk_bias is a third of the CS replica, so it sinks IBCS/3 (40 uA at the present 120 uA) from the MP replica. The bypasses hold VBCG and VCM to VSS and VBP to VDD, and lie over the devices and the Metal4 buses. VCM is a port, so a testbench can hold the mixer common mode near VDD - 0.15 V, where only the PMOS switches conduct. The row pmos_ring_conversion runs the ring there and requires conversion with the IF phase of the NMOS ring, which fails when a PMOS gate sits on the wrong LO phase.
+The mirror in hk_bias is a quarter of the CS replica, so it sinks IBCS/4 (28.75 uA at the present 115 uA) from the MP replica. The bypasses hold VBCG and VCM to VSS and VBP to VDD, and lie over the devices and the Metal4 buses. VCM is a port, so a testbench can hold the mixer common mode near VDD - 0.15 V, where only the PMOS switches conduct. The row pmos_ring_conversion runs the ring there and requires conversion with the IF phase of the NMOS ring, which fails when a PMOS gate sits on the wrong LO phase.
 
 The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an rppd body is not enclosed by a closed, contacted and Metal1-strapped tap ring of the right type within 10 um. The studies below compare the extracted passives with hand calculations from the kit's models. Their figures are in doc/cmim_capacitance.rst and doc/rppd_resistors.rst.
 
@@ -75,7 +77,7 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 ## 5. Core and testbenches
 
-The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. They have no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. MP is a kit device of 144 fingers at L = 0.5 um, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan.
+The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. They have no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
 
 The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below.
 
@@ -88,7 +90,15 @@ The testbenches are xschem schematics in benches/, netlisted by `make benches`. 
 | match      | s11                                    | doc/benches_noise_match.rst   |
 | twotone    | iip3, iip3_mismatch, iip3_mismatch_slow | doc/benches_twotone.rst      |
 
-The operating point of the core at the four corners is printed by `make study-operating-point`. The cells, rows and faults that are not built yet are listed in `signoff/pending`.
+The sizing for noise margin, the crossings of the supply and temperature ranges and the bias headroom are in doc/sizing_study.rst. The studies below run outside CI, in a configuration of their own (build/studies/crossings.toml) that adds the five crossings of architecture section 4 to the locked corners, so no locked file changes.
+
+| Command                      | What it does                                                                 |
+|------------------------------|------------------------------------------------------------------------------|
+| `make study-crossings`       | every bench of the core once at each crossing, on the schematic              |
+| `make study-operating-point` | the operating point at the four corners and the crossings, and the table of VDS - VDSAT of every biased device (python3 -m hokvane.bench.headroom), which exits 1 where the least is under 50 mV |
+| `make study-noise-share`     | the share of each device in the output noise at 0.6 GHz, at the same corners |
+
+The cells, rows and faults that are not built yet are listed in `signoff/pending`.
 
 ## 6. Volterra model
 
