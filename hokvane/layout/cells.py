@@ -56,21 +56,27 @@ def _mirror_fix(sequence):
 # hk_cg_device
 # ------------------------------------------------------------------------------
 
-def hk_cg_device(layout, fingers=120, rows=5, name="hk_cg_device"):
-    """Common-gate input device: one NMOS in rows of 2 um fingers."""
+def _one_device(layout, name, kind, device, fingers, rows, source, ring, length=tech.GATE_L):
+    """One device in rows of 2 um fingers inside a tap ring on the net ring."""
     if fingers % (2 * rows):
         raise ValueError(f"{fingers} fingers do not fill {rows} rows of whole units")
     cell = layout.create_cell(name)
     spec = ArraySpec(
-        kind="nmos",
-        rows=[["M1"] * (fingers // (2 * rows)) for _ in range(rows)],
-        devices={"M1": Device(gate="G", drain="D")},
-        source="S",
-        ring_net="VSS",
+        kind=kind,
+        rows=[[device] * (fingers // (2 * rows)) for _ in range(rows)],
+        devices={device: Device(gate="G", drain="D")},
+        source=source,
+        ring_net=ring,
+        length=length,
     )
     result = draw_array(cell, spec)
-    ring_port(cell, result, "VSS")
+    ring_port(cell, result, ring)
     return cell, result
+
+
+def hk_cg_device(layout, fingers=120, rows=5, name="hk_cg_device"):
+    """Common-gate input device: one NMOS in rows of 2 um fingers."""
+    return _one_device(layout, name, "nmos", "M1", fingers, rows, source="S", ring="VSS")
 
 
 # ------------------------------------------------------------------------------
@@ -108,20 +114,8 @@ MP_LENGTH = 500
 def hk_pmos_source(layout, fingers=144, rows=6, length=MP_LENGTH, name="hk_pmos_source"):
     """PMOS current source MP: one device in rows of 2 um fingers, source and
     ring on VDD, so the end dummies are shorted on VDD."""
-    if fingers % (2 * rows):
-        raise ValueError(f"{fingers} fingers do not fill {rows} rows of whole units")
-    cell = layout.create_cell(name)
-    spec = ArraySpec(
-        kind="pmos",
-        rows=[["MP"] * (fingers // (2 * rows)) for _ in range(rows)],
-        devices={"MP": Device(gate="G", drain="D")},
-        source="VDD",
-        ring_net="VDD",
-        length=length,
-    )
-    result = draw_array(cell, spec)
-    ring_port(cell, result, "VDD")
-    return cell, result
+    return _one_device(layout, name, "pmos", "MP", fingers, rows, source="VDD", ring="VDD",
+                       length=length)
 
 
 CELLS = {
