@@ -10,9 +10,7 @@
 # Undo is kept in memory, because parallel runs can otherwise cut a netlist short.
 XSCHEM          ?= xschem
 XSCHEM_RC       := xschem/xschemrc
-XSCHEM_CELLS    := hk_cg_device hk_cs_pair hk_pmos_source hk_switch_quad hk_cmim_array_2p hk_cmim_array_4p \
-                   hk_rppd_300 hk_rppd_350 hk_rppd_20k hk_rppd_10k hk_rppd_divider hk_bias \
-                   hk_gm_half hk_downconverter
+XSCHEM_CELLS    := $(ALL_CELLS)
 XSCHEM_OUT      := build/xschem
 XSCHEM_WORK     := $(XSCHEM_OUT)/.work
 XSCHEM_TCL      := set top_is_subckt 1; set lvs_netlist 1; set spiceprefix 1; set undo_type memory

@@ -1,0 +1,3 @@
+[library]
+cells = ["hk_a", "hk_b"
+layout = build/gds

@@ -1,0 +1,2 @@
+[[cell]]
+name = "hk_a"

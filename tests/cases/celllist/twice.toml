@@ -1,0 +1,2 @@
+[library]
+cells = ["hk_a", "hk_b", "hk_a"]

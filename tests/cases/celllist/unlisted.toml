@@ -1,0 +1,6 @@
+[library]
+cells = ["hk_a"]
+
+[[cell]]
+name   = "hk_gone"
+layout = ""
