@@ -159,3 +159,49 @@ def test_bias_stack_refuses_a_box_too_small_for_a_via():
     cell = layout.create_cell("probe")
     with pytest.raises(ValueError):
         bias.stack(cell, (0, 0, 200, 200), 1, 3)
+
+
+# ------------------------------------------------------------------------------
+# hk_gm_half
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def half():
+    from hokvane.layout import gm_half
+    layout = cells.new_layout()
+    cell, result = gm_half.hk_gm_half(layout)
+    yield cell, result
+    del layout
+
+
+def test_half_places_every_cell_of_its_schematic(half):
+    cell, _ = half
+    counts = {}
+    for instance in cell.each_inst():
+        name = instance.cell.name
+        counts[name] = counts.get(name, 0) + 1
+    assert counts == {"hk_cg_device": 1, "hk_cs_pair": 1, "hk_pmos_source": 1,
+                      "hk_rppd_350": 1, "hk_rppd_300": 1, "hk_rppd_20k": 2,
+                      "hk_cmim_array_2p": 2}
+    # the primitives' gates and nothing of the half's own
+    assert gates(cell).count() == 130 + 238 + 156
+
+
+def test_half_ports_sit_on_their_edges(half):
+    cell, result = half
+    ports = bias.port_boxes(cell)
+    width, height = result.width, result.height
+    assert ports["RF"][0][1].bottom == 0
+    assert ports["GM"][0][1].top == height
+    for net in ("VBCG", "VBCS", "VBP"):
+        assert ports[net][0][1].right == width
+    assert ports["VSS"][0][1].bottom == 0 and ports["VSS"][0][1].width() == width
+    assert ports["VDD"][0][1].top == height and ports["VDD"][0][1].width() == width
+
+
+def test_half_caps_lie_over_m1_with_its_columns_under_their_own_plates(half):
+    _, result = half
+    m1 = result.placed["M1"]
+    source, drain = m1.port("S"), m1.port("D")
+    assert result.placed["Cc1"].box.contains(source.center())
+    assert result.placed["Cc2"].box.contains(drain.center())

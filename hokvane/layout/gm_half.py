@@ -1,0 +1,386 @@
+# ------------------------------------------------------------------------------
+# gm_half.py    layout of the transconductor half hk_gm_half
+# ------------------------------------------------------------------------------
+
+# x runs from the outer edge to the bias edge, where the mirrored half abuts,
+# and y from the pad side (RF) to the mixer side (GM). The VSS rail lies along
+# the pad side and the VDD rail along the mixer side, both over the full width.
+#
+#   band B    MP | R1 over M1's drain | ZL over the CS pair's drain
+#   upper     tongue pads of both Cc, GM and VBP tracks
+#   lower     G2, G3, VBCG and VBCS tracks, under the caps
+#   band A    Rb1 Rb2 (turned) | M1 under the gap of the caps | CS pair
+#
+# Tracks are Metal4 and run along x. Every other join is a Metal3 column
+# along y. The bottom plate of Cc1 is tapped over M1's source and that of Cc2
+# over M1's drain, and each top plate leaves its cap on a TopMetal1 tongue.
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import cells, cmim, draw, guard, rppd, tech
+from .bias import cuts, port_boxes, stack
+
+# ------------------------------------------------------------------------------
+# Floorplan in nm
+# ------------------------------------------------------------------------------
+
+EDGE          = 1000     # cell edge to the caps, the outer cells and the riser
+RAIL_HEIGHT   = 3000     # VDD and VSS rails, Metal1 and Metal2
+BAND_GAP      = 2000     # rail to band, cell to cell
+CAP_BOTTOM    = RAIL_HEIGHT - 1000   # caps over the VSS rail
+CAP_SPINE     = 800      # Metal5 sheet edge past M1's source and drain columns
+TRACK_GAP     = 600      # between two Metal4 tracks
+CHANNEL_GAP   = 800      # band to its first track
+TONGUE_WIDTH  = 3000     # TopMetal1 tongue of a top plate
+TONGUE_INSET  = 2000     # tongue over the plate
+PAD_GAP       = 600      # Metal5 pad to the Metal5 sheet
+PAD_HEIGHT    = 3000     # Metal5 pad of a tongue, six TopVia1
+RISER_WIDTH   = 1500     # VSS riser to band B
+STRAP_OVERLAP = 200      # strap into a ring's Metal1
+SHEET_MARGIN  = 300      # Via4 inside a Metal5 sheet
+PORT_LENGTH   = 1000     # labelled end of a bias track
+
+# ------------------------------------------------------------------------------
+# Widths in nm, for the currents of the layout document's wire table
+# ------------------------------------------------------------------------------
+
+WIDTH = {
+    "RF":   3000,
+    "V1":   3000,
+    "GM":   3000,
+    "G2":   3000,
+    "G3":   3000,
+    "VBCG": 1000,
+    "VBCS": 1000,
+    "VBP":  2000,
+    "GATE": 2000,       # columns over the gate spines of M1 and MP
+    "MPD":  2000,       # MP's drain column
+    "SIDE": 2000,
+    "VSS":  1600,       # straps over the CS pair's source tracks       # Metal2 strips on the ring sides of the CS pair and MP
+}
+
+LOWER_TRACKS = ("VBCS", "VBCG", "G3", "G2")   # from the bottom
+UPPER_TRACKS = ("GM", "VBP")
+
+
+@dataclass
+class Placed:
+    """An instance with its box and port boxes in the parent's frame."""
+    name: str
+    box: db.Box
+    ports: dict = field(default_factory=dict)
+    child: db.Cell = None
+    trans: db.Trans = None
+
+    def port(self, net):
+        boxes = self.ports.get(net)
+        if not boxes:
+            raise ValueError(f"{self.name} has no port {net}")
+        return boxes[0][1]
+
+
+@dataclass
+class HalfResult:
+    placed: dict
+    tracks: dict
+    width: int
+    height: int
+
+
+def place(cell, child, x, y, rotation=db.Trans.R0):
+    """Instance of child, turned, with its box corner at (x, y)."""
+    turned = child.bbox().transformed(rotation)
+    trans = db.Trans(x - turned.left, y - turned.bottom) * rotation
+    cell.insert(db.CellInstArray(child.cell_index(), trans))
+    ports = {net: [(metal, box.transformed(trans)) for metal, box in boxes]
+             for net, boxes in port_boxes(child).items()}
+    return Placed(child.name, child.bbox().transformed(trans), ports, child, trans)
+
+
+def centre_x(box):
+    return (box.left + box.right) // 2
+
+
+def column(cell, x, y0, y1, width, layer=tech.METAL3):
+    x0 = x - width // 2
+    x0 -= x0 % tech.GRID
+    draw.box(cell, layer, x0, min(y0, y1), x0 + width, max(y0, y1))
+    return (x0, min(y0, y1), x0 + width, max(y0, y1))
+
+
+def land(cell, box, track):
+    """Via3 where a Metal3 column crosses its own Metal4 track."""
+    x0 = max(box[0], track[0])
+    x1 = min(box[2], track[2])
+    cuts(cell, tech.VIA3, (x0, track[1], x1, track[3]))
+
+
+def pad_stack(cell, pad, high=3):
+    """Via stack from a Metal1 pad up to Metal3."""
+    stack(cell, (pad.left, pad.bottom, pad.right, pad.top), 1, high)
+
+
+def tongue(cell, plate, sheet, x0, net):
+    """Top plate up to a Metal5 pad beyond its sheet, down to Metal3."""
+    x1 = x0 + TONGUE_WIDTH
+    pad = (x0, sheet.top + PAD_GAP, x1, sheet.top + PAD_GAP + PAD_HEIGHT)
+    draw.box(cell, tech.TOPMETAL1, x0, plate.top - TONGUE_INSET, x1, pad[3])
+    inner = (pad[0] + tech.TOPVIA_TM1_ENC, pad[1] + tech.TOPVIA_TM1_ENC,
+             pad[2] - tech.TOPVIA_TM1_ENC, pad[3] - tech.TOPVIA_TM1_ENC)
+    if not draw.cut_array(cell, tech.TOPVIA1, *inner, tech.TOPVIA_SIZE, tech.TOPVIA_SPACE, 0):
+        raise ValueError(f"no TopVia1 fits in the pad of {net}")
+    stack(cell, pad, 3, 5)
+    return pad
+
+
+def ring_sides(placed, net):
+    """Left and right Metal1 sides of a placed cell's ring, from its port."""
+    left = placed.port(net)
+    margin = left.left - placed.box.left
+    right = placed.box.right - margin
+    return (left.left, left.right), (right - left.width(), right)
+
+
+def ring_strips(cell, placed, net, y0, y1, width):
+    """Metal2 strips over both ring sides, where the ring net's tracks end."""
+    (left0, left1), (right0, right1) = ring_sides(placed, net)
+    for x0, x1 in ((left0 - width, left1), (right0, right1 + width)):
+        draw.box(cell, tech.METAL2, x0, y0, x1, y1)
+
+
+def stitch(cell, placed, net, box):
+    """Via2 across a widened spine column on every track of its net.
+
+    A spine of the array has one Via2 on each of its tracks. The column over
+    it gets more on both sides, so the current of a row is shared."""
+    layout = cell.layout()
+    child = placed.child
+    spine = port_boxes(child)[net][0][1]
+    tracks = db.Region(child.begin_shapes_rec(layout.layer(*tech.METAL2)))
+    vias = db.Region(child.begin_shapes_rec(layout.layer(*tech.VIA2))) & db.Region(spine)
+    spine = spine.transformed(placed.trans)
+    keep = (tech.VIA_SIZE + 1) // 2 + tech.VIA_ARRAY_SPACE
+    count = 0
+    for track in tracks.interacting(vias).each():
+        track = track.bbox().transformed(placed.trans)
+        centre = centre_x(spine)
+        for x0, x1 in ((box[0], centre - keep), (centre + keep, box[2])):
+            x0 = max(x0, track.left)
+            x1 = min(x1, track.right)
+            if x1 - x0 >= tech.VIA_SIZE + 2 * tech.VIA_ENC_END:
+                count += draw.cut_array(cell, tech.VIA2, x0, track.bottom, x1, track.top,
+                                        tech.VIA_SIZE, tech.VIA_ARRAY_SPACE, tech.VIA_ENC_END)
+    if count == 0:
+        raise ValueError(f"no Via2 stitched onto the {net} spine of {placed.name}")
+    return count
+
+
+def sheet_cuts(cell, strap, sheet, y0, y1):
+    """Via4 from a Metal4 strap into the part of a Metal5 sheet over it."""
+    x0 = max(strap[0], sheet.left + SHEET_MARGIN)
+    x1 = min(strap[2], sheet.right - SHEET_MARGIN)
+    cuts(cell, tech.VIA4, (x0, max(y0, sheet.bottom + SHEET_MARGIN),
+                           x1, min(y1, sheet.top - SHEET_MARGIN)))
+
+
+def rail(cell, net, y0, width):
+    for layer in (tech.METAL1, tech.METAL2):
+        draw.box(cell, layer, 0, y0, width, y0 + RAIL_HEIGHT)
+    cuts(cell, tech.VIA1, (0, y0, width, y0 + RAIL_HEIGHT))
+    draw.port(cell, tech.METAL2, net, 0, y0, width, y0 + RAIL_HEIGHT)
+
+# ------------------------------------------------------------------------------
+# hk_gm_half
+# ------------------------------------------------------------------------------
+
+def hk_gm_half(layout, name="hk_gm_half"):
+    cell = layout.create_cell(name)
+    cg, _ = cells.hk_cg_device(layout)
+    cs, _ = cells.hk_cs_pair(layout)
+    mp, _ = cells.hk_pmos_source(layout)
+    r1, _ = rppd.hk_rppd_350(layout)
+    zl, _ = rppd.hk_rppd_300(layout)
+    rb, _ = rppd.hk_rppd_20k(layout)
+    cap, _ = cmim.hk_cmim_array_2p(layout)
+    cap_size = cap.bbox().width()
+
+    # band A: M1 under the gap of the caps, its source under Cc1
+    band_a = RAIL_HEIGHT + BAND_GAP
+    cg_ports = port_boxes(cg)
+    source = cg_ports["S"][0][1]
+    drain = cg_ports["D"][0][1]
+    cc1_right = EDGE + cap_size
+    m1_x = cc1_right - CAP_SPINE - source.right + cg.bbox().left
+    m1 = place(cell, cg, m1_x, band_a)
+    cc2_left = m1.port("D").left - CAP_SPINE
+    if cc2_left - cc1_right < cmim.MIM_SPACE:
+        raise ValueError("M1's columns leave no room between the caps")
+
+    rb1 = place(cell, rb, EDGE + BAND_GAP, band_a, db.Trans.R180)
+    rb2 = place(cell, rb, rb1.box.right + BAND_GAP, band_a, db.Trans.R180)
+    cs_pair = place(cell, cs, m1.box.right + BAND_GAP, band_a)
+    if rb2.box.right + BAND_GAP > m1.box.left:
+        raise ValueError("Rb1 and Rb2 overlap M1")
+
+    cc1 = place(cell, cap, EDGE, CAP_BOTTOM)
+    cc2 = place(cell, cap, cc2_left, CAP_BOTTOM)
+
+    # lower tracks, under the caps
+    band_a_top = max(p.box.top for p in (m1, rb1, rb2, cs_pair))
+    y = band_a_top + CHANNEL_GAP
+    tracks = {}
+    for net in LOWER_TRACKS:
+        tracks[net] = [y, y + WIDTH[net]]
+        y += WIDTH[net] + TRACK_GAP
+    if y > cc1.box.top:
+        raise ValueError("the lower tracks reach out from under the caps")
+
+    # upper tracks, above the tongue pads
+    y = cc1.box.top + PAD_GAP + PAD_HEIGHT + TRACK_GAP
+    for net in UPPER_TRACKS:
+        tracks[net] = [y, y + WIDTH[net]]
+        y += WIDTH[net] + TRACK_GAP
+
+    # band B: MP at the outer edge, R1 over M1's drain, ZL over the CS drain
+    band_b = y + CHANNEL_GAP - TRACK_GAP
+    mp_cell = place(cell, mp, EDGE + WIDTH["SIDE"], band_b)
+    r1_minus = port_boxes(r1)["MINUS"][0][1]
+    r1_x = centre_x(m1.port("D")) - centre_x(r1_minus) + r1.bbox().left
+    res1 = place(cell, r1, r1_x, band_b)
+    zl_minus = port_boxes(zl)["MINUS"][0][1]
+    zl_x = centre_x(cs_pair.port("D")) - centre_x(zl_minus) + zl.bbox().left
+    load = place(cell, zl, zl_x, band_b)
+    if res1.box.left < mp_cell.box.right + BAND_GAP or load.box.left < res1.box.right + BAND_GAP:
+        raise ValueError("band B cells overlap")
+
+    riser_x = max(cc2.box.right, cs_pair.box.right, load.box.right) + BAND_GAP
+    width = riser_x + RISER_WIDTH + EDGE
+    band_b_top = max(p.box.top for p in (mp_cell, res1, load))
+    vdd_y = band_b_top + BAND_GAP
+    height = vdd_y + RAIL_HEIGHT
+
+    # track extents: from the first column to the last, bias tracks to the edge
+    columns = {
+        "G2":   [centre_x(rb1.port("MINUS")), centre_x(cs_pair.port("G2"))],
+        "G3":   [centre_x(rb2.port("MINUS")), centre_x(cs_pair.port("G3"))],
+        "VBCS": [centre_x(rb1.port("PLUS")), width],
+        "VBCG": [centre_x(m1.port("G")), width],
+        "GM":   [centre_x(mp_cell.port("D")), centre_x(cs_pair.port("D"))],
+        "VBP":  [centre_x(mp_cell.port("G")), width],
+    }
+    g2_x = (rb2.box.right + m1.box.left) // 2
+    g3_x = (cs_pair.box.right + cc2.box.right) // 2
+    gm_x = (mp_cell.box.right + res1.box.left) // 2
+    columns["G2"].append(g2_x)
+    columns["G3"].append(g3_x)
+    columns["GM"].append(gm_x)
+
+    boxes = {}
+    for net, (y0, y1) in tracks.items():
+        xs = columns[net]
+        half = WIDTH[net] // 2
+        x0 = min(xs) - max(half, 300)
+        x1 = max(xs) + max(half, 300)
+        x1 = min(x1, width)
+        draw.box(cell, tech.METAL4, x0, y0, x1, y1)
+        boxes[net] = (x0, y0, x1, y1)
+        if x1 == width:
+            draw.port(cell, tech.METAL4, net, x1 - PORT_LENGTH, y0, x1, y1)
+
+    # rails
+    rail(cell, "VSS", 0, width)
+    rail(cell, "VDD", vdd_y, width)
+
+    # band A columns up to the lower tracks
+    for placed, port, net in ((rb1, "MINUS", "G2"), (rb1, "PLUS", "VBCS"),
+                              (rb2, "MINUS", "G3"), (rb2, "PLUS", "VBCS")):
+        pad = placed.port(port)
+        pad_stack(cell, pad)
+        box = column(cell, centre_x(pad), pad.bottom, boxes[net][3], pad.width())
+        land(cell, box, boxes[net])
+    for net in ("G2", "G3"):
+        spine = cs_pair.port(net)
+        box = column(cell, centre_x(spine), spine.bottom, boxes[net][3], WIDTH[net])
+        stitch(cell, cs_pair, net, box)
+        land(cell, box, boxes[net])
+    spine = m1.port("G")
+    box = column(cell, centre_x(spine), spine.bottom, boxes["VBCG"][3], WIDTH["GATE"])
+    stitch(cell, m1, "G", box)
+    land(cell, box, boxes["VBCG"])
+
+    # tongues: Cc1 to G2, Cc2 to G3
+    for cap_placed, net, x in ((cc1, "G2", g2_x), (cc2, "G3", g3_x)):
+        plate = cap_placed.port("PLUS")
+        pad = tongue(cell, plate, cap_placed.box, x - TONGUE_WIDTH // 2, net)
+        box = column(cell, x, pad[1], boxes[net][1], WIDTH[net])
+        land(cell, box, boxes[net])
+
+    # RF: M1's source down to the pad side, Metal4 over it into Cc1's sheet
+    spine = m1.port("S")
+    rf = column(cell, centre_x(spine), 0, spine.top, WIDTH["RF"])
+    stitch(cell, m1, "S", rf)
+    strap = column(cell, centre_x(spine), 0, spine.top, WIDTH["RF"], tech.METAL4)
+    cuts(cell, tech.VIA3, (spine.left, spine.bottom, spine.right, spine.top))
+    sheet_cuts(cell, strap, cc1.box, band_a, strap[3])
+    draw.port(cell, tech.METAL4, "RF", strap[0], 0, strap[2], RAIL_HEIGHT)
+
+    # V1: M1's drain up to R1, Metal4 over it into Cc2's sheet
+    spine = m1.port("D")
+    minus = res1.port("MINUS")
+    pad_stack(cell, minus)
+    v1 = column(cell, centre_x(spine), spine.bottom, minus.top, WIDTH["V1"])
+    stitch(cell, m1, "D", v1)
+    strap = column(cell, centre_x(spine), spine.bottom, band_a_top, WIDTH["V1"], tech.METAL4)
+    cuts(cell, tech.VIA3, (spine.left, spine.bottom, spine.right, spine.top))
+    sheet_cuts(cell, strap, cc2.box, strap[1], strap[3])
+
+    # GM: CS drain up to ZL, MP's drain and the port over band B
+    spine = cs_pair.port("D")
+    minus = load.port("MINUS")
+    pad_stack(cell, minus)
+    gm = column(cell, centre_x(spine), spine.bottom, minus.top, WIDTH["GM"])
+    stitch(cell, cs_pair, "D", gm)
+    land(cell, gm, boxes["GM"])
+    spine = mp_cell.port("D")
+    box = column(cell, centre_x(spine), boxes["GM"][1], spine.top, WIDTH["MPD"])
+    stitch(cell, mp_cell, "D", box)
+    land(cell, box, boxes["GM"])
+    riser = column(cell, gm_x, boxes["GM"][1], height, WIDTH["GM"])
+    land(cell, riser, boxes["GM"])
+    draw.port(cell, tech.METAL3, "GM", riser[0], vdd_y, riser[2], height)
+
+    # VBP: MP's gate down to its track
+    spine = mp_cell.port("G")
+    box = column(cell, centre_x(spine), boxes["VBP"][1], spine.top, WIDTH["GATE"])
+    stitch(cell, mp_cell, "G", box)
+    land(cell, box, boxes["VBP"])
+
+    # VDD: R1 and ZL tops, MP's ring sides
+    for placed in (res1, load):
+        plus = placed.port("PLUS")
+        cuts(cell, tech.VIA1, (plus.left, plus.bottom, plus.right, plus.top))
+        draw.box(cell, tech.METAL2, plus.left, plus.bottom, plus.right, vdd_y + RAIL_HEIGHT // 2)
+    ring_strips(cell, mp_cell, "VDD", mp_cell.box.bottom, vdd_y + RAIL_HEIGHT // 2,
+                WIDTH["SIDE"])
+
+    # VSS: band A rings down to the rail, CS ring sides, riser to band B rings
+    for placed in (m1, rb1, rb2):
+        ring = placed.box
+        draw.box(cell, tech.METAL1, ring.left + 500, RAIL_HEIGHT // 2,
+                 ring.right - 500, ring.bottom + STRAP_OVERLAP + tech.PSD_ACTIV_ENC)
+    ring_strips(cell, cs_pair, "VSS", RAIL_HEIGHT // 2, cs_pair.box.top, WIDTH["SIDE"])
+    draw.box(cell, tech.METAL1, riser_x, RAIL_HEIGHT // 2, riser_x + RISER_WIDTH, band_b + 500)
+    draw.box(cell, tech.METAL1, res1.box.left + 500, band_b - BAND_GAP // 2,
+             riser_x + RISER_WIDTH, band_b + STRAP_OVERLAP + tech.PSD_ACTIV_ENC)
+
+    return cell, HalfResult(
+        placed={"M1": m1, "Rb1": rb1, "Rb2": rb2, "CS": cs_pair, "Cc1": cc1, "Cc2": cc2,
+                "MP": mp_cell, "R1": res1, "ZL": load},
+        tracks=boxes, width=width, height=height)
+
+
+CELLS = {
+    "hk_gm_half": hk_gm_half,
+}
