@@ -6,8 +6,17 @@ PYTHON   ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/downconverter.toml
 GDS_DIR  := build/gds
-CELLS    := hk_cg_device hk_cs_pair hk_pmos_source hk_switch_quad hk_cmim_array_2p hk_cmim_array_4p \
-            hk_rppd_300 hk_rppd_350 hk_rppd_20k hk_rppd_10k hk_rppd_divider hk_bias
+
+# The cells come from the configuration's [library] list, every one for the
+# netlists and those with a layout for the GDS.
+ALL_CELLS := $(shell python3 -m hokvane.celllist $(CONFIG))
+CELLS     := $(shell python3 -m hokvane.celllist --drawn $(CONFIG))
+ifeq ($(strip $(ALL_CELLS)),)
+$(error no cell list read from $(CONFIG))
+endif
+ifeq ($(strip $(CELLS)),)
+$(error no drawn cell read from $(CONFIG))
+endif
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 SOURCES  := $(wildcard hokvane/*.py hokvane/layout/*.py)
 
@@ -21,10 +30,12 @@ CROSSINGS_OUT    := build/studies/crossings
 
 include xschem/netlist.mk
 include benches/bench.mk
+include benches/layoutcost.mk
 
 .PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
         study-crossings study-noise-share \
-        test-volterra study-volterra study-volterra-plot study-volterra-shift
+        test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
+        layout-plot study-netcap
 
 all: views signoff
 
@@ -181,3 +192,16 @@ study-volterra-shift: netlists benches build/studies/twotone_shift.spice
 	  -j $(VOLTERRA_JOBS) --at device=1 --at dvt=-3.12m,0,3.12m --out $(VOLTERRA_SHIFT)/mn2
 	$(SIGNOFF) sim build/studies/twotone_shift.toml twotone_shift --schematic --samples 0 --corner slow \
 	  -j $(VOLTERRA_JOBS) --at device=2 --at dvt=-5.41m,5.41m --out $(VOLTERRA_SHIFT)/mn3
+
+# ------------------------------------------------------------------------------
+# Layout of the half
+# ------------------------------------------------------------------------------
+
+# the floorplan picture of doc/layout_gm_half.rst, written from the GDS
+layout-plot: $(GDS_DIR)/hk_gm_half.gds
+	$(PYTHON) -m hokvane.layout.plot $< --out doc/img/hk_gm_half.png --width 1200
+
+# extracted wiring capacitance and junctions of the RF and GM nets of the half
+study-netcap: $(GDS_DIR)/hk_gm_half.gds
+	$(SIGNOFF) extract $(CONFIG) hk_gm_half --to build/studies/netcap
+	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_gm_half.spice RF GM

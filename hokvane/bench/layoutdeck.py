@@ -1,0 +1,228 @@
+# ------------------------------------------------------------------------------
+# layoutdeck.py    bench deck with one cell swapped for its extraction
+# ------------------------------------------------------------------------------
+
+# signoff reads a deck's .include files in, drops every definition of a
+# library cell that it finds there and supplies the schematic cells itself.
+# The extracted cell therefore goes into the deck under a new name, and so does
+# each cell above it, so that no cell on the path from the bench's top down to
+# it keeps a name that signoff replaces.
+
+import argparse
+import sys
+from pathlib import Path
+
+SUFFIX = "_layoutcost"
+
+
+class DeckError(Exception):
+    pass
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def statements(lines):
+    """Physical lines grouped into statements, continuation lines included."""
+    groups = []
+    for line in lines:
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def words(group):
+    text = " ".join([group[0]] + [line[1:] for line in group[1:]])
+    return text.split()
+
+
+def dot(group):
+    tokens = words(group)
+    return tokens[0].lower() if tokens and tokens[0].startswith(".") else ""
+
+
+def instance_target(tokens):
+    """Index of the subcircuit name in an X statement, or None."""
+    if not tokens or tokens[0][0] not in "xX":
+        return None
+    names = [index for index, token in enumerate(tokens) if "=" not in token]
+    if len(names) < 2:
+        return None
+    return names[-1]
+
+
+def blocks(groups, source):
+    """Name -> (ports, statements) of each .subckt."""
+    found = {}
+    current = None
+    for group in groups:
+        kind = dot(group)
+        if kind == ".subckt":
+            if current is not None:
+                raise DeckError(f"{source}: .subckt inside .subckt {current[0]}")
+            tokens = words(group)
+            if len(tokens) < 2:
+                raise DeckError(f"{source}: .subckt without a name")
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = (tokens[1].lower(), ports, [group])
+        elif kind == ".ends":
+            if current is None:
+                raise DeckError(f"{source}: .ends outside a .subckt")
+            current[2].append(group)
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(group)
+    if current is not None:
+        raise DeckError(f"{source}: .subckt {current[0]} has no .ends")
+    return found
+
+
+def references(body):
+    names = set()
+    for group in body:
+        tokens = words(group)
+        index = instance_target(tokens)
+        if index is not None:
+            names.add(tokens[index].lower())
+    return names
+
+# ------------------------------------------------------------------------------
+# Substitution
+# ------------------------------------------------------------------------------
+
+def above(cell, found):
+    """Every subcircuit of the deck that holds the cell at some depth."""
+    holders = set()
+    changed = True
+    while changed:
+        changed = False
+        for name, (_, body) in found.items():
+            if name in holders:
+                continue
+            if references(body) & (holders | {cell}):
+                holders.add(name)
+                changed = True
+    return holders
+
+
+def renamed(group, names, suffix):
+    """The statement with any instance of a cell in names pointed at its copy."""
+    tokens = words(group)
+    index = instance_target(tokens)
+    if index is None or tokens[index].lower() not in names:
+        return group
+    tokens[index] += suffix
+    return [" ".join(tokens)]
+
+
+def renamed_block(body, new_name, names, suffix):
+    head = words(body[0])
+    out = [[" ".join([head[0], new_name] + head[2:])]]
+    for group in body[1:-1]:
+        out.append(renamed(group, names, suffix))
+    out.append([f".ends {new_name}"])
+    return out
+
+
+def top_level(groups, names, suffix):
+    """The deck's statements, with instances at the top pointed at the copies."""
+    out = []
+    inside = in_control = False
+    for group in groups:
+        kind = dot(group)
+        if kind == ".subckt":
+            inside = True
+        elif kind == ".control":
+            in_control = True
+        if inside or in_control:
+            out.append(group)
+        else:
+            out.append(renamed(group, names, suffix))
+        if kind == ".ends":
+            inside = False
+        elif kind == ".endc":
+            in_control = False
+    return out
+
+
+def substitute(deck_text, extracted_text, cell, suffix=SUFFIX, deck_name="deck",
+               extracted_name="extracted netlist"):
+    """Text of the deck with the cell taken from the extracted netlist."""
+    cell = cell.lower()
+    deck_lines = deck_text.splitlines()
+    if not deck_lines or not deck_lines[0].startswith("*"):
+        raise DeckError(f"{deck_name}: no title line")
+    groups = statements(deck_lines[1:])
+    found = blocks(groups, deck_name)
+    if cell not in found:
+        raise DeckError(f"{deck_name}: no .subckt {cell}")
+
+    extracted = blocks(statements(extracted_text.splitlines()), extracted_name)
+    if cell not in extracted:
+        raise DeckError(f"{extracted_name}: no .subckt {cell}")
+    if len(extracted) > 1:
+        others = sorted(set(extracted) - {cell})
+        raise DeckError(f"{extracted_name}: not flat, it also defines {' '.join(others)}")
+    deck_ports = [port.lower() for port in found[cell][0]]
+    layout_ports = [port.lower() for port in extracted[cell][0]]
+    if deck_ports != layout_ports:
+        raise DeckError(f"{extracted_name}: ports {' '.join(layout_ports)} of {cell}, "
+                        f"the deck has {' '.join(deck_ports)}")
+
+    names = above(cell, found) | {cell}
+    top = top_level(groups, names, suffix)
+    if top == groups:
+        raise DeckError(f"{deck_name}: the bench does not instantiate {cell}")
+    ends = [index for index, group in enumerate(top) if dot(group) == ".end"]
+    if not ends:
+        raise DeckError(f"{deck_name}: no .end")
+
+    # copies of the cells above, then the extracted cell
+    added = [["*"], [f"* {cell} from its layout, and the cells above it renamed"]]
+    for name in sorted(names - {cell}):
+        added += renamed_block(found[name][1], name + suffix, names, suffix)
+    added += renamed_block(extracted[cell][1], cell + suffix, names, suffix)
+
+    out = top[:ends[-1]] + added + top[ends[-1]:]
+    lines = [deck_lines[0]] + [line for group in out for line in group]
+    return "\n".join(lines) + "\n"
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m hokvane.bench.layoutdeck",
+        description="write a bench deck with one cell taken from its extracted netlist")
+    parser.add_argument("deck", help="bench deck netlisted by xschem")
+    parser.add_argument("extracted", help="netlist written by signoff extract")
+    parser.add_argument("cell", help="cell to swap")
+    parser.add_argument("--out", required=True, help="deck to write")
+    parser.add_argument("--suffix", default=SUFFIX, help=f"added to swapped names (default {SUFFIX})")
+    args = parser.parse_args(argv)
+
+    try:
+        deck = Path(args.deck)
+        extracted = Path(args.extracted)
+        for path in (deck, extracted):
+            if not path.is_file():
+                raise DeckError(f"{path}: missing")
+        text = substitute(deck.read_text(), extracted.read_text(), args.cell, args.suffix,
+                          str(deck), str(extracted))
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        temporary = out.with_name(out.name + ".tmp")
+        temporary.write_text(text)
+        temporary.replace(out)
+    except (DeckError, OSError, UnicodeDecodeError) as error:
+        print(f"layoutdeck: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
