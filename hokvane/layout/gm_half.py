@@ -30,7 +30,8 @@ EDGE          = 1000     # cell edge to the caps, the outer cells and the riser
 RAIL_HEIGHT   = 3000     # VDD and VSS rails, Metal1 and Metal2
 BAND_GAP      = 2000     # rail to band, cell to cell
 CAP_BOTTOM    = RAIL_HEIGHT - 1000   # caps over the VSS rail
-CAP_SPINE     = 800      # Metal5 sheet edge past M1's source and drain columns
+CAP_GAP       = 1000     # between the Metal5 sheets of the caps, over M1
+SPINE_SPACE   = 600      # between two columns over the spines of one array
 TRACK_GAP     = 600      # between two Metal4 tracks
 CHANNEL_GAP   = 800      # band to its first track
 TONGUE_WIDTH  = 3000     # TopMetal1 tongue of a top plate
@@ -73,6 +74,7 @@ class Placed:
     ports: dict = field(default_factory=dict)
     child: db.Cell = None
     trans: db.Trans = None
+    result: object = None
 
     def port(self, net):
         boxes = self.ports.get(net)
@@ -89,14 +91,14 @@ class HalfResult:
     height: int
 
 
-def place(cell, child, x, y, rotation=db.Trans.R0):
+def place(cell, child, x, y, rotation=db.Trans.R0, result=None):
     """Instance of child, turned, with its box corner at (x, y)."""
     turned = child.bbox().transformed(rotation)
     trans = db.Trans(x - turned.left, y - turned.bottom) * rotation
     cell.insert(db.CellInstArray(child.cell_index(), trans))
     ports = {net: [(metal, box.transformed(trans)) for metal, box in boxes]
              for net, boxes in port_boxes(child).items()}
-    return Placed(child.name, child.bbox().transformed(trans), ports, child, trans)
+    return Placed(child.name, child.bbox().transformed(trans), ports, child, trans, result)
 
 
 def centre_x(box):
@@ -135,19 +137,30 @@ def tongue(cell, plate, sheet, x0, net):
     return pad
 
 
-def ring_sides(placed, net):
-    """Left and right Metal1 sides of a placed cell's ring, from its port."""
-    left = placed.port(net)
-    margin = left.left - placed.box.left
-    right = placed.box.right - margin
-    return (left.left, left.right), (right - left.width(), right)
+def ring_box(placed):
+    """Outer box of an array's ring, from the array's plan, so that it holds
+    whether the ring is drawn or not."""
+    inner = db.Box(*placed.result.inner)
+    return inner.enlarged(guard.RING_WIDTH, guard.RING_WIDTH).transformed(placed.trans)
 
 
-def ring_strips(cell, placed, net, y0, y1, width):
+def ring_strips(cell, placed, y0, y1, width):
     """Metal2 strips over both ring sides, where the ring net's tracks end."""
-    (left0, left1), (right0, right1) = ring_sides(placed, net)
-    for x0, x1 in ((left0 - width, left1), (right0, right1 + width)):
+    ring = ring_box(placed)
+    for x0, x1 in ((ring.left - width, ring.left + guard.RING_WIDTH),
+                   (ring.right - guard.RING_WIDTH, ring.right + width)):
         draw.box(cell, tech.METAL2, x0, y0, x1, y1)
+
+
+def room(placed, net, width):
+    """Width of a column over a spine, narrowed where the array's spines are
+    close, so that the columns over neighbouring spines keep SPINE_SPACE."""
+    centre = centre_x(placed.port(net))
+    others = [abs(centre_x(box) - centre) for other, boxes in placed.ports.items()
+              if other != net for metal, box in boxes if metal == tech.METAL3]
+    if others:
+        width = min(width, min(others) - SPINE_SPACE)
+    return width - width % (2 * tech.GRID)
 
 
 def stitch(cell, placed, net, box):
@@ -197,9 +210,9 @@ def rail(cell, net, y0, width):
 
 def hk_gm_half(layout, name="hk_gm_half"):
     cell = layout.create_cell(name)
-    cg, _ = cells.hk_cg_device(layout)
-    cs, _ = cells.hk_cs_pair(layout)
-    mp, _ = cells.hk_pmos_source(layout)
+    cg, cg_result = cells.hk_cg_device(layout)
+    cs, cs_result = cells.hk_cs_pair(layout)
+    mp, mp_result = cells.hk_pmos_source(layout)
     r1, _ = rppd.hk_rppd_350(layout)
     zl, _ = rppd.hk_rppd_300(layout)
     rb, _ = rppd.hk_rppd_20k(layout)
@@ -209,18 +222,25 @@ def hk_gm_half(layout, name="hk_gm_half"):
     # band A: M1 under the gap of the caps, its source under Cc1
     band_a = RAIL_HEIGHT + BAND_GAP
     cg_ports = port_boxes(cg)
-    source = cg_ports["S"][0][1]
-    drain = cg_ports["D"][0][1]
+    gap = (cg_ports["S"][0][1].right + cg_ports["D"][0][1].left) // 2
     cc1_right = EDGE + cap_size
-    m1_x = cc1_right - CAP_SPINE - source.right + cg.bbox().left
-    m1 = place(cell, cg, m1_x, band_a)
-    cc2_left = m1.port("D").left - CAP_SPINE
-    if cc2_left - cc1_right < cmim.MIM_SPACE:
-        raise ValueError("M1's columns leave no room between the caps")
+    m1_x = cc1_right + CAP_GAP // 2 - gap + cg.bbox().left
+    m1_x -= m1_x % tech.GRID
+    m1 = place(cell, cg, m1_x, band_a, result=cg_result)
+    cc2_left = cc1_right + CAP_GAP
 
     rb1 = place(cell, rb, EDGE + BAND_GAP, band_a, db.Trans.R180)
     rb2 = place(cell, rb, rb1.box.right + BAND_GAP, band_a, db.Trans.R180)
-    cs_pair = place(cell, cs, m1.box.right + BAND_GAP, band_a)
+    # R1 stands over M1's drain and ZL over the CS drain, so the CS pair
+    # moves out where a narrow M1 would bring ZL onto R1
+    r1_minus = port_boxes(r1)["MINUS"][0][1]
+    r1_x = centre_x(m1.port("D")) - centre_x(r1_minus) + r1.bbox().left
+    zl_minus = port_boxes(zl)["MINUS"][0][1]
+    cs_drain = port_boxes(cs)["D"][0][1]
+    zl_left = r1_x + r1.bbox().width() + BAND_GAP
+    cs_x = max(m1.box.right + BAND_GAP,
+               zl_left + centre_x(zl_minus) - zl.bbox().left - centre_x(cs_drain) + cs.bbox().left)
+    cs_pair = place(cell, cs, cs_x, band_a, result=cs_result)
     if rb2.box.right + BAND_GAP > m1.box.left:
         raise ValueError("Rb1 and Rb2 overlap M1")
 
@@ -245,11 +265,8 @@ def hk_gm_half(layout, name="hk_gm_half"):
 
     # band B: MP at the outer edge, R1 over M1's drain, ZL over the CS drain
     band_b = y + CHANNEL_GAP - TRACK_GAP
-    mp_cell = place(cell, mp, EDGE + WIDTH["SIDE"], band_b)
-    r1_minus = port_boxes(r1)["MINUS"][0][1]
-    r1_x = centre_x(m1.port("D")) - centre_x(r1_minus) + r1.bbox().left
+    mp_cell = place(cell, mp, EDGE + WIDTH["SIDE"], band_b, result=mp_result)
     res1 = place(cell, r1, r1_x, band_b)
-    zl_minus = port_boxes(zl)["MINUS"][0][1]
     zl_x = centre_x(cs_pair.port("D")) - centre_x(zl_minus) + zl.bbox().left
     load = place(cell, zl, zl_x, band_b)
     if res1.box.left < mp_cell.box.right + BAND_GAP or load.box.left < res1.box.right + BAND_GAP:
@@ -302,11 +319,13 @@ def hk_gm_half(layout, name="hk_gm_half"):
         land(cell, box, boxes[net])
     for net in ("G2", "G3"):
         spine = cs_pair.port(net)
-        box = column(cell, centre_x(spine), spine.bottom, boxes[net][3], WIDTH[net])
+        box = column(cell, centre_x(spine), spine.bottom, boxes[net][3],
+                     room(cs_pair, net, WIDTH[net]))
         stitch(cell, cs_pair, net, box)
         land(cell, box, boxes[net])
     spine = m1.port("G")
-    box = column(cell, centre_x(spine), spine.bottom, boxes["VBCG"][3], WIDTH["GATE"])
+    box = column(cell, centre_x(spine), spine.bottom, boxes["VBCG"][3],
+                 room(m1, "G", WIDTH["GATE"]))
     stitch(cell, m1, "G", box)
     land(cell, box, boxes["VBCG"])
 
@@ -319,9 +338,10 @@ def hk_gm_half(layout, name="hk_gm_half"):
 
     # RF: M1's source down to the pad side, Metal4 over it into Cc1's sheet
     spine = m1.port("S")
-    rf = column(cell, centre_x(spine), 0, spine.top, WIDTH["RF"])
+    across = room(m1, "S", WIDTH["RF"])
+    rf = column(cell, centre_x(spine), 0, spine.top, across)
     stitch(cell, m1, "S", rf)
-    strap = column(cell, centre_x(spine), 0, spine.top, WIDTH["RF"], tech.METAL4)
+    strap = column(cell, centre_x(spine), 0, spine.top, across, tech.METAL4)
     cuts(cell, tech.VIA3, (spine.left, spine.bottom, spine.right, spine.top))
     sheet_cuts(cell, strap, cc1.box, band_a, strap[3])
     draw.port(cell, tech.METAL4, "RF", strap[0], 0, strap[2], RAIL_HEIGHT)
@@ -330,9 +350,10 @@ def hk_gm_half(layout, name="hk_gm_half"):
     spine = m1.port("D")
     minus = res1.port("MINUS")
     pad_stack(cell, minus)
-    v1 = column(cell, centre_x(spine), spine.bottom, minus.top, WIDTH["V1"])
+    across = room(m1, "D", WIDTH["V1"])
+    v1 = column(cell, centre_x(spine), spine.bottom, minus.top, across)
     stitch(cell, m1, "D", v1)
-    strap = column(cell, centre_x(spine), spine.bottom, band_a_top, WIDTH["V1"], tech.METAL4)
+    strap = column(cell, centre_x(spine), spine.bottom, band_a_top, across, tech.METAL4)
     cuts(cell, tech.VIA3, (spine.left, spine.bottom, spine.right, spine.top))
     sheet_cuts(cell, strap, cc2.box, strap[1], strap[3])
 
@@ -340,11 +361,11 @@ def hk_gm_half(layout, name="hk_gm_half"):
     spine = cs_pair.port("D")
     minus = load.port("MINUS")
     pad_stack(cell, minus)
-    gm = column(cell, centre_x(spine), spine.bottom, minus.top, WIDTH["GM"])
+    gm = column(cell, centre_x(spine), spine.bottom, minus.top, room(cs_pair, "D", WIDTH["GM"]))
     stitch(cell, cs_pair, "D", gm)
     land(cell, gm, boxes["GM"])
     spine = mp_cell.port("D")
-    box = column(cell, centre_x(spine), boxes["GM"][1], spine.top, WIDTH["MPD"])
+    box = column(cell, centre_x(spine), boxes["GM"][1], spine.top, room(mp_cell, "D", WIDTH["MPD"]))
     stitch(cell, mp_cell, "D", box)
     land(cell, box, boxes["GM"])
     riser = column(cell, gm_x, boxes["GM"][1], height, WIDTH["GM"])
@@ -353,7 +374,8 @@ def hk_gm_half(layout, name="hk_gm_half"):
 
     # VBP: MP's gate down to its track
     spine = mp_cell.port("G")
-    box = column(cell, centre_x(spine), boxes["VBP"][1], spine.top, WIDTH["GATE"])
+    box = column(cell, centre_x(spine), boxes["VBP"][1], spine.top,
+                 room(mp_cell, "G", WIDTH["GATE"]))
     stitch(cell, mp_cell, "G", box)
     land(cell, box, boxes["VBP"])
 
@@ -362,7 +384,7 @@ def hk_gm_half(layout, name="hk_gm_half"):
         plus = placed.port("PLUS")
         cuts(cell, tech.VIA1, (plus.left, plus.bottom, plus.right, plus.top))
         draw.box(cell, tech.METAL2, plus.left, plus.bottom, plus.right, vdd_y + RAIL_HEIGHT // 2)
-    ring_strips(cell, mp_cell, "VDD", mp_cell.box.bottom, vdd_y + RAIL_HEIGHT // 2,
+    ring_strips(cell, mp_cell, mp_cell.box.bottom, vdd_y + RAIL_HEIGHT // 2,
                 WIDTH["SIDE"])
 
     # VSS: band A rings down to the rail, CS ring sides, riser to band B rings
@@ -370,7 +392,7 @@ def hk_gm_half(layout, name="hk_gm_half"):
         ring = placed.box
         draw.box(cell, tech.METAL1, ring.left + 500, RAIL_HEIGHT // 2,
                  ring.right - 500, ring.bottom + STRAP_OVERLAP + tech.PSD_ACTIV_ENC)
-    ring_strips(cell, cs_pair, "VSS", RAIL_HEIGHT // 2, cs_pair.box.top, WIDTH["SIDE"])
+    ring_strips(cell, cs_pair, RAIL_HEIGHT // 2, cs_pair.box.top, WIDTH["SIDE"])
     draw.box(cell, tech.METAL1, riser_x, RAIL_HEIGHT // 2, riser_x + RISER_WIDTH, band_b + 500)
     draw.box(cell, tech.METAL1, res1.box.left + 500, band_b - BAND_GAP // 2,
              riser_x + RISER_WIDTH, band_b + STRAP_OVERLAP + tech.PSD_ACTIV_ENC)
