@@ -58,8 +58,7 @@ WIDTH = {
     "VBP":  2000,
     "GATE": 2000,       # columns over the gate spines of M1 and MP
     "MPD":  2000,       # MP's drain column
-    "SIDE": 2000,
-    "VSS":  1600,       # straps over the CS pair's source tracks       # Metal2 strips on the ring sides of the CS pair and MP
+    "SIDE": 2000,       # Metal2 strips on the ring sides of the CS pair and MP
 }
 
 LOWER_TRACKS = ("VBCS", "VBCG", "G3", "G2")   # from the bottom
