@@ -201,7 +201,11 @@ study-volterra-shift: netlists benches build/studies/twotone_shift.spice
 layout-plot: $(GDS_DIR)/hk_gm_half.gds
 	$(PYTHON) -m hokvane.layout.plot $< --out doc/img/hk_gm_half.png --width 1200
 
-# extracted wiring capacitance and junctions of the RF and GM nets of the half
+# extracted wiring capacitance and junctions of the RF and GM nets of the half,
+# and of the nets of its cells that are part of GM
 study-netcap: $(GDS_DIR)/hk_gm_half.gds
-	$(SIGNOFF) extract $(CONFIG) hk_gm_half --to build/studies/netcap
+	$(SIGNOFF) extract $(CONFIG) hk_gm_half hk_cs_pair hk_pmos_source hk_rppd_300 --to build/studies/netcap
 	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_gm_half.spice RF GM
+	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_cs_pair.spice D
+	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_pmos_source.spice D
+	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_rppd_300.spice PLUS MINUS

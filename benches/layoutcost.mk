@@ -11,7 +11,7 @@ LAYOUT_COST_OUT      = build/studies/layoutcost/$(LAYOUT_COST_CELL)
 LAYOUT_COST_CONFIG   = $(LAYOUT_COST_OUT)/layoutcost.toml
 LAYOUT_COST_NETLIST  = $(LAYOUT_COST_OUT)/extracted/$(LAYOUT_COST_CELL).spice
 
-.PHONY: study-layout-cost
+.PHONY: study-layout-cost study-layout-gain study-layout-split
 
 # signoff replaces every library cell in a deck by its own netlist, so the
 # extracted cell is written into the decks under a new name, together with
@@ -46,3 +46,61 @@ study-layout-cost: gds netlists benches
 	$(PYTHON) -m hokvane.bench.layoutcost $(LAYOUT_COST_OUT)/schematic $(LAYOUT_COST_OUT)/layout \
 	  --corners $(LAYOUT_COST_CORNERS) > $(LAYOUT_COST_OUT)/deltas.txt; \
 	  status=$$?; cat $(LAYOUT_COST_OUT)/deltas.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Gain at the top of the band, and the split of the cost
+# ------------------------------------------------------------------------------
+
+# Both take the extracted netlist that study-layout-cost wrote. The conversion
+# bench runs at 1.2 GHz and the PMOS ring at its row's 0.6 GHz, both at
+# slow_lowres, where the rows are least; a transient of the extracted core
+# takes about 23 minutes.
+LAYOUT_GAIN_OUT    = $(LAYOUT_COST_OUT)/gain
+LAYOUT_GAIN_CONFIG = $(LAYOUT_GAIN_OUT)/gain.toml
+
+study-layout-gain: gds netlists benches
+	test -f $(LAYOUT_COST_NETLIST) || { echo "$(LAYOUT_COST_NETLIST): run make study-layout-cost first" >&2; exit 1; }
+	mkdir -p $(LAYOUT_GAIN_OUT)
+	for bench in conversion pmosring; do \
+	  $(PYTHON) -m hokvane.bench.layoutdeck $(BENCH_OUT)/$$bench.spice $(LAYOUT_COST_NETLIST) \
+	    $(LAYOUT_COST_CELL) --out $(LAYOUT_GAIN_OUT)/$${bench}_layout.spice || exit 1; done
+	{ printf 'include = "%s"\n' $(CONFIG); \
+	  for bench in conversion pmosring; do \
+	    printf '\n[[bench]]\nname = "%s_schematic"\ndeck = "%s"\n' $$bench $(BENCH_OUT)/$$bench.spice; \
+	    printf '\n[[bench]]\nname = "%s_layout"\ndeck = "%s"\nminutes = %s\n' $$bench \
+	      $(LAYOUT_GAIN_OUT)/$${bench}_layout.spice $(LAYOUT_COST_MINUTES); \
+	  done; } > $(LAYOUT_GAIN_CONFIG)
+	$(SIGNOFF) validate $(LAYOUT_GAIN_CONFIG)
+	$(SIGNOFF) sim $(LAYOUT_GAIN_CONFIG) conversion_schematic conversion_layout --schematic --samples 0 \
+	  --corner slow_lowres --at frf=1.2e9 -j $(LAYOUT_COST_JOBS) --out $(LAYOUT_GAIN_OUT)/conversion
+	$(SIGNOFF) sim $(LAYOUT_GAIN_CONFIG) pmosring_schematic pmosring_layout --schematic --samples 0 \
+	  --corner slow_lowres -j $(LAYOUT_COST_JOBS) --out $(LAYOUT_GAIN_OUT)/pmosring
+
+# The noise bench with the extracted half and one part of its parasitics taken
+# away: NAME:OPTION:NETS, the option of hokvane.bench.layoutdeck and its nets.
+LAYOUT_SPLIT_OUT    = $(LAYOUT_COST_OUT)/split
+LAYOUT_SPLIT_CONFIG = $(LAYOUT_SPLIT_OUT)/split.toml
+LAYOUT_SPLIT_PARTS  = all_c:--drop-capacitance:all gm_c:--drop-capacitance:GM \
+                      g2_c:--drop-capacitance:g2 all_r:--short-resistance:all \
+                      gm_r:--short-resistance:GM g2_r:--short-resistance:g2 \
+                      vss_r:--short-resistance:VSS
+
+study-layout-split: gds netlists benches
+	test -f $(LAYOUT_COST_NETLIST) || { echo "$(LAYOUT_COST_NETLIST): run make study-layout-cost first" >&2; exit 1; }
+	mkdir -p $(LAYOUT_SPLIT_OUT)
+	$(PYTHON) -m hokvane.bench.layoutdeck $(BENCH_OUT)/noise.spice $(LAYOUT_COST_NETLIST) \
+	  $(LAYOUT_COST_CELL) --out $(LAYOUT_SPLIT_OUT)/noise_whole.spice
+	for part in $(LAYOUT_SPLIT_PARTS); do \
+	  name=$${part%%:*}; rest=$${part#*:}; option=$${rest%%:*}; nets=$${rest#*:}; \
+	  $(PYTHON) -m hokvane.bench.layoutdeck $(BENCH_OUT)/noise.spice $(LAYOUT_COST_NETLIST) \
+	    $(LAYOUT_COST_CELL) $$option $$nets --out $(LAYOUT_SPLIT_OUT)/noise_$$name.spice || exit 1; done
+	{ printf 'include = "%s"\n' $(CONFIG); \
+	  printf '\n[[bench]]\nname = "noise_schematic"\ndeck = "%s"\n' $(BENCH_OUT)/noise.spice; \
+	  for name in whole $(foreach part,$(LAYOUT_SPLIT_PARTS),$(firstword $(subst :, ,$(part)))); do \
+	    printf '\n[[bench]]\nname = "noise_%s"\ndeck = "%s"\n' $$name $(LAYOUT_SPLIT_OUT)/noise_$$name.spice; \
+	  done; } > $(LAYOUT_SPLIT_CONFIG)
+	$(SIGNOFF) validate $(LAYOUT_SPLIT_CONFIG)
+	$(SIGNOFF) sim $(LAYOUT_SPLIT_CONFIG) noise_schematic noise_whole \
+	  $(foreach part,$(LAYOUT_SPLIT_PARTS),noise_$(firstword $(subst :, ,$(part)))) \
+	  --schematic --samples 0 --corner slow_lowres --at frf=6e8,1.2e9 -j $(LAYOUT_COST_JOBS) \
+	  --out $(LAYOUT_SPLIT_OUT)/run

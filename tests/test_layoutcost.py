@@ -142,3 +142,59 @@ def test_deck_refuses_other_ports():
     extracted = (CASES / "leaf_cell.spice").read_text().replace("leaf_cell D G VSS", "leaf_cell G D VSS")
     with pytest.raises(layoutdeck.DeckError, match="ports g d vss of leaf_cell"):
         layoutdeck.substitute((CASES / "bench.spice").read_text(), extracted, "leaf_cell")
+
+
+# ------------------------------------------------------------------------------
+# Split options of the deck writer
+# ------------------------------------------------------------------------------
+
+def split_deck(drop_c=None, short_r=None, extracted=None):
+    extracted = extracted or (CASES / "split_cell.spice").read_text()
+    text = layoutdeck.substitute((CASES / "bench.spice").read_text(), extracted, "leaf_cell",
+                                 drop_c=drop_c, short_r=short_r)
+    return text.splitlines()
+
+
+def test_split_drops_the_capacitors_on_a_net_only():
+    lines = split_deck(drop_c={"D"})
+    assert "Cw0 D__1 VSS 1.2e-15" not in lines
+    assert "Cw2 D__1 G__1 0.3e-15" not in lines
+    assert "Cw1 G__1 VSS 0.8e-15" in lines
+    assert "Rw0 D D__1 2.5" in lines
+
+
+def test_split_drops_every_capacitor_with_all():
+    lines = split_deck(drop_c="all")
+    assert not [line for line in lines if line.startswith("Cw")]
+    assert "X0 D__1 G__1 VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0" in lines
+
+
+def test_split_shorts_the_resistors_inside_a_net_only():
+    lines = split_deck(short_r={"G"})
+    assert f"Rw1 G G__1 {layoutdeck.SHORT_OHM}" in lines
+    assert "Rw0 D D__1 2.5" in lines
+    assert "Rw2 D__1 G__1 1e6" in lines
+    lines = split_deck(short_r="all")
+    assert f"Rw0 D D__1 {layoutdeck.SHORT_OHM}" in lines
+    assert "Rw2 D__1 G__1 1e6" not in lines
+    assert "Cw0 D__1 VSS 1.2e-15" in lines
+
+
+def test_split_refuses_a_net_the_cell_does_not_have():
+    with pytest.raises(layoutdeck.DeckError, match="no net XQ"):
+        split_deck(drop_c={"XQ"})
+
+
+def test_split_refuses_a_wire_element_without_a_value():
+    extracted = (CASES / "split_cell.spice").read_text().replace("Cw1 G__1 VSS 0.8e-15", "Cw1 G__1 VSS")
+    with pytest.raises(layoutdeck.DeckError, match="has no value"):
+        split_deck(drop_c={"D"}, extracted=extracted)
+
+
+def test_split_command_line_refuses_an_empty_net_list(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "hokvane.bench.layoutdeck", CASES / "bench.spice",
+                             CASES / "split_cell.spice", "leaf_cell", "--out", tmp_path / "deck.spice",
+                             "--drop-capacitance", ","], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2
+    assert "no net given" in result.stderr
+    assert not (tmp_path / "deck.spice").exists()

@@ -44,3 +44,21 @@ def test_a_missing_netlist_fails():
 def test_the_command_fails_on_a_missing_net(capsys):
     assert netcap.main([str(CASES / "small.spice"), "C"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_wiring_by_other_net_sums_to_the_wiring():
+    results = netcap.measure(CASES / "small.spice", ["A", "B"])
+    assert results["A"].to_net_ff == pytest.approx({"B": 2.0, "VSS": 3.5})
+    assert results["B"].to_net_ff == pytest.approx({"A": 2.0, "VSS": 1.0})
+    assert sum(results["A"].to_net_ff.values()) == pytest.approx(results["A"].wiring_ff)
+
+
+def test_the_print_puts_the_greater_share_first_in_both_orders(tmp_path, capsys):
+    for a_to_b, a_to_vss, first in (("2e-15", "3.5f", "VSS"), ("4e-15", "3.5f", "B")):
+        text = (CASES / "small.spice").read_text()
+        text = text.replace("Cw0 A__d1 B__s1 2e-15", f"Cw0 A__d1 B__s1 {a_to_b}")
+        text = text.replace("Cw1 A VSS 3.5f", f"Cw1 A VSS {a_to_vss}")
+        (tmp_path / "small.spice").write_text(text)
+        assert netcap.main([str(tmp_path / "small.spice"), "A"]) == 0
+        shares = capsys.readouterr().out.splitlines()[1]
+        assert shares.split()[1] == first, shares

@@ -12,7 +12,12 @@ import argparse
 import sys
 from pathlib import Path
 
+from hokvane.layout.netcap import net_of
+
 SUFFIX = "_layoutcost"
+
+# value given to a wire resistor that a split run shorts
+SHORT_OHM = "1e-3"
 
 
 class DeckError(Exception):
@@ -90,6 +95,59 @@ def references(body):
     return names
 
 # ------------------------------------------------------------------------------
+# Parasitics of the extracted cell, for the split runs
+# ------------------------------------------------------------------------------
+
+def parse_nets(text, option):
+    """A comma list of nets, or 'all'."""
+    if text is None:
+        return None
+    nets = [net for net in text.split(",") if net]
+    if not nets:
+        raise DeckError(f"{option}: no net given")
+    return "all" if nets == ["all"] else set(nets)
+
+
+def nets_of_cell(body):
+    nets = set()
+    for group in body[1:-1]:
+        tokens = words(group)
+        if tokens and tokens[0][0] in "xXrRcC":
+            nets.update(net_of(token) for token in tokens[1:] if "=" not in token)
+    nets.update(net_of(port) for port in words(body[0])[2:] if "=" not in port)
+    return nets
+
+
+def without_parasitics(body, drop_c=None, short_r=None, source="extracted netlist"):
+    """The cell's statements with the wire capacitors on the nets drop_c left
+    out and the wire resistors inside the nets short_r set to SHORT_OHM.
+    A capacitor goes when either end is on a listed net, a resistor is shorted
+    when both ends are. Either list may be 'all'."""
+    known = nets_of_cell(body)
+    for option, nets in (("--drop-capacitance", drop_c), ("--short-resistance", short_r)):
+        if nets not in (None, "all") and nets - known:
+            raise DeckError(f"{option}: no net {' '.join(sorted(nets - known))} in {source}")
+
+    def listed(nets, node):
+        return nets == "all" or net_of(node) in nets
+
+    out = [body[0]]
+    for group in body[1:-1]:
+        tokens = words(group)
+        kind = tokens[0][0].lower() if tokens else ""
+        if kind in "rc" and tokens and len(tokens) < 4:
+            raise DeckError(f"{source}: '{' '.join(tokens)}' has no value")
+        if kind == "c" and drop_c is not None:
+            if listed(drop_c, tokens[1]) or listed(drop_c, tokens[2]):
+                continue
+        if kind == "r" and short_r is not None:
+            if listed(short_r, tokens[1]) and listed(short_r, tokens[2]):
+                group = [" ".join(tokens[:3] + [SHORT_OHM] + tokens[4:])]
+        out.append(group)
+    out.append(body[-1])
+    return out
+
+# ------------------------------------------------------------------------------
 # Substitution
 # ------------------------------------------------------------------------------
 
@@ -149,8 +207,9 @@ def top_level(groups, names, suffix):
 
 
 def substitute(deck_text, extracted_text, cell, suffix=SUFFIX, deck_name="deck",
-               extracted_name="extracted netlist"):
-    """Text of the deck with the cell taken from the extracted netlist."""
+               extracted_name="extracted netlist", drop_c=None, short_r=None):
+    """Text of the deck with the cell taken from the extracted netlist,
+    optionally without some of its parasitics (without_parasitics)."""
     cell = cell.lower()
     deck_lines = deck_text.splitlines()
     if not deck_lines or not deck_lines[0].startswith("*"):
@@ -184,7 +243,10 @@ def substitute(deck_text, extracted_text, cell, suffix=SUFFIX, deck_name="deck",
     added = [["*"], [f"* {cell} from its layout, and the cells above it renamed"]]
     for name in sorted(names - {cell}):
         added += renamed_block(found[name][1], name + suffix, names, suffix)
-    added += renamed_block(extracted[cell][1], cell + suffix, names, suffix)
+    body = extracted[cell][1]
+    if drop_c is not None or short_r is not None:
+        body = without_parasitics(body, drop_c, short_r, extracted_name)
+    added += renamed_block(body, cell + suffix, names, suffix)
 
     out = top[:ends[-1]] + added + top[ends[-1]:]
     lines = [deck_lines[0]] + [line for group in out for line in group]
@@ -203,6 +265,10 @@ def main(argv=None):
     parser.add_argument("cell", help="cell to swap")
     parser.add_argument("--out", required=True, help="deck to write")
     parser.add_argument("--suffix", default=SUFFIX, help=f"added to swapped names (default {SUFFIX})")
+    parser.add_argument("--drop-capacitance", metavar="NETS",
+                        help="leave out the wire capacitors on these nets (commas, or all)")
+    parser.add_argument("--short-resistance", metavar="NETS",
+                        help=f"set the wire resistors inside these nets to {SHORT_OHM} ohm (commas, or all)")
     args = parser.parse_args(argv)
 
     try:
@@ -211,8 +277,10 @@ def main(argv=None):
         for path in (deck, extracted):
             if not path.is_file():
                 raise DeckError(f"{path}: missing")
+        drop_c = parse_nets(args.drop_capacitance, "--drop-capacitance")
+        short_r = parse_nets(args.short_resistance, "--short-resistance")
         text = substitute(deck.read_text(), extracted.read_text(), args.cell, args.suffix,
-                          str(deck), str(extracted))
+                          str(deck), str(extracted), drop_c, short_r)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         temporary = out.with_name(out.name + ".tmp")

@@ -8,7 +8,7 @@
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 MOS   = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -25,6 +25,8 @@ class NetCap:
     junction_area_um2: float = 0.0
     junction_perimeter_um: float = 0.0
     pieces: int = 0
+    # wiring capacitance to each other net, fF
+    to_net_ff: dict = field(default_factory=dict)
 
 
 def number(text, where):
@@ -71,9 +73,11 @@ def measure(path, nets):
             value = number(fields[3], where)
             if first == second:
                 continue
-            for net in (first, second):
+            for net, other in ((first, second), (second, first)):
                 if net in results:
                     results[net].wiring_ff += value * 1e15
+                    to_net = results[net].to_net_ff
+                    to_net[other] = to_net.get(other, 0.0) + value * 1e15
         elif head == "X" and any(model in fields for model in MOS):
             if len(fields) < 6:
                 raise NetCapError(f"{where}: MOS device with too few nodes")
@@ -108,6 +112,10 @@ def main(argv=None):
     for result in results.values():
         print(f"{result.net}: wiring {result.wiring_ff:.1f} fF, junction area "
               f"{result.junction_area_um2:.2f} um2, perimeter {result.junction_perimeter_um:.1f} um")
+        # the other nets, greatest first, those under 0.05 fF left out of the print
+        shares = sorted(result.to_net_ff.items(), key=lambda item: (-item[1], item[0]))
+        print("  to " + ", ".join(f"{other} {value:.1f}" for other, value in shares
+                                   if value >= 0.05) + " fF")
     return 0
 
 

@@ -13,3 +13,4 @@ The files are listed below.
 | `garbled_post.log` | `twotone_post.log` with the `iip3_dbm` line run into the next one, as two interleaved writers leave it |
 | `bench.spice`      | deck whose top instance holds `leaf_cell` two levels down, beside a cell that does not          |
 | `leaf_cell.spice`  | `leaf_cell` as an extracted netlist, flat, with one wire resistor and one wire capacitor        |
+| `split_cell.spice` | `leaf_cell` with wire resistors inside D and G, one between them, and wire capacitors from each to VSS and between them, for the split options |
