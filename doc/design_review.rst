@@ -19,8 +19,8 @@ built yet, the step of the plan that will run it is named instead.
 1. Findings
 ===========
 
-The nine findings of the design review are listed below with the change made
-to the plan and the test or run that shows it.
+The findings of the design review and of the later steps are listed below
+with the change made to the plan and the test or run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +326,59 @@ Findings 10 and 13 changed the sizes of the plan.
        in xschem/.
      - `make netlists` after a change of hk_cs_pair rebuilds the netlist of
        hk_downconverter
+
+   * - 15
+     - A spine of the finger arrays is 0.6 um of Metal3 with one Via2 on
+       each track. In the half the drain of the CS pair carries 3.05 mA at
+       fast, 0.44 mA a row, over the 0.4 mA rating of a Via2, and M1's
+       source and drain spines carry 1.32 mA, over the 1.2 mA of 0.6 um of
+       Metal3 (SG13G2 Process Specification, section 2.15)
+     - medium
+     - The half lays a 3.0 um Metal3 column over each such spine for its
+       whole length and adds four Via2 on every track of its net (two more
+       on MP's drain).
+     - The wire table of the layout document of the half (section 3), with
+       the vias counted on the generated layout; the generator stops when a
+       column gets no Via2
+
+   * - 16
+     - In the first layout of the half the path from Cc1's top plate to the
+       gates of M2 held about 20 ohm. Its noise was 12 % of the output noise
+       and NF at slow_lowres rose by 1.00 dB with the extracted half
+     - high
+     - G2 and G3 widened to 3 um with via arrays at every change of metal,
+       six TopVia1 in each tongue pad, and 3 um columns with four more Via2
+       on each gate bar of the CS pair (2 um on M1 and MP)
+     - `make study-layout-cost`, attempts 1 and 2 of the layout document of
+       the half (section 8)
+
+   * - 17
+     - With the kept layout of the half the extracted NF at slow_lowres is
+       5.01 dB, 0.53 dB over the schematic and over the 5 dB limit.
+       The cost lies in the wire resistance inside the cells, the sidewall
+       capacitance of the strips and the per-finger fringe of the device
+       model
+     - high
+     - Open. Three attempts are recorded. The next step is the finger
+       arrays of hk_cs_pair and hk_cg_device (strip pitch and gate
+       contacts), which changes cells that are already signed off
+     - Row hk_gm_half:layout_cost:noise_figure in signoff/pending, and
+       `make study-layout-cost`
+
+   * - 18
+     - The layout cost was first measured with the noise bench's gain at
+       0.6 GHz only. The conversion bench at 1.2 GHz, where the row is
+       least, gives 5.74 dB at slow_lowres with the extracted half,
+       against 8.03 dB on the schematic, under the 6 dB limit. 84 % of
+       the wiring capacitance of GM lies inside hk_cs_pair and
+       hk_pmos_source
+     - high
+     - Open. The half's own wires can win back about 0.15 dB. The mend lies
+       in the drain wiring of the two finger arrays, a smaller MP, or the
+       sizing of the GM node
+     - `make study-layout-gain` and `make study-layout-split` (layout
+       document of the half, section 7); row
+       hk_gm_half:layout_cost:conversion_gain in signoff/pending
 
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um

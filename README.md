@@ -37,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators (hokvane.layout), the guard-ring check, the post-processing of the two-tone bench and the headroom table of the operating point (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
+| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the headroom table of the operating point and the decks and deltas of the layout cost (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -46,7 +46,7 @@ The repository is laid out as below.
 
 ## 4. Cells
 
-Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-23, on the sizes of the sizing study (doc/sizing_study.rst).
+Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-23, on the sizes of the sizing study (doc/sizing_study.rst). The one list of cells is the `[library]` table of signoff/downconverter.toml. The Makefile reads it through `python3 -m hokvane.celllist` for the netlists (every cell) and the GDS (every cell without `layout = ""`), and a test holds the layout generators to the same list.
 
 | Cell             | Contents                                                                      | Ports                          | Area      |
 |------------------|-------------------------------------------------------------------------------|--------------------------------|-----------|
@@ -62,6 +62,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 | hk_rppd_10k      | two 5 kohm units in series (Rm)                                               | PLUS MINUS VSS                 | 160 um2   |
 | hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
 | hk_bias          | CG replica (6 fingers), CS replica (8), mirror (2), MP replica (4, L = 0.5 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
+| hk_gm_half       | M1, R1, Cc1 and Cc2, Rb1 and Rb2, the CS pair, ZL and MP, placed as instances, caps over the devices (doc/layout_gm_half.rst) | RF VBCG VBCS VBP GM VDD VSS | 6049 um2 |
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
 
@@ -77,7 +78,7 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 ## 5. Core and testbenches
 
-The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. They have no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
+The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. The half is laid out and passes drc, lvs and pex in the signoff run. The core has no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. What the layout of the half costs the noise, match and two-tone benches is in doc/layout_gm_half.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
 
 The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below.
 
@@ -97,6 +98,11 @@ The sizing for noise margin, the crossings of the supply and temperature ranges 
 | `make study-crossings`       | every bench of the core once at each crossing, on the schematic              |
 | `make study-operating-point` | the operating point at the four corners and the crossings, and the table of VDS - VDSAT of every biased device (python3 -m hokvane.bench.headroom), which exits 1 where the least is under 50 mV |
 | `make study-noise-share`     | the share of each device in the output noise at 0.6 GHz, at the same corners |
+| `make study-layout-cost`     | the noise, match and twotone benches with the extracted hk_gm_half (rc) in both halves, next to the schematic, at typical, slow and slow_lowres |
+| `make study-layout-gain`     | after study-layout-cost: the conversion bench at 1.2 GHz and the PMOS ring, schematic and extracted half, at slow_lowres |
+| `make study-layout-split`    | after study-layout-cost: the noise bench at slow_lowres with one part of the half's parasitics taken away at a time |
+| `make study-netcap`          | the extracted wiring capacitance and junctions of the RF and GM nets of the half |
+| `make layout-plot`           | the picture of hk_gm_half in doc/img/hk_gm_half.png, written from its GDS   |
 
 The cells, rows and faults that are not built yet are listed in `signoff/pending`.
 
