@@ -252,27 +252,41 @@ layout, from the run in build/studies/layoutcost/hk_gm_half.
 
 .. code-block:: text
 
-   figure          corner          schematic  extracted    delta  unit
-   noise.nf_db     typical            3.5931     4.0934  +0.5003  dB
-   noise.nf_db     slow               4.0900     4.6439  +0.5539  dB
-   noise.nf_db     slow_lowres *      4.4758     5.0065  +0.5307  dB
-   noise.gain_db   typical           11.2310     9.8543  -1.3767  dB
-   noise.gain_db   slow              10.9125     9.5168  -1.3957  dB
-   noise.gain_db   slow_lowres *      9.9091     8.6232  -1.2858  dB
-   match.s11_db    typical          -12.7525   -13.7367  -0.9842  dB
-   match.s11_db    slow *           -11.6603   -12.4146  -0.7543  dB
-   match.s11_db    slow_lowres      -12.5881   -13.1761  -0.5880  dB
+   figure            corner         schematic  extracted    delta  unit
+   noise.nf_db       typical           3.5931     4.0934  +0.5003  dB
+   noise.nf_db       slow              4.0900     4.6439  +0.5539  dB
+   noise.nf_db       slow_lowres *     4.4758     5.0065  +0.5307  dB
+   noise.gain_db     typical          11.2310     9.8543  -1.3767  dB
+   noise.gain_db     slow             10.9125     9.5168  -1.3957  dB
+   noise.gain_db     slow_lowres *     9.9091     8.6232  -1.2858  dB
+   twotone.iip3_dbm  typical          -1.0596    -0.5540  +0.5056  dBm
+   twotone.iip3_dbm  slow *           -1.5289     1.1678  +2.6967  dBm
+   twotone.iip3_dbm  slow_lowres       0.8325     1.0422  +0.2098  dBm
+   match.s11_db      typical         -12.7525   -13.7367  -0.9842  dB
+   match.s11_db      slow *          -11.6603   -12.4146  -0.7543  dB
+   match.s11_db      slow_lowres     -12.5881   -13.1761  -0.5879  dB
 
    * the corner at which the figure is judged; delta is extracted less schematic
 
-The two-tone runs of the extracted core had run for 105 minutes each when
-this table was written, and had not finished.
+The table was printed by `make study-layout-cost LAYOUT_COST_JOBS=6`. Each
+two-tone run of the extracted core took 110 minutes, against 75 seconds on
+the schematic, because every finger is a device of its own.
 
 The noise figure at slow_lowres rises by 0.53 dB to 5.01 dB, which is more
 than its whole margin of 0.52 dB and over the limit of 5 dB. The gain at the
-GM nodes (the noise bench's figure at 0.6 GHz) falls by 1.3 to 1.4 dB. S11 improves,
-because the wiring capacitance of RF lowers the input resistance toward
-50 ohm.
+GM nodes (the noise bench's figure at 0.6 GHz) falls by 1.3 to 1.4 dB. S11
+improves, because the wiring capacitance of RF lowers the input resistance
+toward 50 ohm.
+
+IIP3 rises at every corner, by 2.70 dB at slow. With the extracted half the
+tones at the GM nodes are 1.3 to 1.4 dB smaller, and at slow the upper IM3
+sideband grows while the lower one shrinks (45.7 and 39.7 uV against 99.7
+and 21.1 uV on the schematic). This reads as the cancellation of the third
+order sitting nearer its best at the present bias. The Volterra study places
+that peak by VBCS, and the sweep of the sizing study shows IIP3 at slow
+moving by 1.5 dB for 3 uA of IBCS, so the gain in IIP3 is a shift of a
+sharp peak rather than a margin to count on. The fast corner, the least on
+the schematic (-2.40 dBm), was not run with the extracted half.
 
 The noise bench gives the gain at the GM nodes. The conversion row is
 least at 1.2 GHz, so `make study-layout-gain` runs the conversion bench there
@@ -433,7 +447,8 @@ signoff/pending with the figure above.
 
 Each attempt was run with the noise and match decks of section 7 at the
 three corners. NF and gain are those of the noise bench, S11 the worst over
-the band.
+the band. Attempts 1 to 3 were drawn from copies of the generator, and the
+folders of their runs were not kept. The kept row is the run of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +477,7 @@ the band.
    * - kept, attempt 2 with a 1.0 um gap between the caps
      - 4.09, 4.64, 5.01
      - 9.85, 9.52, 8.62
-     - -13.74, -12.42, -13.18
+     - -13.74, -12.41, -13.18
 
 In the first layout the path from Cc1's top plate to the gates of M2 held
 about 20 ohm (a 1 um Metal4 track, two Via3 on the 0.6 um spine and one
