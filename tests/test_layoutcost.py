@@ -198,3 +198,9 @@ def test_split_command_line_refuses_an_empty_net_list(tmp_path):
     assert result.returncode == 2
     assert "no net given" in result.stderr
     assert not (tmp_path / "deck.spice").exists()
+
+
+def test_split_takes_no_value_or_model_for_a_net():
+    for name in ("2.5", "sg13_lv_nmos"):
+        with pytest.raises(layoutdeck.DeckError, match=f"no net {name}"):
+            split_deck(short_r={name})

@@ -109,12 +109,14 @@ def parse_nets(text, option):
 
 
 def nets_of_cell(body):
-    nets = set()
+    nets = {net_of(port) for port in words(body[0])[2:] if "=" not in port}
     for group in body[1:-1]:
         tokens = words(group)
-        if tokens and tokens[0][0] in "xXrRcC":
-            nets.update(net_of(token) for token in tokens[1:] if "=" not in token)
-    nets.update(net_of(port) for port in words(body[0])[2:] if "=" not in port)
+        if tokens and tokens[0][0] in "rRcC":
+            nets.update(net_of(token) for token in tokens[1:3])
+        index = instance_target(tokens)
+        if index is not None:
+            nets.update(net_of(token) for token in tokens[1:index])
     return nets
 
 
