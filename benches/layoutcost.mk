@@ -55,11 +55,13 @@ study-layout-cost: gds netlists benches
 # bench runs at 1.2 GHz and the PMOS ring at its row's 0.6 GHz, both at
 # slow_lowres, where the rows are least; a transient of the extracted core
 # takes about 23 minutes.
+LAYOUT_COST_NEEDED = test -f $(LAYOUT_COST_NETLIST) || \
+                     { echo "$(LAYOUT_COST_NETLIST): run make study-layout-cost first" >&2; exit 1; }
 LAYOUT_GAIN_OUT    = $(LAYOUT_COST_OUT)/gain
 LAYOUT_GAIN_CONFIG = $(LAYOUT_GAIN_OUT)/gain.toml
 
 study-layout-gain: gds netlists benches
-	test -f $(LAYOUT_COST_NETLIST) || { echo "$(LAYOUT_COST_NETLIST): run make study-layout-cost first" >&2; exit 1; }
+	$(LAYOUT_COST_NEEDED)
 	mkdir -p $(LAYOUT_GAIN_OUT)
 	for bench in conversion pmosring; do \
 	  $(PYTHON) -m hokvane.bench.layoutdeck $(BENCH_OUT)/$$bench.spice $(LAYOUT_COST_NETLIST) \
@@ -78,6 +80,8 @@ study-layout-gain: gds netlists benches
 
 # The noise bench with the extracted half and one part of its parasitics taken
 # away: NAME:OPTION:NETS, the option of hokvane.bench.layoutdeck and its nets.
+# The configuration includes that of study-layout-cost, whose noise_schematic
+# and noise_layout are the two ends of the split.
 LAYOUT_SPLIT_OUT    = $(LAYOUT_COST_OUT)/split
 LAYOUT_SPLIT_CONFIG = $(LAYOUT_SPLIT_OUT)/split.toml
 LAYOUT_SPLIT_PARTS  = all_c:--drop-capacitance:all gm_c:--drop-capacitance:GM \
@@ -86,21 +90,18 @@ LAYOUT_SPLIT_PARTS  = all_c:--drop-capacitance:all gm_c:--drop-capacitance:GM \
                       vss_r:--short-resistance:VSS
 
 study-layout-split: gds netlists benches
-	test -f $(LAYOUT_COST_NETLIST) || { echo "$(LAYOUT_COST_NETLIST): run make study-layout-cost first" >&2; exit 1; }
+	$(LAYOUT_COST_NEEDED)
 	mkdir -p $(LAYOUT_SPLIT_OUT)
-	$(PYTHON) -m hokvane.bench.layoutdeck $(BENCH_OUT)/noise.spice $(LAYOUT_COST_NETLIST) \
-	  $(LAYOUT_COST_CELL) --out $(LAYOUT_SPLIT_OUT)/noise_whole.spice
 	for part in $(LAYOUT_SPLIT_PARTS); do \
 	  name=$${part%%:*}; rest=$${part#*:}; option=$${rest%%:*}; nets=$${rest#*:}; \
 	  $(PYTHON) -m hokvane.bench.layoutdeck $(BENCH_OUT)/noise.spice $(LAYOUT_COST_NETLIST) \
 	    $(LAYOUT_COST_CELL) $$option $$nets --out $(LAYOUT_SPLIT_OUT)/noise_$$name.spice || exit 1; done
-	{ printf 'include = "%s"\n' $(CONFIG); \
-	  printf '\n[[bench]]\nname = "noise_schematic"\ndeck = "%s"\n' $(BENCH_OUT)/noise.spice; \
-	  for name in whole $(foreach part,$(LAYOUT_SPLIT_PARTS),$(firstword $(subst :, ,$(part)))); do \
+	{ printf 'include = "%s"\n' $(LAYOUT_COST_CONFIG); \
+	  for name in $(foreach part,$(LAYOUT_SPLIT_PARTS),$(firstword $(subst :, ,$(part)))); do \
 	    printf '\n[[bench]]\nname = "noise_%s"\ndeck = "%s"\n' $$name $(LAYOUT_SPLIT_OUT)/noise_$$name.spice; \
 	  done; } > $(LAYOUT_SPLIT_CONFIG)
 	$(SIGNOFF) validate $(LAYOUT_SPLIT_CONFIG)
-	$(SIGNOFF) sim $(LAYOUT_SPLIT_CONFIG) noise_schematic noise_whole \
+	$(SIGNOFF) sim $(LAYOUT_SPLIT_CONFIG) noise_schematic noise_layout \
 	  $(foreach part,$(LAYOUT_SPLIT_PARTS),noise_$(firstword $(subst :, ,$(part)))) \
 	  --schematic --samples 0 --corner slow_lowres --at frf=6e8,1.2e9 -j $(LAYOUT_COST_JOBS) \
 	  --out $(LAYOUT_SPLIT_OUT)/run

@@ -62,3 +62,12 @@ def test_the_print_puts_the_greater_share_first_in_both_orders(tmp_path, capsys)
         assert netcap.main([str(tmp_path / "small.spice"), "A"]) == 0
         shares = capsys.readouterr().out.splitlines()[1]
         assert shares.split()[1] == first, shares
+
+
+def test_a_net_without_wiring_prints_no_share_line(tmp_path, capsys):
+    text = (CASES / "small.spice").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("Cw"))
+    (tmp_path / "small.spice").write_text(text + "\n")
+    assert netcap.main([str(tmp_path / "small.spice"), "A"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["A: wiring 0.0 fF, junction area 0.63 um2, perimeter 3.9 um"]

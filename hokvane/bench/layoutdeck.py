@@ -137,7 +137,7 @@ def without_parasitics(body, drop_c=None, short_r=None, source="extracted netlis
     for group in body[1:-1]:
         tokens = words(group)
         kind = tokens[0][0].lower() if tokens else ""
-        if kind in "rc" and tokens and len(tokens) < 4:
+        if kind in ("r", "c") and len(tokens) < 4:
             raise DeckError(f"{source}: '{' '.join(tokens)}' has no value")
         if kind == "c" and drop_c is not None:
             if listed(drop_c, tokens[1]) or listed(drop_c, tokens[2]):

@@ -114,8 +114,9 @@ def main(argv=None):
               f"{result.junction_area_um2:.2f} um2, perimeter {result.junction_perimeter_um:.1f} um")
         # the other nets, greatest first, those under 0.05 fF left out of the print
         shares = sorted(result.to_net_ff.items(), key=lambda item: (-item[1], item[0]))
-        print("  to " + ", ".join(f"{other} {value:.1f}" for other, value in shares
-                                   if value >= 0.05) + " fF")
+        shares = [f"{other} {value:.1f}" for other, value in shares if value >= 0.05]
+        if shares:
+            print("  to " + ", ".join(shares) + " fF")
     return 0
 
 
