@@ -362,7 +362,7 @@ Findings 10 and 13 changed the sizes of the plan.
      - Open. Three attempts are recorded. The next step is the finger
        arrays of hk_cs_pair and hk_cg_device (strip pitch and gate
        contacts), which changes cells that are already signed off
-     - Row hk_gm_half:layout_cost:noise_figure in signoff/pending, and
+     - Row downconverter:spec:noise_figure in signoff/pending, and
        `make study-layout-cost`
 
    * - 18
@@ -378,7 +378,7 @@ Findings 10 and 13 changed the sizes of the plan.
        sizing of the GM node
      - `make study-layout-gain` and `make study-layout-split` (layout
        document of the half, section 7); row
-       hk_gm_half:layout_cost:conversion_gain in signoff/pending
+       downconverter:spec:conversion_gain in signoff/pending
 
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um
