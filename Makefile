@@ -18,6 +18,10 @@ ifeq ($(strip $(CELLS)),)
 $(error no drawn cell read from $(CONFIG))
 endif
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
+
+# The whole run holds the rows to the schematic; the core's layout goes into
+# a run of drc, lvs and pex of its own through the variable core_layout.
+CORE_LAYOUT := -D core_layout=$(GDS_DIR)/hk_downconverter.gds
 SOURCES  := $(wildcard hokvane/*.py hokvane/layout/*.py)
 
 # The crossings of the supply and temperature ranges (architecture, section 4)
@@ -32,12 +36,12 @@ include xschem/netlist.mk
 include benches/bench.mk
 include benches/layoutcost.mk
 
-.PHONY: all views gds guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
+.PHONY: all views gds guardring pytest signoff signoff-layout test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
         study-crossings study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
         layout-plot study-netcap
 
-all: views signoff
+all: views signoff-layout signoff
 
 views: gds netlists benches
 
@@ -60,10 +64,14 @@ guardring: gds
 pytest:
 	$(PYTHON) -m pytest -q
 
+signoff-layout: views
+	$(SIGNOFF) run $(CONFIG) $(CORE_LAYOUT) --only drc,lvs,pex --out build/signoff/core_layout
+
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
-test: pytest guardring signoff
+# the whole run comes last, so its verdict is the last line
+test: pytest guardring signoff-layout signoff
 
 clean:
 	rm -rf build
@@ -198,8 +206,9 @@ study-volterra-shift: netlists benches build/studies/twotone_shift.spice
 # ------------------------------------------------------------------------------
 
 # the floorplan picture of doc/layout_gm_half.rst, written from the GDS
-layout-plot: $(GDS_DIR)/hk_gm_half.gds
-	$(PYTHON) -m hokvane.layout.plot $< --out doc/img/hk_gm_half.png --width 1200
+layout-plot: $(GDS_DIR)/hk_gm_half.gds $(GDS_DIR)/hk_downconverter.gds
+	$(PYTHON) -m hokvane.layout.plot $(GDS_DIR)/hk_gm_half.gds --out doc/img/hk_gm_half.png --width 1200
+	$(PYTHON) -m hokvane.layout.plot $(GDS_DIR)/hk_downconverter.gds --out doc/img/hk_downconverter.png --width 1200
 
 # extracted wiring capacitance and junctions of the RF and GM nets of the half,
 # and of the nets of its cells that are part of GM

@@ -205,3 +205,71 @@ def test_half_caps_lie_over_m1_with_its_columns_under_their_own_plates(half):
     source, drain = m1.port("S"), m1.port("D")
     assert result.placed["Cc1"].box.contains(source.center())
     assert result.placed["Cc2"].box.contains(drain.center())
+
+
+# ------------------------------------------------------------------------------
+# hk_downconverter
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def core():
+    from hokvane.layout import downconverter
+    layout = cells.new_layout()
+    cell, result = downconverter.hk_downconverter(layout)
+    yield cell, result
+    del layout
+
+
+def test_core_places_every_cell_of_its_schematic(core):
+    cell, _ = core
+    counts = {}
+    for instance in cell.each_inst():
+        name = instance.cell.name
+        counts[name] = counts.get(name, 0) + 1
+    assert counts == {"hk_gm_half": 2, "hk_cmim_array_4p": 2, "hk_rppd_10k": 2,
+                      "hk_switch_quad": 1, "hk_bias": 1}
+    assert gates(cell).count() == 2 * (130 + 238 + 156) + 132 + 26
+
+
+def test_core_fits_the_area_row(core):
+    cell, result = core
+    box = cell.bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert box.width() * box.height() <= 30000 * 10**6
+
+
+def test_core_pins_sit_on_their_edges_by_function(core):
+    cell, result = core
+    ports = bias.port_boxes(cell)
+    edges = {
+        "bottom": lambda box: box.bottom == 0,
+        "left": lambda box: box.left == 0,
+        "top": lambda box: box.top == result.height,
+        "right": lambda box: box.right == result.width,
+    }
+    expected = {"RFP": "bottom", "RFN": "bottom", "IBCG": "left", "IBCS": "left",
+                "VCM": "left", "VDD": "left", "VSS": "left", "LOP": "top", "LON": "top",
+                "IFP": "right", "IFN": "right"}
+    assert set(ports) == set(expected)
+    for net, edge in expected.items():
+        assert all(edges[edge](box) for _, box in ports[net]), net
+
+
+def test_core_mirrors_xp_and_xn_about_its_axis(core):
+    from hokvane.layout import downconverter
+    _, result = core
+    placed = result.placed
+    axis = result.axis
+    assert placed["cm_p"].box.right + placed["cm_n"].box.left == 2 * axis
+    assert placed["rm_p"].box.right + placed["rm_n"].box.left == 2 * axis
+    xp = downconverter.spine(placed["quad"], "XP")
+    xn = downconverter.spine(placed["quad"], "XN")
+    assert xp.left + xn.right == 2 * axis
+
+
+def test_core_keeps_lo_above_the_if_tracks_and_a_vss_track_between(core):
+    _, result = core
+    tracks = result.tracks
+    assert tracks["VSS"][3] < tracks["IFP"][1]
+    assert tracks["IFN"][3] < tracks["VSS2"][1] < tracks["LOP"][1]
+    assert result.placed["cm_n"].box.top < tracks["VSS"][1]

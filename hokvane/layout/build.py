@@ -10,7 +10,7 @@ import sys
 from . import cells
 
 # each generator module holds a CELLS table of name -> function(layout)
-MODULES = ("cells", "switch", "cmim", "rppd", "bias", "gm_half")
+MODULES = ("cells", "switch", "cmim", "rppd", "bias", "gm_half", "downconverter")
 
 
 def registry():

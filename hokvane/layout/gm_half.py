@@ -42,6 +42,7 @@ RISER_WIDTH   = 1500     # VSS riser to band B
 STRAP_OVERLAP = 200      # strap into a ring's Metal1
 SHEET_MARGIN  = 300      # Via4 inside a Metal5 sheet
 PORT_LENGTH   = 1000     # labelled end of a bias track
+RAIL_SEAM     = 120      # rail vias from the cell's sides, for V1.b across an abutment
 
 # ------------------------------------------------------------------------------
 # Widths in nm, for the currents of the layout document's wire table
@@ -200,7 +201,7 @@ def sheet_cuts(cell, strap, sheet, y0, y1):
 def rail(cell, net, y0, width):
     for layer in (tech.METAL1, tech.METAL2):
         draw.box(cell, layer, 0, y0, width, y0 + RAIL_HEIGHT)
-    cuts(cell, tech.VIA1, (0, y0, width, y0 + RAIL_HEIGHT))
+    cuts(cell, tech.VIA1, (RAIL_SEAM, y0, width - RAIL_SEAM, y0 + RAIL_HEIGHT))
     draw.port(cell, tech.METAL2, net, 0, y0, width, y0 + RAIL_HEIGHT)
 
 # ------------------------------------------------------------------------------
