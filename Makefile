@@ -218,3 +218,40 @@ study-netcap: $(GDS_DIR)/hk_gm_half.gds
 	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_cs_pair.spice D
 	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_pmos_source.spice D
 	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_rppd_300.spice PLUS MINUS
+
+# ------------------------------------------------------------------------------
+# Rows on the extracted core
+# ------------------------------------------------------------------------------
+
+# The quick benches at the four corners and the noise mismatch row. The
+# transients run from a configuration that gives them CORE_MINUTES, because a
+# transient of the extracted core takes 25 minutes and the two-tone bench
+# several hours; each is run once at the corner where its row is least.
+CORE_OUT     := build/studies/core
+CORE_JOBS    ?= 2
+CORE_MINUTES ?= 300
+CORE_CONFIG  := $(CORE_OUT)/transients.toml
+
+.PHONY: study-core-extracted study-core-transients
+
+study-core-extracted: views
+	$(SIGNOFF) sim $(CONFIG) noise match $(CORE_LAYOUT) --corner typical,slow,slow_lowres,fast \
+	  --samples 0 -j $(CORE_JOBS) --out $(CORE_OUT)/noise_match
+	$(SIGNOFF) sim $(CONFIG) noise $(CORE_LAYOUT) --corner typical --samples 10 \
+	  -j $(CORE_JOBS) --out $(CORE_OUT)/noise_mismatch
+
+study-core-transients: views
+	mkdir -p $(CORE_OUT)
+	{ printf 'include = "%s"\n' $(CONFIG); \
+	  for bench in conversion supply pmosring twotone; do \
+	    printf '\n[[bench]]\nname = "%s_core"\ndeck = "%s"\nminutes = %s\n' \
+	      $$bench $(BENCH_OUT)/$$bench.spice $(CORE_MINUTES); \
+	    test $$bench != twotone || printf 'post = "python3 -m hokvane.bench.twotone"\n'; \
+	  done; } > $(CORE_CONFIG)
+	$(SIGNOFF) validate $(CORE_CONFIG)
+	$(SIGNOFF) sim $(CORE_CONFIG) conversion_core $(CORE_LAYOUT) --corner slow_lowres --at frf=1.2e9 \
+	  --samples 0 -j 1 --out $(CORE_OUT)/conversion
+	$(SIGNOFF) sim $(CORE_CONFIG) supply_core $(CORE_LAYOUT) --corner fast --samples 0 -j 1 --out $(CORE_OUT)/supply
+	$(SIGNOFF) sim $(CORE_CONFIG) pmosring_core $(CORE_LAYOUT) --corner slow_lowres --samples 0 -j 1 \
+	  --out $(CORE_OUT)/pmosring
+	$(SIGNOFF) sim $(CORE_CONFIG) twotone_core $(CORE_LAYOUT) --corner slow --samples 0 -j 1 --out $(CORE_OUT)/twotone

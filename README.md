@@ -9,7 +9,7 @@ Both commands are run from the repository's root.
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make`      | builds every view (GDS, LVS netlists) and runs `signoff run signoff/downconverter.toml` |
-| `make test` | runs the pytest tests, the guard-ring check on every built GDS and the signoff run that CI needs |
+| `make test` | runs the pytest tests, the guard-ring check on every built GDS, drc, lvs and pex of the core's layout (`make signoff-layout`) and the whole signoff run |
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and the list printed by CI says what is still open. `.ci/run` installs what the project uses, builds every view from source, runs `make test` and prints `signoff/pending`.
 
@@ -63,6 +63,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 | hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
 | hk_bias          | CG replica (6 fingers), CS replica (8), mirror (2), MP replica (4, L = 0.5 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
 | hk_gm_half       | M1, R1, Cc1 and Cc2, Rb1 and Rb2, the CS pair, ZL and MP, placed as instances, caps over the devices (doc/layout_gm_half.rst) | RF VBCG VBCS VBP GM VDD VSS | 6049 um2 |
+| hk_downconverter | two hk_gm_half (one mirrored), two Cm over the two Rm, the switch quad between them and hk_bias, placed as instances (doc/layout_downconverter.rst) | RFP RFN LOP LON IBCG IBCS IFP IFN VCM VDD VSS | 28140 um2 |
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
 
@@ -78,7 +79,7 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 ## 5. Core and testbenches
 
-The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. The half is laid out and passes drc, lvs and pex in the signoff run. The core has no layout yet, so every row of the specification is held to the schematic, and the rows stand open in `signoff/pending` with their figures on the schematic. What the layout of the half costs the noise, match and two-tone benches is in doc/layout_gm_half.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
+The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out. The half passes drc, lvs and pex in the whole signoff run. The core passes them in a run of its own, `make signoff-layout`, which sets the configuration's variable core_layout to its GDS. The whole run leaves core_layout empty, because a transient of the extracted core takes about 25 minutes and the rows need about 80 of them. Every row is therefore held to the schematic in CI and stands open in `signoff/pending`, with its figures on the extracted core where they were run (doc/layout_downconverter.rst). What the layout of the half costs is in doc/layout_gm_half.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
 
 The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below.
 
@@ -102,7 +103,8 @@ The sizing for noise margin, the crossings of the supply and temperature ranges 
 | `make study-layout-gain`     | after study-layout-cost: the conversion bench at 1.2 GHz and the PMOS ring, schematic and extracted half, at slow_lowres |
 | `make study-layout-split`    | after study-layout-cost: the noise bench at slow_lowres with one part of the half's parasitics taken away at a time |
 | `make study-netcap`          | the extracted wiring capacitance and junctions of the RF and GM nets of the half |
-| `make layout-plot`           | the picture of hk_gm_half in doc/img/hk_gm_half.png, written from its GDS   |
+| `make layout-plot`           | the pictures of hk_gm_half and hk_downconverter in doc/img, written from their GDS |
+| `make study-core-extracted`  | the noise and match benches on the extracted core at the four corners, and the noise mismatch rows |
 
 The cells, rows and faults that are not built yet are listed in `signoff/pending`.
 
