@@ -380,6 +380,31 @@ Findings 10 and 13 changed the sizes of the plan.
        document of the half, section 7); row
        downconverter:spec:conversion_gain in signoff/pending
 
+   * - 19
+     - The first layout of the core pinned VDD and VSS on the rails of the
+       halves and on the supply buses of hk_bias. The extraction took the
+       bias pin as the supply node, so the 6.4 mA of the halves ran through
+       the 0.8 um left-edge column, GM sat 109 mV above the schematic and
+       the noise figure at typical was 4.81 dB
+     - high
+     - Mended. VDD and VSS are pinned on the rails alone; GM now sits 32 mV
+       below the schematic and the noise figure at typical is 4.09 dB
+     - Layout document of the core, section 2; test of the pins' edges in
+       tests/test_layout.py
+
+   * - 20
+     - A transient of the extracted core takes about 25 minutes (1306 MOS
+       fingers, 7153 resistors) against under 2 minutes on the schematic,
+       and the rows and faults need about 80 transients, so CI cannot hold
+       the rows to the extracted core within its hour
+     - high
+     - Open. The whole run leaves the core's layout out and holds the rows to
+       the schematic, and a run of its own checks drc, lvs and pex of the
+       core. A run with .options klu and a coarser step was about ten times
+       faster on the extracted half, still short of CI's budget; the finger
+       count sets the rest
+     - Layout document of the core, section 4; the rows in signoff/pending
+
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um
 come from the operating point of the core. The operating point of the

@@ -209,3 +209,50 @@ sections 7 and 8, 5.01 dB with the halves alone), so the mend lies in the
 finger arrays of hk_cs_pair and hk_cg_device and in the GM wiring inside
 hk_cs_pair and hk_pmos_source, which the three recorded attempts on the half
 did not reach.
+
+6. Simulation Time
+==================
+
+The time of an extracted transient was split on the decks that `make
+study-layout-cost` wrote for the extracted half (552 fingers and 3006 wire
+resistors a half), run at typical with plain ngspice on copies of signoff's
+run decks. These runs lie outside the repository and were not repeated on
+the extracted core. The table gives analysis time per simulated ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 20 22
+
+   * - Deck and settings
+     - s/ns
+     - Speed-up
+   * - two-tone, default solver
+     - 4.86
+     - 1.0
+   * - two-tone, .options klu
+     - 2.05
+     - 2.4
+   * - two-tone, klu, step 1/(40 f2), full length
+     - 0.50
+     - 9.7
+   * - two-tone, klu, wire nodes and equal fingers merged
+     - 0.074
+     - 66
+   * - conversion, default solver, full length
+     - 7.13
+     - 1.0
+   * - conversion, klu, 10 ps step, full length
+     - 1.62
+     - 4.4
+
+KLU gave the same figures (IIP3 -0.554 dBm with both solvers, gain 8.878 dB
+with both), but ngspice 45 refuses .noise with KLU, so it can only go into the
+transient decks. A step of 1/(40 f2) moved IIP3 by 0.01 dB on the schematic
+and on the extracted half, and a 10 ps step moved the conversion gain by
+0.01 dB, but the two-tone post script requires 100 steps a period. Even with
+both, the extracted two-tone bench takes about 11 minutes a run and the
+conversion bench about 3, against the 1.5 minutes a run that CI's budget
+leaves. The rest of the time lies in the number of MOS fingers, each a PSP103
+instance: merging equal fingers gave a further factor of 19, but that deck
+also loses the wire resistance (the waveform moved by 3.5 %), so it is no
+setting for sign-off.
