@@ -198,6 +198,43 @@ given, run on 2026-12-23.
      - -13.94 dB
      - 3.94 dB
 
+The transient benches ran once on the extracted core, at the corner where
+each row is least (`make study-core-transients`, 25 minutes a run). The
+schematic figures are from the same command with --schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Row (limit)
+     - Corner
+     - Schematic
+     - Extracted
+     - Margin
+   * - conversion_gain (at least 6 dB)
+     - slow_lowres, 1.2 GHz
+     - 8.03 dB
+     - 5.45 dB
+     - missed by 0.55 dB
+   * - rf_feedthrough (at most -30 dB)
+     - slow_lowres, 1.2 GHz
+     - -113.0 dB
+     - -37.7 dB
+     - 7.7 dB
+   * - supply_current (at most 10 mA)
+     - fast
+     - 8.98 mA
+     - 9.24 mA
+     - 0.76 mA
+
+Of the 2.57 dB of conversion gain that the layout costs at slow_lowres and
+1.2 GHz, the transconductor stage (RF to GM) loses 1.85 dB, Cm (GM to XP)
+0.42 dB and the switches 0.30 dB. The feedthrough rises from the numerical
+floor of the schematic to -37.7 dB, still inside its limit. The two-tone
+bench at slow and the PMOS ring at slow_lowres were started on the extracted
+core but had not finished when this was written, so IIP3 has no extracted
+figure of the core.
+
 The noise bench's gain at 0.6 GHz falls from 9.91 dB to 8.65 dB at
 slow_lowres. A fresh draw of 20 mismatch samples of the noise bench at
 slow_lowres (`--samples 20 --seed 7`) gives 4.93 to 5.19 dB, with 14 samples
