@@ -22,7 +22,7 @@ import klayout.db as db
 
 from . import bias, cmim, draw, gm_half, rppd, switch, tech
 from .bias import cuts, port_boxes, stack
-from .gm_half import centre_x, column, land, pad_stack, place
+from .gm_half import centre_x, pad_stack, place
 
 # ------------------------------------------------------------------------------
 # Floorplan in nm
