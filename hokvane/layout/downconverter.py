@@ -94,9 +94,13 @@ def via3_on(cell, column_box, track_box):
 
 def spine(placed, net):
     """Whole Metal3 spine of a net of the quad, from its port boxes."""
-    boxes = [box for metal, box in placed.ports[net] if metal == tech.METAL3]
+    return spine_of(placed.ports, net, placed.name)
+
+
+def spine_of(ports, net, name):
+    boxes = [box for metal, box in ports[net] if metal == tech.METAL3]
     if not boxes:
-        raise ValueError(f"{placed.name} has no Metal3 spine for {net}")
+        raise ValueError(f"{name} has no Metal3 spine for {net}")
     whole = db.Box()
     for box in boxes:
         whole += box
@@ -109,6 +113,14 @@ def full_bus(placed, net):
     return (placed.box.left, box.bottom, placed.box.right, box.top)
 
 
+def land_on_track(cell, strap, track):
+    """Metal3 landing of a Metal2 strap on a Metal4 track."""
+    landing = (strap[0], track[1], strap[2], track[3])
+    draw.box(cell, tech.METAL3, *landing)
+    cuts(cell, tech.VIA2, landing)
+    cuts(cell, tech.VIA3, landing)
+
+
 def mirror_x(axis, box):
     return (2 * axis - box[2], box[1], 2 * axis - box[0], box[3])
 
@@ -119,7 +131,7 @@ def mirror_x(axis, box):
 
 def hk_downconverter(layout, name="hk_downconverter"):
     cell = layout.create_cell(name)
-    half, _ = gm_half.hk_gm_half(layout)
+    half, half_result = gm_half.hk_gm_half(layout)
     cm, _ = cmim.hk_cmim_array_4p(layout)
     rm, _ = rppd.hk_rppd_10k(layout)
     quad, _ = switch.hk_switch_quad(layout)
@@ -132,9 +144,8 @@ def hk_downconverter(layout, name="hk_downconverter"):
 
     # quad frame: the axis lies midway between its XP and XN spines
     quad_ports = port_boxes(quad)
-    xp_spine = max((box for _, box in quad_ports["XP"]), key=lambda box: box.height())
-    xn_spine = max((box for _, box in quad_ports["XN"]), key=lambda box: box.height())
-    spine_mid = (centre_x(xp_spine) + centre_x(xn_spine)) // 2
+    spine_mid = (centre_x(spine_of(quad_ports, "XP", quad.name))
+                 + centre_x(spine_of(quad_ports, "XN", quad.name))) // 2
     quad_box = quad.bbox()
     ring_side = quad_ports["VSS"][0][1]
     strap_left = ring_side.left - STRAP_INSET
@@ -147,8 +158,7 @@ def hk_downconverter(layout, name="hk_downconverter"):
 
     # row 2: Cm sheets symmetric about the axis, quad between them
     cm_bottom = half_height + ROW_GAP
-    quad_reach = quad_box.right - quad_box.left - (spine_mid - quad_box.left)
-    sheet_inner = quad_reach + SHEET_GAP
+    sheet_inner = quad_box.right - spine_mid + SHEET_GAP
     cm_left = place(cell, cm, axis - sheet_inner - cm_width, cm_bottom)
     cm_right = place(cell, cm, axis + sheet_inner, cm_bottom)
     cm_top = cm_bottom + cm_height
@@ -266,13 +276,15 @@ def hk_downconverter(layout, name="hk_downconverter"):
     # Bias columns: tracks of the halves up to the buses of hk_bias
     # ------------------------------------------------------------------------------
 
-    half_tracks = {net: left.port(net) for net in BIAS_COLUMNS}
+    # The left half sits at the origin, so its tracks are in the core's frame,
+    # and the mirrored half continues each track past the abutment.
     x = COLUMN_LEFT
     for net in BIAS_COLUMNS:
-        track = half_tracks[net]
+        x0, y0, _, y1 = half_result.tracks[net]
+        track = (x0, y0, 2 * half_width - x0, y1)
         bus = full_bus(biased, net)
-        rise = hbox(cell, tech.METAL3, x, x + COLUMN_WIDTH, track.bottom, bus[3])
-        via3_on(cell, rise, (0, track.bottom, 2 * half_width, track.top))
+        rise = hbox(cell, tech.METAL3, x, x + COLUMN_WIDTH, track[1], bus[3])
+        via3_on(cell, rise, track)
         via3_on(cell, rise, bus)
         x += COLUMN_WIDTH + COLUMN_GAP
 
@@ -311,10 +323,7 @@ def hk_downconverter(layout, name="hk_downconverter"):
         draw.box(cell, tech.METAL2, *strap)
         cuts(cell, tech.VIA1, (side.left, side.bottom, side.right, side.top))
         if net == "VSS":
-            landing = (strap[0], target[1], strap[2], target[3])
-            draw.box(cell, tech.METAL3, *landing)
-            cuts(cell, tech.VIA2, landing)
-            cuts(cell, tech.VIA3, landing)
+            land_on_track(cell, strap, target)
 
     # Rm rings up to the VSS track
     for placed in (rm_p, rm_n):
@@ -325,10 +334,7 @@ def hk_downconverter(layout, name="hk_downconverter"):
         strap = tuple(snap(value) for value in strap)
         draw.box(cell, tech.METAL2, *strap)
         cuts(cell, tech.VIA1, (side.left, side.bottom, side.right, side.top))
-        landing = (strap[0], boxes["VSS"][1], strap[2], boxes["VSS"][3])
-        draw.box(cell, tech.METAL3, *landing)
-        cuts(cell, tech.VIA2, landing)
-        cuts(cell, tech.VIA3, landing)
+        land_on_track(cell, strap, boxes["VSS"])
 
     return cell, CoreResult(
         placed={"half_p": left, "half_n": right, "cm_p": cm_left, "cm_n": cm_right,
