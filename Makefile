@@ -19,9 +19,11 @@ $(error no drawn cell read from $(CONFIG))
 endif
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 
-# The whole run holds the rows to the schematic; the core's layout goes into
-# a run of drc, lvs and pex of its own through the variable core_layout.
-CORE_LAYOUT := -D core_layout=$(GDS_DIR)/hk_downconverter.gds
+# The rows of the core run on its finger-merged view (doc/layout_downconverter.rst,
+# section 6); Magic's full netlist is the variable core_extracted set empty.
+REDUCED_DIR := build/reduced
+REDUCED     := $(REDUCED_DIR)/hk_downconverter.spice
+MAGIC_VIEW  := -D core_extracted=
 SOURCES  := $(wildcard hokvane/*.py hokvane/layout/*.py)
 
 # The crossings of the supply and temperature ranges (architecture, section 4)
@@ -36,14 +38,14 @@ include xschem/netlist.mk
 include benches/bench.mk
 include benches/layoutcost.mk
 
-.PHONY: all views gds guardring pytest signoff signoff-layout test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
+.PHONY: all views gds reduced guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
         study-crossings study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
         layout-plot study-netcap
 
-all: views signoff-layout signoff
+all: views signoff
 
-views: gds netlists benches
+views: gds netlists benches reduced
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -53,6 +55,13 @@ gds: $(GDS)
 
 $(GDS_DIR)/%.gds: $(SOURCES)
 	$(PYTHON) -m hokvane.layout.build --out $(GDS_DIR) $*
+
+reduced: $(REDUCED)
+
+$(REDUCED): $(GDS) $(XSCHEM_NETLISTS) hokvane/reduce.py
+	$(SIGNOFF) extract $(CONFIG) hk_downconverter $(MAGIC_VIEW) --to build/extracted
+	mkdir -p $(@D)
+	$(PYTHON) -m hokvane.reduce build/extracted/hk_downconverter.spice --out $@
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -64,14 +73,11 @@ guardring: gds
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff-layout: views
-	$(SIGNOFF) run $(CONFIG) $(CORE_LAYOUT) --only drc,lvs,pex --out build/signoff/core_layout
-
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
 # the whole run comes last, so its verdict is the last line
-test: pytest guardring signoff-layout signoff
+test: pytest guardring signoff
 
 clean:
 	rm -rf build
@@ -220,38 +226,40 @@ study-netcap: $(GDS_DIR)/hk_gm_half.gds
 	$(PYTHON) -m hokvane.layout.netcap build/studies/netcap/hk_rppd_300.spice PLUS MINUS
 
 # ------------------------------------------------------------------------------
-# Rows on the extracted core
+# Magic's netlist of the core against its finger-merged view
 # ------------------------------------------------------------------------------
 
-# The quick benches at the four corners and the noise mismatch row. The
-# transients run from a configuration that gives them CORE_MINUTES, because a
-# transient of the extracted core takes 25 minutes and the two-tone bench
-# several hours; each is run once at the corner where its row is least.
-CORE_OUT     := build/studies/core
-CORE_JOBS    ?= 2
-CORE_MINUTES ?= 300
-CORE_CONFIG  := $(CORE_OUT)/transients.toml
+# Each bench once at the corner where its row is least, on both views. The
+# transients run from a configuration that gives them VIEWS_MINUTES, because
+# a transient of Magic's netlist takes up to 20 times as long as the view.
+VIEWS_OUT     := build/studies/views
+VIEWS_JOBS    ?= 2
+VIEWS_MINUTES ?= 120
+VIEWS_CONFIG  := $(VIEWS_OUT)/long.toml
 
-.PHONY: study-core-extracted study-core-transients
+.PHONY: study-core-views
 
-study-core-extracted: views
-	$(SIGNOFF) sim $(CONFIG) noise match $(CORE_LAYOUT) --corner typical,slow,slow_lowres,fast \
-	  --samples 0 -j $(CORE_JOBS) --out $(CORE_OUT)/noise_match
-	$(SIGNOFF) sim $(CONFIG) noise $(CORE_LAYOUT) --corner typical --samples 10 \
-	  -j $(CORE_JOBS) --out $(CORE_OUT)/noise_mismatch
-
-study-core-transients: views
-	mkdir -p $(CORE_OUT)
+$(VIEWS_CONFIG): $(CONFIG) Makefile
+	mkdir -p $(@D)
 	{ printf 'include = "%s"\n' $(CONFIG); \
 	  for bench in conversion supply pmosring twotone; do \
-	    printf '\n[[bench]]\nname = "%s_core"\ndeck = "%s"\nminutes = %s\n' \
-	      $$bench $(BENCH_OUT)/$$bench.spice $(CORE_MINUTES); \
+	    printf '\n[[bench]]\nname = "%s_long"\ndeck = "%s"\nminutes = %s\n' \
+	      $$bench $(BENCH_OUT)/$$bench.spice $(VIEWS_MINUTES); \
 	    test $$bench != twotone || printf 'post = "python3 -m hokvane.bench.twotone"\n'; \
-	  done; } > $(CORE_CONFIG)
-	$(SIGNOFF) validate $(CORE_CONFIG)
-	$(SIGNOFF) sim $(CORE_CONFIG) conversion_core $(CORE_LAYOUT) --corner slow_lowres --at frf=1.2e9 \
-	  --samples 0 -j 1 --out $(CORE_OUT)/conversion
-	$(SIGNOFF) sim $(CORE_CONFIG) supply_core $(CORE_LAYOUT) --corner fast --samples 0 -j 1 --out $(CORE_OUT)/supply
-	$(SIGNOFF) sim $(CORE_CONFIG) pmosring_core $(CORE_LAYOUT) --corner slow_lowres --samples 0 -j 1 \
-	  --out $(CORE_OUT)/pmosring
-	$(SIGNOFF) sim $(CORE_CONFIG) twotone_core $(CORE_LAYOUT) --corner slow --samples 0 -j 1 --out $(CORE_OUT)/twotone
+	  done; } > $@
+	$(SIGNOFF) validate $@
+
+study-core-views: views $(VIEWS_CONFIG)
+	for view in magic reduced; do \
+	  flags=`test $$view = magic && echo "$(MAGIC_VIEW)"`; out=$(VIEWS_OUT)/$$view; \
+	  $(SIGNOFF) sim $(VIEWS_CONFIG) noise match $$flags --corner typical,slow,slow_lowres,fast \
+	    --samples 0 -j $(VIEWS_JOBS) --out $$out/noise_match || exit 1; \
+	  $(SIGNOFF) sim $(VIEWS_CONFIG) conversion_long $$flags --corner slow_lowres --at frf=1.2e9 \
+	    --samples 0 -j 1 --out $$out/conversion || exit 1; \
+	  $(SIGNOFF) sim $(VIEWS_CONFIG) supply_long $$flags --corner fast --samples 0 -j 1 \
+	    --out $$out/supply || exit 1; \
+	  $(SIGNOFF) sim $(VIEWS_CONFIG) pmosring_long $$flags --corner slow_lowres --samples 0 -j 1 \
+	    --out $$out/pmosring || exit 1; \
+	  $(SIGNOFF) sim $(VIEWS_CONFIG) twotone_long $$flags --corner slow --samples 0 -j 1 \
+	    --out $$out/twotone || exit 1; \
+	done

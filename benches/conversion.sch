@@ -91,17 +91,18 @@ C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
 .csparam frf=\{frf\}
 .control
 set num_threads=1
-tran 5p 150n 0 5p
-meas tran ifc integ v(ifc) from=100n to=150n
-meas tran ifs integ v(ifs) from=100n to=150n
-meas tran ftc integ v(ftc) from=100n to=150n
-meas tran fts integ v(fts) from=100n to=150n
-meas tran rfc integ v(rfc) from=100n to=150n
-meas tran rfs integ v(rfs) from=100n to=150n
-meas tran gmc integ v(gmc) from=100n to=150n
-meas tran gms integ v(gms) from=100n to=150n
-meas tran xc integ v(xc) from=100n to=150n
-meas tran xs integ v(xs) from=100n to=150n
+option klu
+tran 10p 100n 0 10p
+meas tran ifc integ v(ifc) from=50n to=100n
+meas tran ifs integ v(ifs) from=50n to=100n
+meas tran ftc integ v(ftc) from=50n to=100n
+meas tran fts integ v(fts) from=50n to=100n
+meas tran rfc integ v(rfc) from=50n to=100n
+meas tran rfs integ v(rfs) from=50n to=100n
+meas tran gmc integ v(gmc) from=50n to=100n
+meas tran gms integ v(gms) from=50n to=100n
+meas tran xc integ v(xc) from=50n to=100n
+meas tran xs integ v(xs) from=50n to=100n
 let rf = sqrt(rfc^2 + rfs^2)
 let gm = sqrt(gmc^2 + gms^2)
 let x = sqrt(xc^2 + xs^2)

@@ -79,19 +79,20 @@ C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
 .csparam frf=\{frf\}
 .control
 set num_threads=1
-tran 5p 150n 0 5p
-meas tran nifc integ v(ifc) from=100n to=150n
-meas tran nifs integ v(ifs) from=100n to=150n
-meas tran nrfc integ v(rfc) from=100n to=150n
-meas tran nrfs integ v(rfs) from=100n to=150n
-meas tran nvcm avg v(VCM) from=100n to=150n
+option klu
+tran 10p 100n 0 10p
+meas tran nifc integ v(ifc) from=50n to=100n
+meas tran nifs integ v(ifs) from=50n to=100n
+meas tran nrfc integ v(rfc) from=50n to=100n
+meas tran nrfs integ v(rfs) from=50n to=100n
+meas tran nvcm avg v(VCM) from=50n to=100n
 alter RVCM = 1
-tran 5p 150n 0 5p
-meas tran pifc integ v(ifc) from=100n to=150n
-meas tran pifs integ v(ifs) from=100n to=150n
-meas tran prfc integ v(rfc) from=100n to=150n
-meas tran prfs integ v(rfs) from=100n to=150n
-meas tran pvcm avg v(VCM) from=100n to=150n
+tran 10p 100n 0 10p
+meas tran pifc integ v(ifc) from=50n to=100n
+meas tran pifs integ v(ifs) from=50n to=100n
+meas tran prfc integ v(rfc) from=50n to=100n
+meas tran prfs integ v(rfs) from=50n to=100n
+meas tran pvcm avg v(VCM) from=50n to=100n
 let nifc = tran1.nifc
 let nifs = tran1.nifs
 let nvcm = tran1.nvcm

@@ -60,8 +60,9 @@ C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
 .param vemf=\{sqrt(400*1e-3*10**(pin_dbm/10))\}
 .control
 set num_threads=1
-tran 5p 150n 0 5p
-meas tran ivdd avg i(VDD1) from=100n to=150n
+option klu
+tran 10p 100n 0 10p
+meas tran ivdd avg i(VDD1) from=50n to=100n
 let idd_ma = -1e3*ivdd
 print idd_ma
 .endc

@@ -69,11 +69,13 @@ set num_threads=1
 * window and step
 * The window starts at 300 ns because the CS gate coupling (Cc into Rb)
 * settles with about 55 ns, and a window from 200 ns moves the upper IM3 by 2 %.
+* A step of 1/(40 f2) moved IIP3 by under 0.01 dB against 1/(160 f2).
 let window_start_s = 300n
 let window_s = 1u
-let step = 1/(160*tone2_hz)
+let step = 1/(40*tone2_hz)
 let save = window_start_s - 2*step
 let stop = window_start_s + window_s + 2*step
+option klu
 tran $&step $&stop $&save $&step
 
 * waveform and setup for the post script

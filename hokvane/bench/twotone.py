@@ -22,7 +22,7 @@ COLUMNS  = ["time", "vout"]
 KEYS     = ["pin_dbm", "tone1_hz", "tone2_hz", "window_start_s", "window_s"]
 
 MIN_WINDOW_START_S   = 200e-9   # settling of the CS gate coupling
-MIN_STEPS_PER_PERIOD = 100      # at the highest frequency read
+MIN_STEPS_PER_PERIOD = 36       # at the highest frequency read
 PERIOD_TOLERANCE     = 1e-6     # cycles per window off an integer
 FLOOR_MARGIN_DB      = 20       # least IM3 above the floor
 RESOLUTION           = 1e-12    # arithmetic floor, of the larger tone

@@ -56,8 +56,9 @@ BIAS_COLUMNS   = ("VBP", "VBCS", "VBCG")
 CHANNEL        = ("VSS", "IFP", "IFN", "VSS2", "LOP", "LON")
 
 # VDD and VSS rails of the halves get Metal3 on the left, where the whole
-# supply current enters, up to the GM and RF columns of the left half
-RAIL_METAL3    = {"VSS": (0, 35300), "VDD": (1400, 30300)}
+# supply current enters, up to the first Metal3 column of the left half
+RAIL_METAL3    = {"VSS": 0, "VDD": 1400}
+RAIL_M3_GAP    = 600
 
 # Pins of the core on the left edge, from the buses of hk_bias. VDD and VSS
 # are pinned on the rails of the halves alone, because a second pin on the
@@ -128,6 +129,16 @@ def mirror_x(axis, box):
 # ------------------------------------------------------------------------------
 # hk_downconverter
 # ------------------------------------------------------------------------------
+
+def first_column(half, rail, start):
+    """Left edge of the first Metal3 shape of the left half across a rail."""
+    band = db.Region(db.Box(start, rail[1], half.bbox().right, rail[3]))
+    shapes = db.Region(half.begin_shapes_rec(half.layout().layer(*tech.METAL3))) & band
+    lefts = [polygon.bbox().left for polygon in shapes.merged().each()]
+    if not lefts:
+        raise ValueError(f"no Metal3 column of the half crosses the rail at y = {rail[1]}")
+    return min(lefts)
+
 
 def hk_downconverter(layout, name="hk_downconverter"):
     cell = layout.create_cell(name)
@@ -303,7 +314,8 @@ def hk_downconverter(layout, name="hk_downconverter"):
     vss_rail = (0, 0, width, RAIL_HEIGHT)
     vdd_rail = (0, half_height - RAIL_HEIGHT, width, half_height)
     for net, rail in (("VSS", vss_rail), ("VDD", vdd_rail)):
-        x0, x1 = RAIL_METAL3[net]
+        x0 = RAIL_METAL3[net]
+        x1 = first_column(half, rail, x0) - RAIL_M3_GAP
         box = hbox(cell, tech.METAL3, x0, x1, rail[1], rail[3])
         cuts(cell, tech.VIA2, box)
         draw.port(cell, tech.METAL2, net, 0, rail[1], PIN_LENGTH, rail[3])

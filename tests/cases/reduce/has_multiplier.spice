@@ -1,0 +1,3 @@
+.subckt cell D G S B
+X0 D G S B sg13_lv_nmos w=2u l=0.13u m=2
+.ends cell

@@ -1,0 +1,2 @@
+.subckt cell A B
+R0 A B 10
