@@ -39,7 +39,7 @@ include benches/bench.mk
 include benches/layoutcost.mk
 
 .PHONY: all views gds reduced guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
-        study-crossings study-noise-share \
+        study-crossings study-crossings-extracted study-fresh-draw study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
         layout-plot study-netcap
 
@@ -145,10 +145,26 @@ $(CROSSINGS_CONFIG): $(CONFIG) Makefile
 	  '[[bench]]' 'name = "noiseshare"' 'deck = "benches/studies/noise_contributions.spice"' > $@
 	$(SIGNOFF) validate $@
 
-# every bench of the core once at each crossing, on the schematic
+# every bench of the core once at each crossing, on the schematic and on the
+# extracted core (its finger-merged view)
 study-crossings: views $(CROSSINGS_CONFIG)
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) conversion supply pmosring noise match twotone --schematic \
 	  --samples 0 --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
+
+study-crossings-extracted: views $(CROSSINGS_CONFIG)
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) conversion supply pmosring noise match twotone \
+	  --samples 0 --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)_extracted
+
+# a fresh mismatch draw on the extracted core, seed 23: the two-tone bench at
+# slow and the noise bench at slow_lowres, 20 samples each
+FRESH_OUT  := build/studies/fresh
+FRESH_SEED ?= 23
+
+study-fresh-draw: views
+	$(SIGNOFF) sim $(CONFIG) twotone --corner slow --samples 20 --seed $(FRESH_SEED) \
+	  -j $(CROSSINGS_JOBS) --out $(FRESH_OUT)/twotone_slow
+	$(SIGNOFF) sim $(CONFIG) noise --corner slow_lowres --samples 20 --seed $(FRESH_SEED) \
+	  -j $(CROSSINGS_JOBS) --out $(FRESH_OUT)/noise_slow_lowres
 
 # share of each device in the output noise at 0.6 GHz, in percent
 NOISESHARE_OUT := build/studies/noiseshare
@@ -263,3 +279,29 @@ study-core-views: views $(VIEWS_CONFIG)
 	  $(SIGNOFF) sim $(VIEWS_CONFIG) twotone_long $$flags --corner slow --samples 0 -j 1 \
 	    --out $$out/twotone || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# The row table of doc/downconverter.rst: the whole signoff run (make signoff)
+# gives the extracted core, the runs below the schematic.
+DATASHEET_OUT  := build/studies/datasheet
+DATASHEET_JOBS ?= 2
+DATASHEET_ROWS := doc/downconverter_rows.inc
+
+.PHONY: datasheet-rows
+
+datasheet-rows: views
+	test -s build/signoff/downconverter/spec/values.csv || { echo "run make signoff first" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) conversion supply pmosring noise match twotone --schematic \
+	  --corner typical,slow,slow_lowres,fast --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/corners
+	$(SIGNOFF) sim $(CONFIG) noise twotone --schematic --corner typical --samples 10 \
+	  -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/typical_mismatch
+	$(SIGNOFF) sim $(CONFIG) twotone --schematic --corner slow --samples 10 \
+	  -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/slow_mismatch
+	{ head -n 1 $(DATASHEET_OUT)/corners/spec/values.csv; for run in corners typical_mismatch slow_mismatch; do \
+	    tail -n +2 $(DATASHEET_OUT)/$$run/spec/values.csv; done; } > $(DATASHEET_OUT)/schematic.csv
+	$(PYTHON) -m hokvane.datasheet $(CONFIG) build/signoff/downconverter/spec/values.csv \
+	  $(DATASHEET_OUT)/schematic.csv --out $(DATASHEET_ROWS) \
+	  --run "the whole signoff run (extracted core, make signoff) and make datasheet-rows (schematic)"

@@ -14,11 +14,21 @@ from 0 V to VDD at frf - 20 MHz (20 ps edges, 50 % duty), the IF load of
 1 pF from each IF output to VSS and 10 kohm between them, and the ideal bias
 currents IBCG = 60 uA and IBCS = 115 uA drawn from VDD. The RF tone of
 -40 dBm available power comes from the 50 ohm port through the ideal 1:2
-balun. Each tone is read over exactly one IF period (100 to 150 ns) by
+balun. Each tone is read over exactly one IF period (50 to 100 ns) by
 behavioural sources that multiply the waveform by cos and sin at the exact
 frequency, and by `meas integ` of the products. The window holds a whole
 number of periods of the RF, the LO and the IF at every frf of the rows,
 because all of them are multiples of 20 MHz.
+
+The transients run to 100 ns with a fixed step of 10 ps and the KLU solver.
+Both were chosen on the extracted core (its finger-merged view, layout
+document of the core, section 5) at slow_lowres and 1.2 GHz, with plain
+ngspice on copies of signoff's run decks. A step of 10 ps with KLU gave a
+gain of 5.456 dB where 5 ps with the default solver gave 5.463 dB, in 23 s
+against 93 s (on an earlier form of the view). Reading the window from 50
+to 100 ns in place of 100 to 150 ns moved the gain from 5.4497 dB to
+5.4495 dB there, and from 9.3525 dB to 9.3523 dB at typical and 0.3 GHz,
+and the runs fell from 24 s to 16 s and from 19 s to 13 s.
 
 The figures that the benches print are listed below.
 
@@ -46,7 +56,7 @@ The figures that the benches print are listed below.
      - IF of IFP-IFN over XP-XN at frf
    * - supply
      - idd_ma
-     - mean current of the VDD source from 100 to 150 ns, LO at 1.18 GHz,
+     - mean current of the VDD source from 50 to 100 ns, LO at 1.18 GHz,
        row supply_current. The bias sources draw from VDD, so it holds
        IBCG and IBCS.
    * - pmosring

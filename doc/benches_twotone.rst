@@ -39,12 +39,19 @@ and any of them can be set with ``--at``.
      - 60u, 115u
      - bias reference currents
 
-The transient runs with a fixed step of 1/(160 (frf + 1 MHz)), which is
-10.4 ps at the row, given as both the print step and the largest step, and
-with reltol = 1e-4. The waveform is kept from just before 300 ns to just
-after 1300 ns. The window from 300 ns to 1300 ns is exactly 1 us, so it holds
-a whole number of periods of both tones and of every intermodulation product
-when frf is a whole number of MHz. The gate coupling of the CS devices
+The transient runs with a fixed step of 1/(40 (frf + 1 MHz)), which is
+41.6 ps at the row, given as both the print step and the largest step, with
+reltol = 1e-4 and the KLU solver (`option klu` ahead of `tran`; ngspice 45
+refuses KLU in .noise, so it is set in the transient decks alone). The post
+script requires 36 steps a period of the highest line that it reads
+(2 f2 - f1). On the extracted core at slow (finger-merged view), IIP3 was
+-4.028 dBm with 1/(160 f2) and -4.019 dBm with 1/(40 f2), and the run time
+fell from 178 s to 52 s (plain ngspice on copies of signoff's run deck,
+before the final form of the view; layout document of the core, section 5).
+The waveform is kept from just before 300 ns to just after 1300 ns. The
+window from 300 ns to 1300 ns is exactly 1 us, so it holds a whole number
+of periods of both tones and of every intermodulation product when frf is a
+whole number of MHz. The gate coupling of the CS devices
 (Cc into Rb) settles with a time constant of about 55 ns. In a trial deck
 (run once with ``ngspice -b`` and not kept in the repository), moving the window
 start from 300 ns to 400 ns moved the IIP3 of either side by less than

@@ -110,8 +110,10 @@ The LO pair is kept away from RF and GM as below.
 The halves draw their 8.8 mA at the fast corner through the rails, whose
 pins lie at the left edge. Each rail is 3.0 um of Metal1 and Metal2 (9 mA at
 the ratings of the half's layout document, section 3), and Metal3 is added
-over both rails on the left, up to the GM column on VDD and the RF column on
-VSS, where the whole current flows (15 mA). The rail vias of the half stay
+over both rails on the left, where the whole current flows (15 mA), up to
+0.6 um short of the first Metal3 column of the left half on each rail (the
+GM column on VDD, the RF column on VSS). The generator finds that column in
+the half, so a half with other sizes keeps M3.b. The rail vias of the half stay
 0.12 um off its sides, so the vias of two halves that abut keep V1.b.
 hk_bias, the quad and the Rm carry no more than 0.3 mA of supply current. Their
 supplies come from the rails over the left-edge columns (VSS 0.8 um, VDD 1.6 um),
@@ -120,176 +122,297 @@ the two VSS tracks of the channel and Metal2 straps on the rings.
 4. Checks
 =========
 
-`make signoff-layout` runs `signoff run signoff/downconverter.toml -D
-core_layout=build/gds/hk_downconverter.gds --only drc,lvs,pex`, which `make
-test` and so CI run before the whole run. drc, lvs and pex pass for
-hk_downconverter. LVS flattens the core and matches it with the schematic
-netlist (58 devices and 22 nets after merging). The extracted netlist holds
-1306 MOS fingers, 7153 resistors and 1162 capacitors. The guard-ring check
-(`make guardring`) reports 1206 gates and 56 rppd bodies enclosed, worst
-distance 9.13 um.
+The whole signoff run holds the core's layout: drc, lvs and pex pass for
+hk_downconverter, and every row of the specification runs on its extracted
+netlist. LVS flattens the core and matches Magic's extraction with the
+schematic netlist. The guard-ring check (`make guardring`) reports 1206
+gates and 56 rppd bodies enclosed, worst distance 9.13 um.
 
-The whole run leaves the core's layout out (core_layout is empty), so its
-rows are held to the schematic and stand open in signoff/pending. A transient
-of the extracted core took 25 minutes (the conversion bench at typical and
-0.6 GHz) against under 2 minutes on the schematic, and the rows and faults
-need about 80 transients, far more than CI's hour on two cores.
+The rows do not run on Magic's netlist itself, which holds 1306 MOS fingers,
+7161 wire resistors and 1162 capacitors, and takes 6 minutes for one
+conversion transient and 16 for one two-tone transient. They run on its
+finger-merged view (section 5), which signoff takes through `extracted =
+"$core_extracted"`. signoff checks that view against the schematic (device
+sizes included, 91 devices and 11 ports) and that it holds at least half of
+Magic's capacitance (it holds all of it, 1948 fF).
 
-5. Rows after Extraction
+5. Finger-Merged View
+=====================
+
+`make reduced` runs `signoff extract` for Magic's netlist of the core
+(build/extracted) and `python3 -m hokvane.reduce`, which writes the view
+(build/reduced/hk_downconverter.spice). The view is made as below.
+
+- Fingers of one model and size whose terminals lie on the same nets are one
+  array. Drain and source are put in net order, with their areas and
+  perimeters, because the fingers of a row alternate. The pieces of wire
+  that an array's fingers sit on are joined, net by net, and the array is
+  written once with m = fingers. Pieces of two different nets are never
+  joined.
+- A finger on the piece that carries its net's own name stays a device of
+  its own on that piece, so a probe of the net (v(xdut.gmp)) reads where it
+  reads in Magic's netlist. On GMP that piece is one finger's drain, 13 ohm
+  from the rest of the net.
+- A dummy with every terminal on one net carries no current, and its pieces
+  are left apart, because joining them would short the supply rail across
+  the core.
+- Joining the pieces shorts the wire between the fingers. Each joined
+  cluster is therefore fed through one more resistor, the difference between
+  the resistance that the fingers see with equal currents (the mean voltage
+  of their pieces for 1 A shared equally, with the other terminals and pins
+  of the net at 0 V) and the resistance of the joined cluster. tests/
+  test_reduce.py checks the four values of a small case against a hand
+  calculation.
+- Every other resistor and every capacitor is kept. Capacitors between two
+  pieces of one cluster would join one node to itself and are dropped; on
+  the core there are none.
+
+On the core the view holds 82 devices, 2767 resistors (66 of them ahead of
+joined clusters) and 896 capacitors with the whole 1948.5 fF of Magic's
+netlist. The resistors added are 0.16 ohm or less, apart from two of about
+0.5 ohm on the PMOS of the quad (an LOP gate and an XN drain) and three of 3
+to 4 ohm on the sources of the replicas in hk_bias, which carry 60 to
+120 uA.
+
+The table compares the two netlists at the corner where each row is least,
+from `make study-core-views` (one run each, 2026-12-23, on the layout before
+the rail Metal3 was fitted to the half's columns, with the transients
+reading 100 to 150 ns). The runs shared the machine with up to seven others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 14 20
+
+   * - Figure, corner
+     - Magic
+     - View
+     - Change
+     - Time, Magic / view
+   * - noise_figure, typical
+     - 4.090 dB
+     - 4.079 dB
+     - -0.011 dB
+     -
+   * - noise_figure, slow
+     - 4.666 dB
+     - 4.653 dB
+     - -0.012 dB
+     -
+   * - noise_figure, slow_lowres
+     - 5.020 dB
+     - 5.006 dB
+     - -0.014 dB
+     -
+   * - noise_figure, fast
+     - 3.435 dB
+     - 3.424 dB
+     - -0.010 dB
+     -
+   * - s11, four corners
+     - -13.939 to -12.428 dB
+     - -13.944 to -12.432 dB
+     - -0.005 dB at most
+     -
+   * - conversion_gain, slow_lowres, 1.2 GHz
+     - 5.441 dB
+     - 5.450 dB
+     - +0.009 dB
+     - 366 s / 27 s
+   * - rf_feedthrough, slow_lowres, 1.2 GHz
+     - -37.67 dB
+     - -37.63 dB
+     - +0.04 dB
+     -
+   * - supply_current, fast
+     - 9.243 mA
+     - 9.246 mA
+     - +0.003 mA
+     -
+   * - pmos_ring_conversion, slow_lowres
+     - 7.167 dB
+     - 7.170 dB
+     - +0.003 dB
+     -
+   * - iip3, slow
+     - -4.233 dBm
+     - -4.198 dBm
+     - +0.035 dB
+     - 953 s / 54 s
+
+The view reads the noise figure 0.010 to 0.014 dB low. Its DC at GMP and GMN
+lies within 0.11 mV of Magic's, and its output noise 0.2 % under it, at
+slow_lowres. Earlier forms of the view showed where the differences came
+from. Joining every piece, the probe's included, read 4.872 dB there,
+because the 13 ohm strip between the probed drain and the rest of GMP
+holds 2.7 % of the output noise in Magic's netlist. Keeping the probe's
+piece but joining without the added resistors read 5.006 dB with GMP 1.4 mV
+high, from the IR drop of the CS sources that the joined rail lost.
+
+6. Rows after Extraction
 ========================
 
-The table gives the rows on the extracted core (rc) next to the schematic,
-from `signoff sim signoff/downconverter.toml BENCH -D
-core_layout=build/gds/hk_downconverter.gds --samples 0` with the corners
-given, run on 2026-12-23.
+The whole signoff run holds every row to the view of the extracted core at
+the four corners, and the mismatch rows to it in their samples. The worst
+figures are below, and doc/downconverter.rst gives every row at every
+corner next to the schematic. The figures are from the whole signoff run of
+the CI trial on two cores (section 8).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 17 17 18
+   :widths: 30 30 20 20
 
    * - Row (limit)
-     - Corner
-     - Schematic
-     - Extracted
-     - Margin
-   * - noise_figure (at most 5 dB)
-     - typical
-     - 3.59 dB
-     - 4.09 dB
-     - 0.91 dB
-   * -
-     - slow
-     - 4.09 dB
-     - 4.67 dB
-     - 0.33 dB
-   * -
-     - slow_lowres
-     - 4.48 dB
-     - 5.02 dB
-     - missed by 0.02 dB
-   * -
-     - fast
-     - 3.03 dB
-     - 3.43 dB
-     - 1.57 dB
-   * - noise_figure_mismatch (at most 5 dB, 10 samples)
-     - typical
-     - 3.66 dB
-     - 4.16 dB
-     - 0.84 dB
-   * - s11 (at most -10 dB)
-     - typical
-     - -12.75 dB
-     - -13.43 dB
-     - 3.43 dB
-   * -
-     - slow
-     - -11.66 dB
-     - -12.43 dB
-     - 2.43 dB
-   * -
-     - slow_lowres
-     - -12.59 dB
-     - -13.21 dB
-     - 3.21 dB
-   * -
-     - fast
-     - -13.03 dB
-     - -13.94 dB
-     - 3.94 dB
-
-The transient benches ran once on the extracted core, at the corner where
-each row is least (`make study-core-transients`, 25 minutes a run). The
-schematic figures are from the same command with --schematic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 22 16 16 16
-
-   * - Row (limit)
-     - Corner
-     - Schematic
-     - Extracted
+     - Worst point
+     - Figure
      - Margin
    * - conversion_gain (at least 6 dB)
      - slow_lowres, 1.2 GHz
-     - 8.03 dB
      - 5.45 dB
      - missed by 0.55 dB
+   * -
+     - slow, 1.2 GHz
+     - 5.96 dB
+     - missed by 0.04 dB
    * - rf_feedthrough (at most -30 dB)
-     - slow_lowres, 1.2 GHz
-     - -113.0 dB
-     - -37.7 dB
-     - 7.7 dB
+     - fast, 0.3 GHz
+     - -35.31 dB
+     - 5.31 dB
+   * - noise_figure (at most 5 dB)
+     - slow_lowres
+     - 5.01 dB
+     - missed by 0.01 dB
+   * - iip3 (at least -8 dBm)
+     - slow
+     - -4.20 dBm
+     - 3.80 dB
+   * - s11 (at most -10 dB)
+     - slow
+     - -12.43 dB
+     - 2.43 dB
    * - supply_current (at most 10 mA)
      - fast
-     - 8.98 mA
-     - 9.24 mA
-     - 0.76 mA
+     - 9.25 mA
+     - 0.75 mA
+   * - active_area (at most 30,000 um2)
+     - bounding box
+     - 28,140 um2
+     - 1,860 um2
+   * - noise_figure_mismatch (10 samples)
+     - typical, sample 10
+     - 4.21 dB
+     - 0.79 dB
+   * - iip3_mismatch (10 samples)
+     - typical, sample 10
+     - -1.36 dBm
+     - 6.64 dB
+   * - iip3_mismatch_slow (10 samples)
+     - slow, sample 2
+     - -7.25 dBm
+     - 0.75 dB
+   * - pmos_ring_conversion (at least 0 dB)
+     - slow_lowres
+     - 7.17 dB
+     - 7.17 dB
 
-Of the 2.57 dB of conversion gain that the layout costs at slow_lowres and
-1.2 GHz, the transconductor stage (RF to GM) loses 1.85 dB, Cm (GM to XP)
-0.42 dB and the switches 0.30 dB. The feedthrough rises from the numerical
-floor of the schematic to -37.7 dB, still inside its limit. The two-tone
-bench at slow and the PMOS ring at slow_lowres were started on the extracted
-core but had not finished when this was written, so IIP3 has no extracted
-figure of the core.
-
-The noise bench's gain at 0.6 GHz falls from 9.91 dB to 8.65 dB at
-slow_lowres. A fresh draw of 20 mismatch samples of the noise bench at
-slow_lowres (`--samples 20 --seed 7`) gives 4.93 to 5.19 dB, with 14 samples
-over 5 dB. That corner is not one of the mismatch row's, which holds typical,
-and the draw is a score for the row noise_figure at slow_lowres.
-
-The noise cost is that of the extracted halves (layout document of the half,
-sections 7 and 8, 5.01 dB with the halves alone), so the mend lies in the
-finger arrays of hk_cs_pair and hk_cg_device and in the GM wiring inside
-hk_cs_pair and hk_pmos_source, which the three recorded attempts on the half
-did not reach.
-
-6. Simulation Time
-==================
-
-The time of an extracted transient was split on the decks that `make
-study-layout-cost` wrote for the extracted half (552 fingers and 3006 wire
-resistors a half), run at typical with plain ngspice on copies of signoff's
-run decks. These runs lie outside the repository and were not repeated on
-the extracted core. The table gives analysis time per simulated ns.
+The planted faults run on the extracted core as well. Each layout fault
+patches the generator and the schematic alike, and `make views` rebuilds
+the GDS, Magic's netlist and the view from the patched sources. The patched
+layouts pass drc and lvs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 58 20 22
+   :widths: 28 36 36
 
-   * - Deck and settings
-     - s/ns
-     - Speed-up
-   * - two-tone, default solver
-     - 4.86
-     - 1.0
-   * - two-tone, .options klu
-     - 2.05
-     - 2.4
-   * - two-tone, klu, step 1/(40 f2), full length
-     - 0.50
-     - 9.7
-   * - two-tone, klu, wire nodes and equal fingers merged
-     - 0.074
-     - 66
-   * - conversion, default solver, full length
-     - 7.13
-     - 1.0
-   * - conversion, klu, 10 ps step, full length
-     - 1.62
-     - 4.4
+   * - Fault
+     - Patch
+     - Extracted core
+   * - cg_width_halved
+     - M1 60 of 120 fingers
+     - caught by s11, -8.76 dB at slow
+   * - cs_ratio_off_kappa
+     - M3 4 of 28 fingers, M2 220
+     - noise figure 5.67 to 7.14 dB, but the row misses without the fault, so signoff cannot judge it
+   * - switch_gate_open
+     - no Via2 from the LOP spine to the gate bar of S1's NMOS
+     - gain 4.94 dB at slow_lowres, 1.2 GHz, but the row misses without the fault
+   * - switch_gate_open_feedthrough
+     - the same patch
+     - caught by rf_feedthrough, -0.55 dB at fast, 0.3 GHz
+   * - pmos_gate_phase_swapped
+     - PMOS gates on the NMOS phase
+     - caught by pmos_ring_conversion, -200 dB
 
-KLU gave the same figures (IIP3 -0.554 dBm with both solvers, gain 8.878 dB
-with both), but ngspice 45 refuses .noise with KLU, so it can only go into the
-transient decks. A step of 1/(40 f2) moved IIP3 by 0.01 dB on the schematic
-and on the extracted half, and a 10 ps step moved the conversion gain by
-0.01 dB, but the two-tone post script requires 100 steps a period. Even with
-both, the extracted two-tone bench takes about 11 minutes a run and the
-conversion bench about 3, against the 1.5 minutes a run that CI's budget
-leaves. The rest of the time lies in the number of MOS fingers, each a PSP103
-instance: merging equal fingers gave a further factor of 19, but that deck
-also loses the wire resistance (the waveform moved by 3.5 %), so it is no
-setting for sign-off.
+7. Mending the Missed Rows
+==========================
+
+Two rows miss on the extracted core, both at the slow corners: the
+conversion gain at 1.2 GHz and the noise figure at slow_lowres. The runs
+below used the view (`signoff sim` with `--at`, or plain ngspice on copies
+of its run decks where the view itself was changed), in build/studies/mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - Gain, slow_lowres / slow, 1.2 GHz
+     - Noise figure, slow_lowres
+     - Other rows
+   * - as laid out (IBCS 115 uA, IBCG 60 uA)
+     - 5.45 / 5.96 dB
+     - 5.006 dB
+     -
+   * - 1. IBCS 125 uA
+     - 5.55 / 5.97 dB
+     - 4.914 dB
+     - IIP3 at slow -6.89 dBm, 5 of 10 mismatch samples under -8 dBm; supply 9.63 mA
+   * - 1. IBCS 135 uA
+     - 5.58 / 5.84 dB
+     - 4.845 dB
+     - supply 10.01 mA at fast
+   * - 2. IBCG 55 uA / 65 uA
+     -
+     - 5.011 / 5.002 dB
+     - IIP3 at slow -4.14 / -4.24 dBm
+   * - 3. ZL 250, 270, 360 ohm (view changed)
+     - 5.36, 5.41, 5.42 / 6.01, 6.01, 5.72 dB
+     - 4.941, 4.965, 5.106 dB
+     - GMP at 0.333, 0.314, 0.242 V
+   * - analysis: Cm 6 pF (view changed)
+     - 5.55 / 6.04 dB
+     -
+     -
+   * - analysis: GM wiring capacitance halved (view changed)
+     - 5.91 / 6.46 dB
+     -
+     -
+
+The IBCS that the noise figure wants moves the CS gate bias away from the
+IIP3 optimum of the Volterra study, and the slow mismatch row fails first.
+IBCG is a weak lever (0.009 dB for 10 uA). ZL of 300 ohm gives the most
+gain at slow_lowres: a larger ZL pulls GMP down towards the triode edge of
+M2, a smaller one lowers the load. Even half the wiring capacitance of GM,
+which the three layout attempts on the half did not come near (layout
+document of the half, section 8), leaves the gain at slow_lowres 0.09 dB
+short. The two rows therefore stand in signoff/pending with the figures of
+the kept design. The noise figure misses by less than the view's own
+difference from Magic's netlist, and Magic's netlist misses as well
+(5.02 dB).
+
+8. Simulation Time and CI
+=========================
+
+On the view a conversion transient takes about 16 s and a two-tone
+transient about 50 s on one core, against 6 and 16 minutes on Magic's
+netlist (section 5). The transient benches run with the KLU solver, a fixed
+step of 10 ps (conversion, supply and PMOS ring) or 1/(40 f2) (two-tone),
+and the conversion benches read one IF period from 50 to 100 ns. Each of
+these forms moved its figures by 0.01 dB or less, shown in the bench
+documents. No row, corner or sample count was cut.
+
+The whole signoff run holds 84 values of the rows, 10 more for the row of
+the project's own at slow_lowres, and the seven faults, whose builds
+extract the patched core again. `.ci/run` on a clean clone with CI=true, an
+empty HOME and two cores (`taskset -c 0,1`) took CI_TWO_CORES and ended with
+SIGNOFF OPEN (spec CI_SPEC_S, faults CI_FAULTS_S). On all eight cores of
+this machine it took CI_ALL_CORES.

@@ -33,10 +33,11 @@ def read_rows(config):
         raise DatasheetError(f"{config}: no such configuration")
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{config}: {error}")
-    rows, corners = [], [corner["name"] for corner in data.get("corner", [])]
+    rows, corners = [], []
     include = data.get("include")
     if include:
         rows, corners = read_rows(include)
+    corners = corners + [corner["name"] for corner in data.get("corner", [])]
     for spec in data.get("spec", []):
         if "min" not in spec and "max" not in spec:
             raise DatasheetError(f"{config}: row {spec.get('name')} has no limit")
@@ -129,7 +130,7 @@ def table(rows, corners, extracted, schematic, decimals=2):
             continue
         found = extracted.get(name)
         if not found:
-            lines.append((name, limit_text(spec), "", "not measured", "", ""))
+            lines.append((name, limit_text(spec), "", "not run", "", ""))
             continue
         expected = row_corners(spec, corners, found)
         for corner in expected or [None]:
@@ -167,10 +168,17 @@ def main(argv=None):
     parser.add_argument("extracted", help="values.csv of the run on the extracted core")
     parser.add_argument("schematic", help="values.csv of the run on the schematic")
     parser.add_argument("--run", required=True, help="words that name the runs")
+    parser.add_argument("--corners", help="comma-separated corners, default every corner")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         rows, corners = read_rows(args.config)
+        if args.corners:
+            chosen = args.corners.split(",")
+            unknown = [corner for corner in chosen if corner not in corners]
+            if unknown:
+                raise DatasheetError(f"{args.config}: no corner {unknown}")
+            corners = chosen
         lines = table(rows, corners, read_values(args.extracted), read_values(args.schematic))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

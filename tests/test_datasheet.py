@@ -87,3 +87,19 @@ def test_missing_configuration_fails(tmp_path):
     status = datasheet.main([str(tmp_path / "none.toml"), str(CASES / "extracted.csv"),
                              str(CASES / "schematic.csv"), "--run", "x", "--out", str(tmp_path / "o")])
     assert status == 1
+
+
+def test_corners_of_an_including_configuration_follow_its_own(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text(f'include = "{CASES / "rows.toml"}"\n\n'
+                      '[[corner]]\nname = "cold"\nprocess = "ss"\nvdd = 0.81\ntemp = -40\n')
+    rows, corners = datasheet.read_rows(config)
+    assert corners == ["typical", "slow", "cold"]
+    assert [row["name"] for row in rows] == ["gain", "nf", "nf_mismatch", "area"]
+
+
+def test_unknown_corner_fails(tmp_path):
+    status = datasheet.main([str(CASES / "rows.toml"), str(CASES / "extracted.csv"),
+                             str(CASES / "schematic.csv"), "--run", "x", "--corners", "nowhere",
+                             "--out", str(tmp_path / "o")])
+    assert status == 1

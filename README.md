@@ -9,7 +9,7 @@ Both commands are run from the repository's root.
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make`      | builds every view (GDS, LVS netlists) and runs `signoff run signoff/downconverter.toml` |
-| `make test` | runs the pytest tests, the guard-ring check on every built GDS, drc, lvs and pex of the core's layout (`make signoff-layout`) and the whole signoff run |
+| `make test` | runs the pytest tests, the guard-ring check on every built GDS and the whole signoff run |
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and the list printed by CI says what is still open. `.ci/run` installs what the project uses, builds every view from source, runs `make test` and prints `signoff/pending`.
 
@@ -29,7 +29,7 @@ The project needs the tools below. The EDA tools and the kit are taken from the 
 | python3 with NumPy   | post-processing of the two-tone bench, which signoff runs          |
 | matplotlib           | optional (`pip install -e ".[plot]"`), the plot of the Volterra study |
 
-The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. CACE, which the plan names for the characterisation sweeps of the datasheet, is not installed or run yet, because the datasheet is not written yet. No package that the project asked for was refused.
+The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. CACE, which the plan names for the characterisation sweeps of the datasheet, is not installed or run yet. The datasheet (doc/downconverter.rst) holds so far the rows of the specification, from signoff runs. No package that the project asked for was refused.
 
 ## 3. Layout
 
@@ -37,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the headroom table of the operating point and the decks and deltas of the layout cost (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
+| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the headroom table of the operating point and the decks and deltas of the layout cost (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -79,7 +79,7 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 ## 5. Core and testbenches
 
-The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out. The half passes drc, lvs and pex in the whole signoff run. The core passes them in a run of its own, `make signoff-layout`, which sets the configuration's variable core_layout to its GDS. The whole run leaves core_layout empty, because a transient of the extracted core takes about 25 minutes and the rows need about 80 of them. Every row is therefore held to the schematic in CI and stands open in `signoff/pending`, with its figures on the extracted core where they were run (doc/layout_downconverter.rst). What the layout of the half costs is in doc/layout_gm_half.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
+The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out and pass drc, lvs and pex in the whole signoff run, and every row runs on the extracted core. Magic's netlist of the core takes 6 minutes for one conversion transient and 16 for one two-tone transient, so the rows run on its finger-merged view, which `make reduced` writes with `python3 -m hokvane.reduce` and signoff takes as the core's `extracted` netlist. Each finger array of the view is one device with m = fingers, the wire between its fingers becomes one resistor of the same resistance, and every other wire and every capacitor is kept. Against Magic's netlist it reads the rows within 0.04 dB (the noise figure 0.010 to 0.014 dB low) at 13 to 18 times the speed (doc/layout_downconverter.rst, section 5). `-D core_extracted=` runs the rows on Magic's netlist instead. What the layout of the half costs is in doc/layout_gm_half.rst, and the datasheet of the core is doc/downconverter.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
 
 The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below.
 
@@ -104,7 +104,10 @@ The sizing for noise margin, the crossings of the supply and temperature ranges 
 | `make study-layout-split`    | after study-layout-cost: the noise bench at slow_lowres with one part of the half's parasitics taken away at a time |
 | `make study-netcap`          | the extracted wiring capacitance and junctions of the RF and GM nets of the half |
 | `make layout-plot`           | the pictures of hk_gm_half and hk_downconverter in doc/img, written from their GDS |
-| `make study-core-extracted`  | the noise and match benches on the extracted core at the four corners, and the noise mismatch rows |
+| `make study-core-views`      | each bench once at the corner where its row is least, on Magic's netlist of the core and on its finger-merged view |
+| `make study-crossings-extracted` | every bench of the core once at each crossing, on the extracted core |
+| `make study-fresh-draw`      | 20 mismatch samples with seed 23 on the extracted core, the two-tone bench at slow and the noise bench at slow_lowres |
+| `make datasheet-rows`        | after `make signoff`: the schematic at the four corners and in mismatch, and the row table of doc/downconverter.rst |
 
 The cells, rows and faults that are not built yet are listed in `signoff/pending`.
 
