@@ -161,10 +161,12 @@ FRESH_OUT  := build/studies/fresh
 FRESH_SEED ?= 23
 
 study-fresh-draw: views
+	status=0; \
 	$(SIGNOFF) sim $(CONFIG) twotone --corner slow --samples 20 --seed $(FRESH_SEED) \
-	  -j $(CROSSINGS_JOBS) --out $(FRESH_OUT)/twotone_slow
+	  -j $(CROSSINGS_JOBS) --out $(FRESH_OUT)/twotone_slow || status=1; \
 	$(SIGNOFF) sim $(CONFIG) noise --corner slow_lowres --samples 20 --seed $(FRESH_SEED) \
-	  -j $(CROSSINGS_JOBS) --out $(FRESH_OUT)/noise_slow_lowres
+	  -j $(CROSSINGS_JOBS) --out $(FRESH_OUT)/noise_slow_lowres || status=1; \
+	exit $$status
 
 # share of each device in the output noise at 0.6 GHz, in percent
 NOISESHARE_OUT := build/studies/noiseshare
@@ -248,6 +250,7 @@ study-netcap: $(GDS_DIR)/hk_gm_half.gds
 # Each bench once at the corner where its row is least, on both views. The
 # transients run from a configuration that gives them VIEWS_MINUTES, because
 # a transient of Magic's netlist takes up to 20 times as long as the view.
+# A missed row does not stop the runs, but fails the target at the end.
 VIEWS_OUT     := build/studies/views
 VIEWS_JOBS    ?= 2
 VIEWS_MINUTES ?= 120
@@ -266,19 +269,19 @@ $(VIEWS_CONFIG): $(CONFIG) Makefile
 	$(SIGNOFF) validate $@
 
 study-core-views: views $(VIEWS_CONFIG)
-	for view in magic reduced; do \
+	status=0; for view in magic reduced; do \
 	  flags=`test $$view = magic && echo "$(MAGIC_VIEW)"`; out=$(VIEWS_OUT)/$$view; \
 	  $(SIGNOFF) sim $(VIEWS_CONFIG) noise match $$flags --corner typical,slow,slow_lowres,fast \
-	    --samples 0 -j $(VIEWS_JOBS) --out $$out/noise_match || exit 1; \
+	    --samples 0 -j $(VIEWS_JOBS) --out $$out/noise_match || status=1; \
 	  $(SIGNOFF) sim $(VIEWS_CONFIG) conversion_long $$flags --corner slow_lowres --at frf=1.2e9 \
-	    --samples 0 -j 1 --out $$out/conversion || exit 1; \
+	    --samples 0 -j 1 --out $$out/conversion || status=1; \
 	  $(SIGNOFF) sim $(VIEWS_CONFIG) supply_long $$flags --corner fast --samples 0 -j 1 \
-	    --out $$out/supply || exit 1; \
+	    --out $$out/supply || status=1; \
 	  $(SIGNOFF) sim $(VIEWS_CONFIG) pmosring_long $$flags --corner slow_lowres --samples 0 -j 1 \
-	    --out $$out/pmosring || exit 1; \
+	    --out $$out/pmosring || status=1; \
 	  $(SIGNOFF) sim $(VIEWS_CONFIG) twotone_long $$flags --corner slow --samples 0 -j 1 \
-	    --out $$out/twotone || exit 1; \
-	done
+	    --out $$out/twotone || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Datasheet
@@ -289,19 +292,39 @@ study-core-views: views $(VIEWS_CONFIG)
 DATASHEET_OUT  := build/studies/datasheet
 DATASHEET_JOBS ?= 2
 DATASHEET_ROWS := doc/downconverter_rows.inc
+DATASHEET_VALUES ?= build/signoff/downconverter/spec/values.csv
+DATASHEET_RUN    ?= the whole signoff run (make signoff)
 
-.PHONY: datasheet-rows
+.PHONY: datasheet-rows datasheet-table
 
 datasheet-rows: views
-	test -s build/signoff/downconverter/spec/values.csv || { echo "run make signoff first" >&2; exit 1; }
+	test -s $(DATASHEET_VALUES) || { echo "$(DATASHEET_VALUES): run make signoff first" >&2; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) conversion supply pmosring noise match twotone --schematic \
 	  --corner typical,slow,slow_lowres,fast --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/corners
 	$(SIGNOFF) sim $(CONFIG) noise twotone --schematic --corner typical --samples 10 \
 	  -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/typical_mismatch
-	$(SIGNOFF) sim $(CONFIG) twotone --schematic --corner slow --samples 10 \
+	$(SIGNOFF) sim $(CONFIG) twotone noise --schematic --corner slow --samples 10 \
 	  -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/slow_mismatch
-	{ head -n 1 $(DATASHEET_OUT)/corners/spec/values.csv; for run in corners typical_mismatch slow_mismatch; do \
+	$(SIGNOFF) sim $(CONFIG) noise --schematic --corner slow_lowres --samples 10 \
+	  -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/slow_lowres_mismatch
+	$(MAKE) datasheet-table
+
+# the table alone, from runs already made
+datasheet-table:
+	{ head -n 1 $(DATASHEET_OUT)/corners/spec/values.csv; \
+	  for run in corners typical_mismatch slow_mismatch slow_lowres_mismatch; do \
 	    tail -n +2 $(DATASHEET_OUT)/$$run/spec/values.csv; done; } > $(DATASHEET_OUT)/schematic.csv
-	$(PYTHON) -m hokvane.datasheet $(CONFIG) build/signoff/downconverter/spec/values.csv \
+	$(PYTHON) -m hokvane.datasheet $(CONFIG) $(DATASHEET_VALUES) \
 	  $(DATASHEET_OUT)/schematic.csv --out $(DATASHEET_ROWS) \
-	  --run "the whole signoff run (extracted core, make signoff) and make datasheet-rows (schematic)"
+	  --run "$(DATASHEET_RUN) for the extracted core and make datasheet-rows for the schematic"
+
+# The crossings table of doc/downconverter.rst, after make study-crossings and
+# make study-crossings-extracted.
+DATASHEET_CROSSINGS := doc/downconverter_crossings.inc
+
+.PHONY: datasheet-crossings
+
+datasheet-crossings: $(CROSSINGS_CONFIG)
+	$(PYTHON) -m hokvane.datasheet $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)_extracted/spec/values.csv \
+	  $(CROSSINGS_OUT)/spec/values.csv --corners $(CROSSINGS) --out $(DATASHEET_CROSSINGS) \
+	  --run "make study-crossings-extracted (extracted core) and make study-crossings (schematic)"

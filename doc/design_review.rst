@@ -359,11 +359,15 @@ Findings 10 and 13 changed the sizes of the plan.
        capacitance of the strips and the per-finger fringe of the device
        model
      - high
-     - Open. Three attempts are recorded. The next step is the finger
+     - Open. Three attempts on the half are recorded. On the whole core
+       the figure is 5.01 dB at slow_lowres; IBCS of 125 uA brings it to
+       4.91 dB but takes IIP3 at slow under the limit in mismatch, and
+       IBCG moves it by 0.009 dB for 10 uA. The next step is the finger
        arrays of hk_cs_pair and hk_cg_device (strip pitch and gate
        contacts), which changes cells that are already signed off
-     - Row downconverter:spec:noise_figure in signoff/pending, and
-       `make study-layout-cost`
+     - Row downconverter:spec:noise_figure in signoff/pending,
+       `make study-layout-cost`, and the layout document of the core,
+       section 7
 
    * - 18
      - The layout cost was first measured with the noise bench's gain at
@@ -373,12 +377,15 @@ Findings 10 and 13 changed the sizes of the plan.
        the wiring capacitance of GM lies inside hk_cs_pair and
        hk_pmos_source
      - high
-     - Open. The half's own wires can win back about 0.15 dB. The mend lies
-       in the drain wiring of the two finger arrays, a smaller MP, or the
-       sizing of the GM node
+     - Open. The half's own wires can win back about 0.15 dB. On the
+       whole core the gain at 1.2 GHz is 5.45 dB at slow_lowres and
+       5.96 dB at slow; the bias and ZL attempts reach 5.58 dB there at
+       most, and half the wiring capacitance of GM would give 5.91 dB.
+       The mend lies in the drain wiring of the two finger arrays, a
+       smaller MP, or the sizing of the GM node
      - `make study-layout-gain` and `make study-layout-split` (layout
-       document of the half, section 7); row
-       downconverter:spec:conversion_gain in signoff/pending
+       document of the half, section 7), the layout document of the core,
+       section 7; row downconverter:spec:conversion_gain in signoff/pending
 
    * - 19
      - The first layout of the core pinned VDD and VSS on the rails of the
@@ -398,12 +405,14 @@ Findings 10 and 13 changed the sizes of the plan.
        and the rows and faults need about 80 transients, so CI cannot hold
        the rows to the extracted core within its hour
      - high
-     - Open. The whole run leaves the core's layout out and holds the rows to
-       the schematic, and a run of its own checks drc, lvs and pex of the
-       core. A run with .options klu and a coarser step was about ten times
-       faster on the extracted half, still short of CI's budget; the finger
-       count sets the rest
-     - Layout document of the core, section 4; the rows in signoff/pending
+     - Mended. The rows run on a finger-merged view of Magic's netlist
+       (82 devices, every capacitor kept, the wire between the fingers of
+       an array as one resistor), which reads them within 0.04 dB of
+       Magic's netlist at 13 to 18 times the speed, and the transient
+       benches run with KLU and shorter forms that move their figures by
+       0.01 dB or less. The whole run holds every row to the extracted
+       core, and CI took 21 minutes on two cores
+     - Layout document of the core, sections 5 and 8
 
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um

@@ -239,6 +239,12 @@ reading 100 to 150 ns). The runs shared the machine with up to seven others.
      - +0.035 dB
      - 953 s / 54 s
 
+Magic places each coupling capacitor on one piece of its net, and two
+extractions of one GDS place some of them on other pieces. The view follows,
+so two whole runs on the same sources differed by up to 0.06 dB
+(iip3_mismatch_slow -7.25 and -7.31 dBm at its worst sample, the noise
+figure at slow_lowres 5.010 and 5.006 dB).
+
 The view reads the noise figure 0.010 to 0.014 dB low. Its DC at GMP and GMN
 lies within 0.11 mV of Magic's, and its output noise 0.2 % under it, at
 slow_lowres. Earlier forms of the view showed where the differences came
@@ -254,8 +260,8 @@ high, from the IR drop of the CS sources that the joined rail lost.
 The whole signoff run holds every row to the view of the extracted core at
 the four corners, and the mismatch rows to it in their samples. The worst
 figures are below, and doc/downconverter.rst gives every row at every
-corner next to the schematic. The figures are from the whole signoff run of
-the CI trial on two cores (section 8).
+corner next to the schematic. The figures are from the whole signoff run that
+made the table of doc/downconverter.rst (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +281,8 @@ the CI trial on two cores (section 8).
      - missed by 0.04 dB
    * - rf_feedthrough (at most -30 dB)
      - fast, 0.3 GHz
-     - -35.31 dB
-     - 5.31 dB
+     - -35.30 dB
+     - 5.30 dB
    * - noise_figure (at most 5 dB)
      - slow_lowres
      - 5.01 dB
@@ -303,16 +309,20 @@ the CI trial on two cores (section 8).
      - 0.79 dB
    * - iip3_mismatch (10 samples)
      - typical, sample 10
-     - -1.36 dBm
-     - 6.64 dB
+     - -1.35 dBm
+     - 6.65 dB
    * - iip3_mismatch_slow (10 samples)
      - slow, sample 2
-     - -7.25 dBm
-     - 0.75 dB
+     - -7.31 dBm
+     - 0.69 dB
    * - pmos_ring_conversion (at least 0 dB)
      - slow_lowres
      - 7.17 dB
      - 7.17 dB
+   * - noise_figure_mismatch_slow_lowres (10 samples, the project's own)
+     - slow_lowres, sample 10
+     - 5.14 dB
+     - missed by 0.14 dB
 
 The planted faults run on the extracted core as well. Each layout fault
 patches the generator and the schematic alike, and `make views` rebuilds

@@ -140,7 +140,8 @@ def table(rows, corners, extracted, schematic, decimals=2):
             entry, margin = worst(spec, here)
             theirs = [item for item in schematic.get(name, []) if corner is None or item[0] == corner]
             schematic_text = f"{worst(spec, theirs)[0][2]:.{decimals}f} {entry[3]}" if theirs else ""
-            status = f"{margin:.{decimals}f}" if margin >= 0 else f"missed by {-margin:.{decimals}f}"
+            shown = f"{abs(margin):.{decimals}f} {entry[3]}"
+            status = shown if margin >= 0 else f"missed by {shown}"
             lines.append((name, limit_text(spec), where_text(entry[1]),
                           f"{entry[2]:.{decimals}f} {entry[3]}",
                           schematic_text, status))

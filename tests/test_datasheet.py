@@ -27,12 +27,12 @@ def line(lines, name, corner):
 
 def test_just_inside_and_just_past_a_maximum():
     lines = lines_of()
-    assert line(lines, "nf", "typical")[5] == "0.01"
-    assert line(lines, "nf", "slow")[5] == "missed by 0.01"
+    assert line(lines, "nf", "typical")[5] == "0.01 dB"
+    assert line(lines, "nf", "slow")[5] == "missed by 0.01 dB"
 
 
 def test_just_past_a_minimum():
-    assert line(lines_of(), "gain", "slow")[5] == "missed by 0.01"
+    assert line(lines_of(), "gain", "slow")[5] == "missed by 0.01 dB"
 
 
 def test_worst_point_of_a_corner_in_both_orders():
@@ -56,7 +56,7 @@ def test_worst_sample_of_a_mismatch_row():
 
 def test_layout_figure_has_one_line():
     area = [item for item in lines_of() if item[0] == "area"]
-    assert area == [("area", "at most 30000 um2", "the bounding box of cell", "28000.00 um2", "", "2000.00")]
+    assert area == [("area", "at most 30000 um2", "the bounding box of cell", "28000.00 um2", "", "2000.00 um2")]
 
 
 def test_rendered_table_says_it_is_generated(tmp_path):

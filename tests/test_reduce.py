@@ -128,3 +128,10 @@ def test_piece_with_the_net_name_stays_where_magic_put_it():
     assert fingers == [1, 2]
     stub = [value for pair, value in view["resistors"] if "out" in pair]
     assert stub == [13.0]
+
+
+@pytest.mark.parametrize("case, written", [("threshold_under.spice", 0), ("threshold_over.spice", 1)])
+def test_added_resistance_just_under_and_over_one_milliohm(case, written):
+    # r/4 is 0.9 mohm and 1.1 mohm
+    view = view_of(case)
+    assert view["added"] == written
