@@ -408,7 +408,7 @@ Findings 10 and 13 changed the sizes of the plan.
      - Mended. The rows run on a finger-merged view of Magic's netlist
        (82 devices, every capacitor kept, the wire between the fingers of
        an array as one resistor), which reads them within 0.04 dB of
-       Magic's netlist at 13 to 18 times the speed, and the transient
+       Magic's netlist at 16 to 18 times the speed, and the transient
        benches run with KLU and shorter forms that move their figures by
        0.01 dB or less. The whole run holds every row to the extracted
        core, and CI took 21 minutes on two cores

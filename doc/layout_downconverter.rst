@@ -129,8 +129,8 @@ schematic netlist. The guard-ring check (`make guardring`) reports 1206
 gates and 56 rppd bodies enclosed, worst distance 9.13 um.
 
 The rows do not run on Magic's netlist itself, which holds 1306 MOS fingers,
-7161 wire resistors and 1162 capacitors, and takes 6 minutes for one
-conversion transient and 16 for one two-tone transient. They run on its
+7161 wire resistors and 1162 capacitors, and takes about 4 minutes for one
+conversion transient and 14 for one two-tone transient. They run on its
 finger-merged view (section 5), which signoff takes through `extracted =
 "$core_extracted"`. signoff checks that view against the schematic (device
 sizes included, 91 devices and 11 ports) and that it holds at least half of
@@ -175,9 +175,8 @@ to 4 ohm on the sources of the replicas in hk_bias, which carry 60 to
 120 uA.
 
 The table compares the two netlists at the corner where each row is least,
-from `make study-core-views` (one run each, 2026-12-23, on the layout before
-the rail Metal3 was fitted to the half's columns, with the transients
-reading 100 to 150 ns). The runs shared the machine with up to seven others.
+from `make study-core-views` (one run each, 2026-12-23, on the sources of
+the datasheet's run, on two cores with the transients one at a time).
 
 .. list-table::
    :header-rows: 1
@@ -209,35 +208,35 @@ reading 100 to 150 ns). The runs shared the machine with up to seven others.
      - -0.010 dB
      -
    * - s11, four corners
-     - -13.939 to -12.428 dB
-     - -13.944 to -12.432 dB
-     - -0.005 dB at most
+     - -13.940 to -12.428 dB
+     - -13.946 to -12.432 dB
+     - -0.006 dB at most
      -
    * - conversion_gain, slow_lowres, 1.2 GHz
-     - 5.441 dB
-     - 5.450 dB
+     - 5.440 dB
+     - 5.449 dB
      - +0.009 dB
-     - 366 s / 27 s
+     - 250 s / 15 s
    * - rf_feedthrough, slow_lowres, 1.2 GHz
-     - -37.67 dB
-     - -37.63 dB
-     - +0.04 dB
+     - -37.61 dB
+     - -37.64 dB
+     - -0.03 dB
      -
    * - supply_current, fast
-     - 9.243 mA
-     - 9.246 mA
+     - 9.242 mA
+     - 9.245 mA
      - +0.003 mA
      -
    * - pmos_ring_conversion, slow_lowres
-     - 7.167 dB
+     - 7.166 dB
      - 7.170 dB
      - +0.003 dB
-     -
+     - 468 s / 26 s
    * - iip3, slow
      - -4.233 dBm
-     - -4.198 dBm
-     - +0.035 dB
-     - 953 s / 54 s
+     - -4.196 dBm
+     - +0.037 dB
+     - 820 s / 51 s
 
 Magic places each coupling capacitor on one piece of its net, and two
 extractions of one GDS place some of them on other pieces. The view follows,
@@ -245,9 +244,9 @@ so two whole runs on the same sources differed by up to 0.06 dB
 (iip3_mismatch_slow -7.25 and -7.31 dBm at its worst sample, the noise
 figure at slow_lowres 5.010 and 5.006 dB).
 
-The view reads the noise figure 0.010 to 0.014 dB low. Its DC at GMP and GMN
-lies within 0.11 mV of Magic's, and its output noise 0.2 % under it, at
-slow_lowres. Earlier forms of the view showed where the differences came
+The view reads the noise figure 0.010 to 0.014 dB low. On an earlier
+extraction its DC at GMP and GMN lay within 0.11 mV of Magic's, and its
+output noise 0.2 % under it, at slow_lowres. Earlier forms of the view showed where the differences came
 from. Joining every piece, the probe's included, read 4.872 dB there,
 because the 13 ohm strip between the probed drain and the rest of GMP
 holds 2.7 % of the output noise in Magic's netlist. Keeping the probe's
@@ -413,7 +412,7 @@ difference from Magic's netlist, and Magic's netlist misses as well
 =========================
 
 On the view a conversion transient takes about 16 s and a two-tone
-transient about 50 s on one core, against 6 and 16 minutes on Magic's
+transient about 50 s on one core, against 4 and 14 minutes on Magic's
 netlist (section 5). The transient benches run with the KLU solver, a fixed
 step of 10 ps (conversion, supply and PMOS ring) or 1/(40 f2) (two-tone),
 and the conversion benches read one IF period from 50 to 100 ns. Each of
