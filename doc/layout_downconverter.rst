@@ -422,6 +422,7 @@ documents. No row, corner or sample count was cut.
 The whole signoff run holds 84 values of the rows, 10 more for the row of
 the project's own at slow_lowres, and the seven faults, whose builds
 extract the patched core again. `.ci/run` on a clean clone with CI=true, an
-empty HOME and two cores (`taskset -c 0,1`) took CI_TWO_CORES and ended with
-SIGNOFF OPEN (spec CI_SPEC_S, faults CI_FAULTS_S). On all eight cores of
-this machine it took CI_ALL_CORES.
+empty HOME and two cores (`taskset` to two cores) took 20 min 14 s and
+ended with SIGNOFF OPEN (spec 784 s, faults 382 s). On all eight cores of
+this machine it took 11 min 56 s (spec 345 s, faults 298 s), while other
+simulations shared four of the cores.

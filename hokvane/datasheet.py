@@ -140,7 +140,9 @@ def table(rows, corners, extracted, schematic, decimals=2):
             entry, margin = worst(spec, here)
             theirs = [item for item in schematic.get(name, []) if corner is None or item[0] == corner]
             schematic_text = f"{worst(spec, theirs)[0][2]:.{decimals}f} {entry[3]}" if theirs else ""
-            shown = f"{abs(margin):.{decimals}f} {entry[3]}"
+            # a margin between two levels in dBm is a ratio in dB
+            margin_unit = "dB" if entry[3] == "dBm" else entry[3]
+            shown = f"{abs(margin):.{decimals}f} {margin_unit}"
             status = shown if margin >= 0 else f"missed by {shown}"
             lines.append((name, limit_text(spec), where_text(entry[1]),
                           f"{entry[2]:.{decimals}f} {entry[3]}",

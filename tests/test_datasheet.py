@@ -103,3 +103,10 @@ def test_unknown_corner_fails(tmp_path):
                              str(CASES / "schematic.csv"), "--run", "x", "--corners", "nowhere",
                              "--out", str(tmp_path / "o")])
     assert status == 1
+
+
+def test_margin_of_a_level_in_dbm_is_in_db():
+    spec = {"name": "iip3", "min": -8, "unit": "dBm"}
+    lines = datasheet.table([spec], ["typical"],
+                            {"iip3": [("typical", "typical frf=6e8", -5.0, "dBm")]}, {})
+    assert lines[0][3:] == ("-5.00 dBm", "", "3.00 dB")
