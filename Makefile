@@ -38,7 +38,7 @@ include xschem/netlist.mk
 include benches/bench.mk
 include benches/layoutcost.mk
 
-.PHONY: all views gds reduced guardring pytest signoff test clean study-switch-ron study-cmim-capacitance study-rppd study-operating-point \
+.PHONY: all views gds reduced guardring pytest signoff test clean study-switch-ron study-soa-warnings study-cmim-capacitance study-rppd study-operating-point \
         study-crossings study-crossings-extracted study-fresh-draw study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
         layout-plot study-netcap
@@ -102,6 +102,14 @@ study-cmim-capacitance: gds netlists
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/cmim_capacitance.spice build/studies/
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b cmim_capacitance.spice > cmim_capacitance.out; \
 	  status=$$?; cat cmim_capacitance.out; exit $$status
+
+# ngspice's own SOA warnings of the kit's lv MOS models, on one NMOS and one PMOS
+study-soa-warnings:
+	mkdir -p build/studies
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/soa_warnings.spice build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b soa_warnings.spice > soa_warnings.out; \
+	  status=$$?; awk '/^case|^end of cases/ { if (name) print name ": " count " warnings"; \
+	  name = $$0; count = 0 } /exceeded/ { count++ }' soa_warnings.out; exit $$status
 
 # resistance at the typical corner and current density at slow and fast, on the extracted cells
 study-rppd: gds netlists
@@ -294,7 +302,7 @@ DATASHEET_ROWS := doc/downconverter_rows.inc
 
 datasheet-rows: views
 	test -s build/signoff/downconverter/spec/values.csv || { echo "run make signoff first" >&2; exit 1; }
-	$(SIGNOFF) sim $(CONFIG) conversion supply pmosring noise match twotone --schematic \
+	$(SIGNOFF) sim $(CONFIG) conversion supply pmosring noise match twotone soa --schematic \
 	  --corner typical,slow,slow_lowres,fast --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/corners
 	$(SIGNOFF) sim $(CONFIG) noise twotone --schematic --corner typical --samples 10 \
 	  -j $(DATASHEET_JOBS) --out $(DATASHEET_OUT)/typical_mismatch

@@ -37,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the headroom table of the operating point and the decks and deltas of the layout cost (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
+| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point and the decks and deltas of the layout cost (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -76,12 +76,13 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 | `make study-cmim-capacitance` | capacitance of the extracted arrays against Ca and Cp of cap_cmim          |
 | `make study-rppd`             | resistance of the extracted resistors at typical, current density at slow and fast |
 | `make study-switch-ron`       | on-resistance of one switch at the slow corner (design review, section 3)  |
+| `make study-soa-warnings`     | ngspice's own SOA warnings of the kit's lv MOS models on one NMOS and one PMOS (doc/soa_scan.rst, section 7) |
 
 ## 5. Core and testbenches
 
 The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out and pass drc, lvs and pex in the whole signoff run, and every row runs on the extracted core. Magic's netlist of the core takes 6 minutes for one conversion transient and 16 for one two-tone transient, so the rows run on its finger-merged view, which `make reduced` writes with `python3 -m hokvane.reduce` and signoff takes as the core's `extracted` netlist. Each finger array of the view is one device with m = fingers, the wire between its fingers becomes one resistor of the same resistance, and every other wire and every capacitor is kept. Against Magic's netlist it reads the rows within 0.04 dB (the noise figure 0.010 to 0.014 dB low) at 13 to 18 times the speed (doc/layout_downconverter.rst, section 5). `-D core_extracted=` runs the rows on Magic's netlist instead. What the layout of the half costs is in doc/layout_gm_half.rst, and the datasheet of the core is doc/downconverter.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
 
-The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below.
+The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below. The soa bench is a command of signoff (`python3 -m hokvane.bench.soa`) that writes its own transients around its testbench and scans every MOS terminal pair against the kit's ratings.
 
 | Bench      | Rows                                   | Document                      |
 |------------|----------------------------------------|-------------------------------|
@@ -91,6 +92,7 @@ The testbenches are xschem schematics in benches/, netlisted by `make benches`. 
 | noise      | noise_figure, noise_figure_mismatch    | doc/benches_noise_match.rst   |
 | match      | s11                                    | doc/benches_noise_match.rst   |
 | twotone    | iip3, iip3_mismatch, iip3_mismatch_slow | doc/benches_twotone.rst      |
+| soa        | soa_margin                             | doc/soa_scan.rst              |
 
 The sizing for noise margin, the crossings of the supply and temperature ranges and the bias headroom are in doc/sizing_study.rst. The studies below run outside CI, in a configuration of their own (build/studies/crossings.toml) that adds the five crossings of architecture section 4 to the locked corners, so no locked file changes.
 
