@@ -411,7 +411,7 @@ Findings 10 and 13 changed the sizes of the plan.
        Magic's netlist at 16 to 18 times the speed, and the transient
        benches run with KLU and shorter forms that move their figures by
        0.01 dB or less. The whole run holds every row to the extracted
-       core, and CI took 21 minutes on two cores
+       core, and CI took 33 minutes on two cores with the SOA scan
      - Layout document of the core, sections 5 and 8
 
 The figures at L = 1 um come from a first operating-point run of hk_bias

@@ -260,7 +260,8 @@ The whole signoff run holds every row to the view of the extracted core at
 the four corners, and the mismatch rows to it in their samples. The worst
 figures are below, and doc/downconverter.rst gives every row at every
 corner next to the schematic. The figures are from the whole signoff run that
-made the table of doc/downconverter.rst (2026-12-23).
+made the table of doc/downconverter.rst, that of the CI trial of commit
+d8cb4d8 on two cores (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +281,8 @@ made the table of doc/downconverter.rst (2026-12-23).
      - missed by 0.04 dB
    * - rf_feedthrough (at most -30 dB)
      - fast, 0.3 GHz
-     - -35.30 dB
-     - 5.30 dB
+     - -35.33 dB
+     - 5.33 dB
    * - noise_figure (at most 5 dB)
      - slow_lowres
      - 5.01 dB
@@ -302,6 +303,10 @@ made the table of doc/downconverter.rst (2026-12-23).
      - bounding box
      - 28,140 um2
      - 1,860 um2
+   * - soa_margin (at least 0 mV)
+     - fast, IFP dummy PMOS of the quad, VDS
+     - 349.8 mV
+     - 349.8 mV
    * - noise_figure_mismatch (10 samples)
      - typical, sample 10
      - 4.21 dB
@@ -420,9 +425,10 @@ these forms moved its figures by 0.01 dB or less, shown in the bench
 documents. No row, corner or sample count was cut.
 
 The whole signoff run holds 84 values of the rows, 10 more for the row of
-the project's own at slow_lowres, and the seven faults, whose builds
-extract the patched core again. `.ci/run` on a clean clone with CI=true, an
-empty HOME and two cores (`taskset` to two cores) took 20 min 14 s and
-ended with SIGNOFF OPEN (spec 784 s, faults 382 s). On all eight cores of
-this machine it took 11 min 56 s (spec 345 s, faults 298 s), while other
-simulations shared four of the cores.
+the project's own at slow_lowres, four runs of the SOA scan (doc/soa_scan.rst,
+about 150 s each) and the seven faults, whose builds extract the patched
+core again. `.ci/run` on a clean clone with CI=true, an empty HOME and two
+cores (`taskset` to two cores) took 32 min 48 s on commit d8cb4d8 and ended
+with SIGNOFF OPEN (spec 1404 s, faults 440 s). Before the SOA scan it took
+20 min 14 s (spec 784 s, faults 382 s), and on all eight cores of this
+machine 11 min 56 s, while other simulations shared four of the cores.

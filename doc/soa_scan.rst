@@ -671,8 +671,8 @@ scan's deck for 800 ns on a copy of the bench and its own copy of the
 core, at typical and 0.9 V, because the ring common mode needs about
 800 ns to settle without the tone. Over the last 50 ns the scan read
 VDS = -0.7494 V for MDP1 (worst 0.7503 V) and VGS = 0.7493 V for MN1 with
-LOP high, with a mean VDS magnitude under 0.1 mV. A drain read as the source, or a gate
-read as the drain, would be off by 0.75 V or more. Over the whole run the
+LOP high, with a mean VDS magnitude under 0.1 mV. A drain read as the
+source, or a gate read as the drain, would be off by 0.75 V or more. Over the whole run the
 worst VDS of MDP1 is 0.802 V, at the end of the ramp, where VDD is up and
 the IF common mode still lags.
 
@@ -681,7 +681,7 @@ a header at VDD = 1.8 V, the level that a clock booster of the next release
 could reach, and requires a negative margin. It gave margin_mv = -617.3 mV,
 set by MDP1 in VDS (2.117 V, run rf0g6), in 53 s. A command that meets a
 failing simulation (a header that names no library) must exit non-zero.
-Both tests need ngspice and skip only when it is not installed.
+Both tests need ngspice and fail when it is not on PATH.
 
 7. ngspice's Own SOA Warnings
 =============================

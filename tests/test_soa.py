@@ -72,7 +72,7 @@ def kit_root():
 
 def simulator():
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not installed")
+        pytest.fail("ngspice is not on PATH, which the scan needs")
     if not BENCH.is_file():
         pytest.fail(f"{BENCH} is missing; run make benches first")
 
