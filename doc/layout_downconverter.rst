@@ -432,3 +432,5 @@ cores (`taskset` to two cores) took 32 min 48 s on commit d8cb4d8 and ended
 with SIGNOFF OPEN (spec 1404 s, faults 440 s). Before the SOA scan it took
 20 min 14 s (spec 784 s, faults 382 s), and on all eight cores of this
 machine 11 min 56 s, while other simulations shared four of the cores.
+With the SOA scan, on all eight cores and nothing else running, it took
+11 min 51 s on commit 8c7a399 (spec 330 s, faults 259 s).
