@@ -20,7 +20,7 @@ endif
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 
 # The rows of the core run on its finger-merged view (doc/layout_downconverter.rst,
-# section 6); Magic's full netlist is the variable core_extracted set empty.
+# section 5); Magic's full netlist is the variable core_extracted set empty.
 REDUCED_DIR := build/reduced
 REDUCED     := $(REDUCED_DIR)/hk_downconverter.spice
 MAGIC_VIEW  := -D core_extracted=

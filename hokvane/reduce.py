@@ -230,8 +230,10 @@ def reduce(header, devices, resistors, capacitors):
     # a dummy with every terminal on one net carries nothing, so its
     # pieces are left apart; joining them would short the rail across
     # the whole core
+    inert = {id(member) for key, members in groups.items()
+             if len({place[0] for place in key[2]}) == 1 for member in members}
     for key, members in groups.items():
-        if len({place[0] for place in key[2]}) == 1:
+        if id(members[0]) in inert:
             continue
         for position in range(len(members[0].nodes)):
             for member in members[1:]:
@@ -260,8 +262,6 @@ def reduce(header, devices, resistors, capacitors):
     # terminal of a cluster is given an equal share; the rest of the net
     # is every port and every terminal outside the cluster.
     wires = wires_by_net(resistors)
-    inert = {id(member) for key, members in groups.items()
-             if len({place[0] for place in key[2]}) == 1 for member in members}
     shares = collections.defaultdict(lambda: collections.defaultdict(float))
     for key, members in groups.items():
         for member in members:

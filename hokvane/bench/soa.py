@@ -120,19 +120,10 @@ def device_models(path):
     if not path.is_file():
         raise ScanError(f"{path}: no MOS model library")
     found = {}
-    current = None
-    for number, words in statements(path.read_text()):
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            current = (words[1].lower(), ports, [])
-        elif keyword.startswith(".ends"):
-            if current is not None:
-                found[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None and keyword.startswith("n"):
-            names = [word for word in words if "=" not in word]
-            current[2].append((number, names))
+    for name, (ports, body) in subcircuits(path.read_text(), path).items():
+        used = [(number, [word for word in words if "=" not in word])
+                for number, words in body if words[0].lower().startswith("n")]
+        found[name] = (ports, used)
     return found
 
 
