@@ -41,7 +41,7 @@ include benches/layoutcost.mk
 .PHONY: all views gds reduced guardring pytest signoff test clean study-switch-ron study-soa-warnings study-cmim-capacitance study-rppd study-operating-point \
         study-crossings study-crossings-extracted study-fresh-draw study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
-        layout-plot study-netcap
+        layout-plot study-netcap study-loss-budget
 
 all: views signoff
 
@@ -290,6 +290,31 @@ study-core-views: views $(VIEWS_CONFIG)
 	  $(SIGNOFF) sim $(VIEWS_CONFIG) twotone_long $$flags --corner slow --samples 0 -j 1 \
 	    --out $$out/twotone || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Loss budget of the extracted core
+# ------------------------------------------------------------------------------
+
+# The conversion bench at 1.2 GHz and the noise bench, both at slow_lowres, on
+# the view and on the schematic, then each line of the budget on copies of the
+# view's two run folders. The view misses both rows there, so signoff sim
+# exits 1, which the study takes.
+LOSS_OUT        := build/studies/lossbudget
+LOSS_JOBS       ?= 2
+LOSS_CONVERSION := spec/conversion/slow_lowres_frf_1200000000.0
+LOSS_NOISE      := spec/noise/slow_lowres_frf_600000000.0
+
+study-loss-budget: views
+	for side in view schematic; do \
+	  flags=`test $$side = schematic && echo --schematic`; \
+	  $(SIGNOFF) sim $(CONFIG) conversion $$flags --corner slow_lowres --at frf=1.2e9 --samples 0 \
+	    -j 1 --out $(LOSS_OUT)/$${side}_conversion || test $$? -eq 1 || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) noise $$flags --corner slow_lowres --samples 0 \
+	    -j 1 --out $(LOSS_OUT)/$${side}_noise || test $$? -eq 1 || exit 1; \
+	done
+	$(PYTHON) -m hokvane.bench.lossbudget $(LOSS_OUT)/view_conversion/$(LOSS_CONVERSION) \
+	  $(LOSS_OUT)/view_noise/$(LOSS_NOISE) $(LOSS_OUT)/schematic_conversion/$(LOSS_CONVERSION) \
+	  $(LOSS_OUT)/schematic_noise/$(LOSS_NOISE) -j $(LOSS_JOBS) --out $(LOSS_OUT)/lines
 
 # ------------------------------------------------------------------------------
 # Datasheet

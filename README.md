@@ -37,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point and the decks and deltas of the layout cost (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
+| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -107,6 +107,7 @@ The sizing for noise margin, the crossings of the supply and temperature ranges 
 | `make study-netcap`          | the extracted wiring capacitance and junctions of the RF and GM nets of the half |
 | `make layout-plot`           | the pictures of hk_gm_half and hk_downconverter in doc/img, written from their GDS |
 | `make study-core-views`      | each bench once at the corner where its row is least, on Magic's netlist of the core and on its finger-merged view |
+| `make study-loss-budget`     | the conversion bench at 1.2 GHz and the noise bench at slow_lowres on the view and the schematic, then the view with one part of its layout taken away at a time by `python3 -m hokvane.bench.lossbudget` (layout document of the core, section 7) |
 | `make study-crossings-extracted` | every bench of the core once at each crossing, on the extracted core |
 | `make study-fresh-draw`      | 20 mismatch samples with seed 23 on the extracted core, the two-tone bench at slow and the noise bench at slow_lowres |
 | `make datasheet-rows`        | after `make signoff`: the schematic at the four corners and in mismatch, and the row table of doc/downconverter.rst |
