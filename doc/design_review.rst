@@ -367,7 +367,7 @@ Findings 10 and 13 changed the sizes of the plan.
        contacts), which changes cells that are already signed off
      - Row downconverter:spec:noise_figure in signoff/pending,
        `make study-layout-cost`, and the layout document of the core,
-       section 7
+       section 8
 
    * - 18
      - The layout cost was first measured with the noise bench's gain at
@@ -385,7 +385,7 @@ Findings 10 and 13 changed the sizes of the plan.
        smaller MP, or the sizing of the GM node
      - `make study-layout-gain` and `make study-layout-split` (layout
        document of the half, section 7), the layout document of the core,
-       section 7; row downconverter:spec:conversion_gain in signoff/pending
+       section 8; row downconverter:spec:conversion_gain in signoff/pending
 
    * - 19
      - The first layout of the core pinned VDD and VSS on the rails of the
@@ -412,7 +412,7 @@ Findings 10 and 13 changed the sizes of the plan.
        benches run with KLU and shorter forms that move their figures by
        0.01 dB or less. The whole run holds every row to the extracted
        core, and CI took 33 minutes on two cores with the SOA scan
-     - Layout document of the core, sections 5 and 8
+     - Layout document of the core, sections 5 and 9
 
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um

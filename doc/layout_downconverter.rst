@@ -356,7 +356,170 @@ layouts pass drc and lvs.
      - PMOS gates on the NMOS phase
      - caught by pmos_ring_conversion, -200 dB
 
-7. Mending the Missed Rows
+7. Loss Budget
+==============
+
+The loss budget splits the difference between the view and the schematic
+at slow_lowres, where both missed rows are least. There the conversion gain
+at 1.2 GHz is 5.45 dB on the view and 8.01 dB on the schematic, and the
+noise figure 5.006 dB and 4.476 dB. `python3 -m hokvane.bench.lossbudget`
+copies the view's run folders of the conversion and noise benches once for
+each line, takes one part of the layout away from the view and runs the two
+decks again in ngspice. A line drops the wire capacitors on its nets, sets
+the wire resistors inside its nets to 1e-3 ohm, or writes the finger arrays
+of its devices as the schematic does (one device of w = N x 2 um and ng = N
+in place of m = N fingers with their own diffusion areas and
+pre_layout=0). Shorted dummies are left as they are.
+
+The nets are named as in the view. GM is gmp and gmn, G2 and G3 are the CS
+gates x1_g2, x2_g2, x1_g3 and x2_g3, V1 is the CG drain (x1_v1, x2_v1),
+and the quad nets are xp, xn, IFP, IFN, LOP and LON. The MP line also
+takes the MP replica of hk_bias, whose gate is vbp as well. Three check
+lines take away all capacitance, all wire resistance and both. The 1e15 ohm
+resistors that tie floating pieces to ground are kept in every line. The
+tool runs the unchanged view as well and stops when its figures differ from
+those of the view's run folder by more than 0.001 dB.
+
+The table is from `make study-loss-budget` (LOSS_JOBS = 2), run on
+2026-12-23 on commit 3f6a78f of the worktree, in build/studies/lossbudget.
+A change is the line less the view. The lines overlap, because a capacitor
+between the nets of two lines is taken away in both, so the sum of the
+single lines counts some parts twice and the remainder (the total less the
+sum) is no separate part of the layout. The check lines are not in the sum.
+The study took 3 min 47 s, with the tool's 38 ngspice runs two at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Line
+     - Gain, dB
+     - Change, dB
+     - NF, dB
+     - Change, dB
+   * - view
+     - 5.45
+     -
+     - 5.006
+     -
+   * - capacitance of GM
+     - 6.37
+     - +0.92
+     - 4.935
+     - -0.071
+   * - capacitance of the CS gates
+     - 5.98
+     - +0.53
+     - 4.903
+     - -0.103
+   * - capacitance of Cm and quad nets
+     - 5.86
+     - +0.41
+     - 5.004
+     - -0.002
+   * - capacitance of RF and V1
+     - 5.85
+     - +0.40
+     - 4.966
+     - -0.040
+   * - resistance of VSS
+     - 5.41
+     - -0.04
+     - 4.974
+     - -0.033
+   * - resistance of G2
+     - 5.48
+     - +0.03
+     - 4.880
+     - -0.126
+   * - resistance of G3
+     - 5.45
+     - +0.00
+     - 5.002
+     - -0.005
+   * - resistance of GM
+     - 5.51
+     - +0.06
+     - 4.879
+     - -0.127
+   * - resistance of the quad nets
+     - 5.42
+     - -0.02
+     - 5.004
+     - -0.002
+   * - resistance of VDD
+     - 5.50
+     - +0.05
+     - 5.007
+     - +0.000
+   * - resistance of RF and V1
+     - 5.59
+     - +0.14
+     - 4.996
+     - -0.010
+   * - CS pair as schematic devices
+     - 5.82
+     - +0.37
+     - 4.962
+     - -0.044
+   * - MP as schematic devices
+     - 5.42
+     - -0.03
+     - 5.007
+     - +0.001
+   * - M1 as schematic devices
+     - 5.52
+     - +0.07
+     - 4.983
+     - -0.023
+   * - quad as schematic devices
+     - 5.43
+     - -0.02
+     - 5.006
+     - +0.000
+   * - check: all capacitance dropped
+     - 7.28
+     - +1.83
+     - 4.821
+     - -0.185
+   * - check: all resistance shorted
+     - 5.69
+     - +0.25
+     - 4.699
+     - -0.307
+   * - check: both
+     - 7.52
+     - +2.07
+     - 4.538
+     - -0.468
+   * - sum of the single lines
+     -
+     - +2.87
+     -
+     - -0.584
+   * - schematic (total)
+     - 8.01
+     - +2.56
+     - 4.476
+     - -0.530
+   * - remainder
+     -
+     - -0.30
+     -
+     - +0.053
+
+The wiring capacitance holds most of the gain. All of it is worth 1.83 of
+the 2.56 dB, GM alone 0.92 dB and the CS gates 0.53 dB. The wire
+resistance is worth only 0.25 dB of gain, but 0.31 of the 0.53 dB of noise
+figure, most of it in GM and G2 (0.13 dB each). With every parasitic taken
+away the view is still 0.49 dB short of the schematic in gain and 0.062 dB
+above it in noise figure. The CS pair written as the schematic writes it
+gains 0.37 dB. For a device of ng fingers the kit computes the shared
+diffusion itself and divides the outer fringe term cfrw by ng, so part of
+the schematic's gain rests on that description of its devices and not on
+the absence of wiring.
+
+8. Mending the Missed Rows
 ==========================
 
 Two rows miss on the extracted core, both at the slow corners: the
@@ -413,7 +576,7 @@ the kept design. The noise figure misses by less than the view's own
 difference from Magic's netlist, and Magic's netlist misses as well
 (5.02 dB).
 
-8. Simulation Time and CI
+9. Simulation Time and CI
 =========================
 
 On the view a conversion transient takes about 16 s and a two-tone
