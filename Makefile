@@ -190,7 +190,7 @@ VOLTERRA_CONFIG := build/studies/volterra.toml
 VOLTERRA_OUT    := build/studies/volterra
 VOLTERRA_BENCH  := build/studies/volterra_bench
 VOLTERRA_JOBS   ?= 2
-VOLTERRA_IBCS   := 25u,40u,53.34u,71.13u,80u,87u,94.85u,103u,112u,115u,126.49u,150u,168.68u,224.94u,300u,330u
+VOLTERRA_IBCS   := 25u,40u,53.34u,71.13u,80u,87u,94.85u,103u,110u,112u,115u,126.49u,150u,168.68u,224.94u,300u,330u
 
 test-volterra:
 	$(PYTHON) -m pytest -q tests/test_volterra.py

@@ -85,7 +85,7 @@ C {lab_pin.sym} 1600 -30 0 0 {name=l54 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1600 30 0 0 {name=l55 sig_type=std_logic lab=0}
 C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
 .option rshunt=1e12
-.param frf=6e8 ibcg=60u ibcs=115u pin_dbm=-40
+.param frf=6e8 ibcg=60u ibcs=110u pin_dbm=-40
 .param flo=\{frf-20e6\}
 .param vemf=\{sqrt(400*1e-3*10**(pin_dbm/10))\}
 .csparam frf=\{frf\}

@@ -55,7 +55,7 @@ C {lab_pin.sym} -700 -130 0 0 {name=l34 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} -700 -70 0 0 {name=l35 sig_type=std_logic lab=0}
 C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
 .option rshunt=1e12
-.param frf=6e8 ibcg=60u ibcs=115u
+.param frf=6e8 ibcg=60u ibcs=110u
 .csparam frf=\{frf\}
 .control
 set num_threads=1

@@ -55,7 +55,7 @@ C {lab_pin.sym} -700 -130 0 0 {name=l34 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} -700 -70 0 0 {name=l35 sig_type=std_logic lab=0}
 C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
 .option rshunt=1e12
-.param frf=1.2e9 ibcg=60u ibcs=115u pin_dbm=-40
+.param frf=1.2e9 ibcg=60u ibcs=110u pin_dbm=-40
 .param flo=\{frf-20e6\}
 .param vemf=\{sqrt(400*1e-3*10**(pin_dbm/10))\}
 .control

@@ -58,7 +58,7 @@ C {lab_pin.sym} 100 270 0 0 {name=l36 sig_type=std_logic lab=LON}
 C {lab_pin.sym} 100 330 0 0 {name=l37 sig_type=std_logic lab=0}
 C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value="
 .option rshunt=1e12 reltol=1e-4
-.param frf=6e8 ibcg=60u ibcs=115u pin_dbm=-30
+.param frf=6e8 ibcg=60u ibcs=110u pin_dbm=-30
 .param vemf=\{sqrt(400*1e-3*10**(pin_dbm/10))\}
 .csparam pin_dbm=\{pin_dbm\}
 .csparam tone1_hz=\{frf\}

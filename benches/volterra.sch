@@ -74,7 +74,7 @@ vcpg cpg 0 0.3
 vcps cps 0 0.9
 
 .option rshunt=1e12
-.param frf=6e8 spacing=1e6 ibcg=60u ibcs=115u ibcs_low=20u ibcs_high=400u bias_points=21
+.param frf=6e8 spacing=1e6 ibcg=60u ibcs=110u ibcs_low=20u ibcs_high=400u bias_points=21
 .param half_window=0.025 grid_step=0.0025 perturb=1 delta_vt=1m
 .csparam frf=\{frf\}
 .csparam spacing=\{spacing\}

@@ -42,7 +42,8 @@ def arrays():
 # Units
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, units", [("hk_cmim_array_2p", 4), ("hk_cmim_array_4p", 8)])
+@pytest.mark.parametrize("name, units", [("hk_cmim_array_2p", 4), ("hk_cmim_array_4p", 8),
+                                         ("hk_cmim_row_2p", 4)])
 def test_unit_count_and_size(arrays, name, units):
     cell, result = arrays[name]
     plates = region(cell, tech.MIM)
@@ -63,13 +64,23 @@ def test_nominal_values(arrays):
     assert cmim.unit_capacitance(cmim.UNIT, cmim.UNIT) == pytest.approx(500.0458, abs=1e-3)
     assert arrays["hk_cmim_array_2p"][1].capacitance == pytest.approx(2000, rel=1e-3)
     assert arrays["hk_cmim_array_4p"][1].capacitance == pytest.approx(4000, rel=1e-3)
+    assert arrays["hk_cmim_row_2p"][1].capacitance == pytest.approx(2000, rel=1e-3)
+
+
+def test_row_is_one_unit_high(arrays):
+    row, result = arrays["hk_cmim_row_2p"]
+    square, _ = arrays["hk_cmim_array_2p"]
+    assert (result.columns, result.rows) == (4, 1)
+    assert row.bbox().height() == cmim.UNIT + 2 * cmim.MIM_M5_ENC
+    assert row.bbox().width() == arrays["hk_cmim_array_4p"][0].bbox().width()
+    assert cmim.array_size(2, 2) == (square.bbox().width(), square.bbox().height())
 
 
 # ------------------------------------------------------------------------------
 # Plates and ports
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["hk_cmim_array_2p", "hk_cmim_array_4p"])
+@pytest.mark.parametrize("name", ["hk_cmim_array_2p", "hk_cmim_array_4p", "hk_cmim_row_2p"])
 def test_each_plate_net_is_one_polygon(arrays, name):
     cell, _ = arrays[name]
     top = region(cell, tech.TOPMETAL1)
@@ -81,7 +92,7 @@ def test_each_plate_net_is_one_polygon(arrays, name):
     assert (plates.sized(cmim.MIM_M5_ENC) - bottom).is_empty()
 
 
-@pytest.mark.parametrize("name", ["hk_cmim_array_2p", "hk_cmim_array_4p"])
+@pytest.mark.parametrize("name", ["hk_cmim_array_2p", "hk_cmim_array_4p", "hk_cmim_row_2p"])
 def test_ports_are_labelled_on_their_plates(arrays, name):
     cell, _ = arrays[name]
     top = region(cell, tech.TOPMETAL1)

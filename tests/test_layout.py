@@ -182,7 +182,7 @@ def test_half_places_every_cell_of_its_schematic(half):
         counts[name] = counts.get(name, 0) + 1
     assert counts == {"hk_cg_device": 1, "hk_cs_pair": 1, "hk_pmos_source": 1,
                       "hk_rppd_350": 1, "hk_rppd_300": 1, "hk_rppd_20k": 2,
-                      "hk_cmim_array_2p": 2}
+                      "hk_cmim_array_4p": 1, "hk_cmim_row_2p": 1}
     # the primitives' gates and nothing of the half's own
     assert gates(cell).count() == 130 + 238 + 156
 
@@ -199,12 +199,13 @@ def test_half_ports_sit_on_their_edges(half):
     assert ports["VDD"][0][1].top == height and ports["VDD"][0][1].width() == width
 
 
-def test_half_caps_lie_over_m1_with_its_columns_under_their_own_plates(half):
+def test_half_caps_lie_over_the_ends_that_tap_their_sheets(half):
     _, result = half
-    m1 = result.placed["M1"]
-    source, drain = m1.port("S"), m1.port("D")
+    source = result.placed["M1"].port("S")
+    minus = result.placed["R1"].port("MINUS")
     assert result.placed["Cc1"].box.contains(source.center())
-    assert result.placed["Cc2"].box.contains(drain.center())
+    assert minus.inside(result.placed["Cc2"].box)
+    assert not result.placed["Cc1"].box.overlaps(result.placed["Cc2"].box)
 
 
 # ------------------------------------------------------------------------------
@@ -229,6 +230,13 @@ def test_core_places_every_cell_of_its_schematic(core):
     assert counts == {"hk_gm_half": 2, "hk_cmim_array_4p": 2, "hk_rppd_10k": 2,
                       "hk_switch_quad": 1, "hk_bias": 1}
     assert gates(cell).count() == 2 * (130 + 238 + 156) + 132 + 26
+
+
+def test_core_shares_one_cell_of_each_array(core):
+    cell, _ = core
+    names = [child.name for child in cell.layout().each_cell()]
+    assert [name for name in names if "$" in name] == []
+    assert names.count("hk_cmim_array_4p") == 1
 
 
 def test_core_fits_the_area_row(core):

@@ -23,10 +23,10 @@ C {hk_rppd_350.sym} 0 -250 0 0 {name=x2}
 C {lab_pin.sym} -80 -250 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -250 0 0 {name=l6 sig_type=std_logic lab=V1}
 C {lab_pin.sym} 0 -190 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {hk_cmim_array_2p.sym} 250 0 0 0 {name=x3}
+C {hk_cmim_array_4p.sym} 250 0 0 0 {name=x3}
 C {lab_pin.sym} 250 -50 0 0 {name=l8 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 250 50 0 0 {name=l9 sig_type=std_logic lab=RF}
-C {hk_cmim_array_2p.sym} 250 -250 0 0 {name=x4}
+C {hk_cmim_row_2p.sym} 250 -250 0 0 {name=x4}
 C {lab_pin.sym} 250 -300 0 0 {name=l10 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 250 -200 0 0 {name=l11 sig_type=std_logic lab=V1}
 C {hk_rppd_20k.sym} 500 0 0 0 {name=x5}

@@ -23,7 +23,7 @@ F1 P CT V1 0.70710678
 F2 P CT V2 -0.70710678
 .ends
 .option rshunt=1e12
-.param frf=6e8 ibcg=60u ibcs=115u
+.param frf=6e8 ibcg=60u ibcs=110u
 .csparam frf={frf}
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ vlon lon 0 0
 cifp ifp 0 1p
 cifn ifn 0 1p
 rif ifp ifn 10k
-.param ibcg=60u ibcs=115u
+.param ibcg=60u ibcs=110u
 .control
 set num_threads=1
 op

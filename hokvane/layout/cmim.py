@@ -66,6 +66,12 @@ def _check(columns, rows, unit_w, unit_l):
         raise ValueError(f"unit area {area:.2f} um2 is outside MIM.f and MIM.g")
 
 
+def array_size(columns, rows, unit_w=UNIT, unit_l=UNIT):
+    """Width and height in nm of the Metal5 sheet of an array."""
+    return (columns * (unit_w + MIM_SPACE) - MIM_SPACE + 2 * MIM_M5_ENC,
+            rows * (unit_l + MIM_SPACE) - MIM_SPACE + 2 * MIM_M5_ENC)
+
+
 # ------------------------------------------------------------------------------
 # Generator
 # ------------------------------------------------------------------------------
@@ -76,34 +82,38 @@ def cmim_array(layout, name, columns, rows, unit_w, unit_l):
     library = tech.load_pcells()
     unit = layout.create_cell("cmim", library.name(),
                               {"w": f"{unit_w / 1000:g}u", "l": f"{unit_l / 1000:g}u"})
-    cell = layout.create_cell(name)
-
-    # units at MIM.b spacing
     pitch_x = unit_w + MIM_SPACE
     pitch_y = unit_l + MIM_SPACE
     origin = db.Trans(MIM_M5_ENC, MIM_M5_ENC)
+    width, height = array_size(columns, rows, unit_w, unit_l)
+    minus = (0, 0, width, height)
+    plate = _unit_plate(unit).transformed(origin)
+    plus = (plate.left, plate.bottom,
+            (columns - 1) * pitch_x + plate.right, (rows - 1) * pitch_y + plate.top)
+    result = CmimArray(columns, rows, unit_w, unit_l, plus, minus)
+
+    # a block and its parts share one cell of each array
+    if layout.has_cell(name):
+        return layout.cell(name), result
+    cell = layout.create_cell(name)
+
+    # units at MIM.b spacing
     cell.insert(db.CellInstArray(unit.cell_index(), origin,
                                  db.Vector(pitch_x, 0), db.Vector(0, pitch_y),
                                  columns, rows))
-    width = columns * pitch_x - MIM_SPACE + 2 * MIM_M5_ENC
-    height = rows * pitch_y - MIM_SPACE + 2 * MIM_M5_ENC
 
     # bottom plates share one Metal5 sheet
-    minus = (0, 0, width, height)
     draw.box(cell, tech.METAL5, *minus)
 
     # The top plates are joined by one TopMetal1 sheet. It stays inside the
     # outer MIM edges (MIM.e) and fills the gaps between the unit plates,
     # which are narrower than TM1.b.
-    plate = _unit_plate(unit).transformed(origin)
-    plus = (plate.left, plate.bottom,
-            (columns - 1) * pitch_x + plate.right, (rows - 1) * pitch_y + plate.top)
     draw.box(cell, tech.TOPMETAL1, *plus)
 
     # ports, top plate first
     draw.port(cell, tech.TOPMETAL1, "PLUS", *plus)
     draw.port(cell, tech.METAL5, "MINUS", 0, 0, MIM_M5_ENC, height)
-    return cell, CmimArray(columns, rows, unit_w, unit_l, plus, minus)
+    return cell, result
 
 
 def _unit_plate(unit):
@@ -126,7 +136,12 @@ def hk_cmim_array_4p(layout, name="hk_cmim_array_4p"):
     return cmim_array(layout, name, 4, 2, UNIT, UNIT)
 
 
+def hk_cmim_row_2p(layout, name="hk_cmim_row_2p"):
+    return cmim_array(layout, name, 4, 1, UNIT, UNIT)
+
+
 CELLS = {
     "hk_cmim_array_2p": hk_cmim_array_2p,
     "hk_cmim_array_4p": hk_cmim_array_4p,
+    "hk_cmim_row_2p":   hk_cmim_row_2p,
 }

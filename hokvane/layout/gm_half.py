@@ -6,14 +6,15 @@
 # and y from the pad side (RF) to the mixer side (GM). The VSS rail lies along
 # the pad side and the VDD rail along the mixer side, both over the full width.
 #
-#   band B    MP | R1 over M1's drain | ZL over the CS pair's drain
+#   band B    MP | R1 over M1's drain | ZL over the CS pair's drain, under Cc2
 #   upper     tongue pads of both Cc, GM and VBP tracks
-#   lower     G2, G3, VBCG and VBCS tracks, under the caps
-#   band A    Rb1 Rb2 (turned) | M1 under the gap of the caps | CS pair
+#   lower     G2, G3, VBCG and VBCS tracks, under Cc1
+#   band A    Rb1 Rb2 (turned) | M1 | CS pair, under Cc1
 #
 # Tracks are Metal4 and run along x. Every other join is a Metal3 column
-# along y. The bottom plate of Cc1 is tapped over M1's source and that of Cc2
-# over M1's drain, and each top plate leaves its cap on a TopMetal1 tongue.
+# along y. The bottom plate of Cc1 (RF) is tapped over M1's source and that of
+# Cc2 (V1) over R1's lower end, and each top plate leaves its cap on a
+# TopMetal1 tongue, Cc1's up and Cc2's down, to a pad row between the caps.
 
 from dataclasses import dataclass, field
 
@@ -30,12 +31,13 @@ EDGE          = 1000     # cell edge to the caps, the outer cells and the riser
 RAIL_HEIGHT   = 3000     # VDD and VSS rails, Metal1 and Metal2
 BAND_GAP      = 2000     # rail to band, cell to cell
 CAP_BOTTOM    = RAIL_HEIGHT - 1000   # caps over the VSS rail
-CAP_GAP       = 1000     # between the Metal5 sheets of the caps, over M1
+CAP_GAP       = 1000     # M1 sits where the gap of two 2 pF arrays lay
 SPINE_SPACE   = 600      # between two columns over the spines of one array
 TRACK_GAP     = 600      # between two Metal4 tracks
 CHANNEL_GAP   = 800      # band to its first track
 TONGUE_WIDTH  = 3000     # TopMetal1 tongue of a top plate
 TONGUE_INSET  = 2000     # tongue over the plate
+TM1_SPACE     = 1640     # TM1.b, Cc2's pad to Cc1's plate
 PAD_GAP       = 600      # Metal5 pad to the Metal5 sheet
 PAD_HEIGHT    = 3000     # Metal5 pad of a tongue, six TopVia1
 RISER_WIDTH   = 1500     # VSS riser to band B
@@ -124,11 +126,14 @@ def pad_stack(cell, pad, high=3):
     stack(cell, (pad.left, pad.bottom, pad.right, pad.top), 1, high)
 
 
-def tongue(cell, plate, sheet, x0, net):
-    """Top plate up to a Metal5 pad beyond its sheet, down to Metal3."""
+def tongue(cell, plate, x0, y0, net):
+    """Top plate to a Metal5 pad at (x0, y0) beyond its sheet, down to Metal3."""
     x1 = x0 + TONGUE_WIDTH
-    pad = (x0, sheet.top + PAD_GAP, x1, sheet.top + PAD_GAP + PAD_HEIGHT)
-    draw.box(cell, tech.TOPMETAL1, x0, plate.top - TONGUE_INSET, x1, pad[3])
+    pad = (x0, y0, x1, y0 + PAD_HEIGHT)
+    if pad[1] >= plate.top:
+        draw.box(cell, tech.TOPMETAL1, x0, plate.top - TONGUE_INSET, x1, pad[3])
+    else:
+        draw.box(cell, tech.TOPMETAL1, x0, pad[1], x1, plate.bottom + TONGUE_INSET)
     inner = (pad[0] + tech.TOPVIA_TM1_ENC, pad[1] + tech.TOPVIA_TM1_ENC,
              pad[2] - tech.TOPVIA_TM1_ENC, pad[3] - tech.TOPVIA_TM1_ENC)
     if not draw.cut_array(cell, tech.TOPVIA1, *inner, tech.TOPVIA_SIZE, tech.TOPVIA_SPACE, 0):
@@ -216,10 +221,12 @@ def hk_gm_half(layout, name="hk_gm_half"):
     r1, _ = rppd.hk_rppd_350(layout)
     zl, _ = rppd.hk_rppd_300(layout)
     rb, _ = rppd.hk_rppd_20k(layout)
-    cap, _ = cmim.hk_cmim_array_2p(layout)
-    cap_size = cap.bbox().width()
+    cap_g2, _ = cmim.hk_cmim_array_4p(layout)
+    cap_g3, _ = cmim.hk_cmim_row_2p(layout)
+    cap_size = cmim.array_size(2, 2)[0]
 
-    # band A: M1 under the gap of the caps, its source under Cc1
+    # band A: M1 where it stood under two 2 pF arrays, so that R1 keeps its
+    # place over M1's drain
     band_a = RAIL_HEIGHT + BAND_GAP
     cg_ports = port_boxes(cg)
     gap = (cg_ports["S"][0][1].right + cg_ports["D"][0][1].left) // 2
@@ -227,7 +234,6 @@ def hk_gm_half(layout, name="hk_gm_half"):
     m1_x = cc1_right + CAP_GAP // 2 - gap + cg.bbox().left
     m1_x -= m1_x % tech.GRID
     m1 = place(cell, cg, m1_x, band_a, result=cg_result)
-    cc2_left = cc1_right + CAP_GAP
 
     rb1 = place(cell, rb, EDGE + BAND_GAP, band_a, db.Trans.R180)
     rb2 = place(cell, rb, rb1.box.right + BAND_GAP, band_a, db.Trans.R180)
@@ -244,8 +250,7 @@ def hk_gm_half(layout, name="hk_gm_half"):
     if rb2.box.right + BAND_GAP > m1.box.left:
         raise ValueError("Rb1 and Rb2 overlap M1")
 
-    cc1 = place(cell, cap, EDGE, CAP_BOTTOM)
-    cc2 = place(cell, cap, cc2_left, CAP_BOTTOM)
+    cc1 = place(cell, cap_g2, EDGE, CAP_BOTTOM)
 
     # lower tracks, under the caps
     band_a_top = max(p.box.top for p in (m1, rb1, rb2, cs_pair))
@@ -272,11 +277,22 @@ def hk_gm_half(layout, name="hk_gm_half"):
     if res1.box.left < mp_cell.box.right + BAND_GAP or load.box.left < res1.box.right + BAND_GAP:
         raise ValueError("band B cells overlap")
 
-    riser_x = max(cc2.box.right, cs_pair.box.right, load.box.right) + BAND_GAP
+    riser_x = max(cc1.box.right, cs_pair.box.right, load.box.right) + BAND_GAP
     width = riser_x + RISER_WIDTH + EDGE
     band_b_top = max(p.box.top for p in (mp_cell, res1, load))
     vdd_y = band_b_top + BAND_GAP
     height = vdd_y + RAIL_HEIGHT
+
+    # Cc2 over band B, clear of the Metal5 pad and the TopMetal1 tongue that
+    # the core puts on the GM port at the top edge
+    sheet = cap_g3.bbox()
+    plate = port_boxes(cap_g3)["PLUS"][0][1]
+    top = min(vdd_y - PAD_GAP, vdd_y - TM1_SPACE + sheet.top - plate.top)
+    cc2_y = top - sheet.height()
+    cc2_y -= cc2_y % tech.GRID
+    if cc2_y < tracks["GM"][1]:
+        raise ValueError("Cc2 reaches down over the GM track")
+    cc2 = place(cell, cap_g3, EDGE, cc2_y)
 
     # track extents: from the first column to the last, bias tracks to the edge
     columns = {
@@ -288,7 +304,7 @@ def hk_gm_half(layout, name="hk_gm_half"):
         "VBP":  [centre_x(mp_cell.port("G")), width],
     }
     g2_x = (rb2.box.right + m1.box.left) // 2
-    g3_x = (cs_pair.box.right + cc2.box.right) // 2
+    g3_x = (cs_pair.box.right + cc1.box.right) // 2
     gm_x = (mp_cell.box.right + res1.box.left) // 2
     columns["G2"].append(g2_x)
     columns["G3"].append(g3_x)
@@ -329,10 +345,13 @@ def hk_gm_half(layout, name="hk_gm_half"):
     stitch(cell, m1, "G", box)
     land(cell, box, boxes["VBCG"])
 
-    # tongues: Cc1 to G2, Cc2 to G3
-    for cap_placed, net, x in ((cc1, "G2", g2_x), (cc2, "G3", g3_x)):
+    # tongues: Cc1 up to G2, Cc2 down to G3, both pads in the row above Cc1
+    pad_y = cc1.box.top + PAD_GAP
+    lowest = cc1.port("PLUS").top + TM1_SPACE
+    for cap_placed, net, x, y in ((cc1, "G2", g2_x, pad_y),
+                                  (cc2, "G3", g3_x, max(pad_y, lowest))):
         plate = cap_placed.port("PLUS")
-        pad = tongue(cell, plate, cap_placed.box, x - TONGUE_WIDTH // 2, net)
+        pad = tongue(cell, plate, x - TONGUE_WIDTH // 2, y, net)
         box = column(cell, x, pad[1], boxes[net][1], WIDTH[net])
         land(cell, box, boxes[net])
 
@@ -346,16 +365,16 @@ def hk_gm_half(layout, name="hk_gm_half"):
     sheet_cuts(cell, strap, cc1.box, band_a, strap[3])
     draw.port(cell, tech.METAL4, "RF", strap[0], 0, strap[2], RAIL_HEIGHT)
 
-    # V1: M1's drain up to R1, Metal4 over it into Cc2's sheet
+    # V1: M1's drain up to R1, whose lower end taps Cc2's sheet
     spine = m1.port("D")
     minus = res1.port("MINUS")
     pad_stack(cell, minus)
     across = room(m1, "D", WIDTH["V1"])
     v1 = column(cell, centre_x(spine), spine.bottom, minus.top, across)
     stitch(cell, m1, "D", v1)
-    strap = column(cell, centre_x(spine), spine.bottom, band_a_top, across, tech.METAL4)
-    cuts(cell, tech.VIA3, (spine.left, spine.bottom, spine.right, spine.top))
-    sheet_cuts(cell, strap, cc2.box, strap[1], strap[3])
+    stack(cell, (minus.left, minus.bottom, minus.right, minus.top), 3, 4)
+    sheet_cuts(cell, (minus.left, minus.bottom, minus.right, minus.top), cc2.box,
+               minus.bottom, minus.top)
 
     # GM: CS drain up to ZL, MP's drain and the port over band B
     spine = cs_pair.port("D")

@@ -67,7 +67,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
 
-The mirror in hk_bias is a quarter of the CS replica, so it sinks IBCS/4 (28.75 uA at the present 115 uA) from the MP replica. The bypasses hold VBCG and VCM to VSS and VBP to VDD, and lie over the devices and the Metal4 buses. VCM is a port, so a testbench can hold the mixer common mode near VDD - 0.15 V, where only the PMOS switches conduct. The row pmos_ring_conversion runs the ring there and requires conversion with the IF phase of the NMOS ring, which fails when a PMOS gate sits on the wrong LO phase.
+The mirror in hk_bias is a quarter of the CS replica, so it sinks IBCS/4 (27.5 uA at the present 110 uA) from the MP replica. The bypasses hold VBCG and VCM to VSS and VBP to VDD, and lie over the devices and the Metal4 buses. VCM is a port, so a testbench can hold the mixer common mode near VDD - 0.15 V, where only the PMOS switches conduct. The row pmos_ring_conversion runs the ring there and requires conversion with the IF phase of the NMOS ring, which fails when a PMOS gate sits on the wrong LO phase.
 
 The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an rppd body is not enclosed by a closed, contacted and Metal1-strapped tap ring of the right type within 10 um. The studies below compare the extracted passives with hand calculations from the kit's models. Their figures are in doc/cmim_capacitance.rst and doc/rppd_resistors.rst.
 

@@ -15,7 +15,7 @@ Every bench uses the source, LO and load below.
 | LO        | LOP and LON from 0 V to {vdd}, 50 % duty, 20 ps edges, at frf - 20 MHz                          |
 | LO static | LOP at {vdd} and LON at 0 V, for .ac, .noise and the transconductor two-tone run                |
 | IF load   | 1 pF from each IF output to VSS and 10 kohm between IFP and IFN                                  |
-| Bias      | ideal currents from VDD into IBCG and IBCS (params ibcg = 60 uA and ibcs = 115 uA)               |
+| Bias      | ideal currents from VDD into IBCG and IBCS (params ibcg = 60 uA and ibcs = 110 uA)               |
 
 The twotone bench writes its waveform to its run folder, and its post script (`python3 -m hokvane.bench.twotone`) reads the tones by exact-frequency integrals. The soa bench holds no analysis of its own. The scan (`python3 -m hokvane.bench.soa`, a command of signoff) includes signoff's header and netlist, adds the saves and the transients at 0.6 and 1.2 GHz and reads every MOS terminal pair from the waveforms (doc/soa_scan.rst). The other benches compute their figures in ngspice.
 
