@@ -77,10 +77,13 @@ with the change made to the plan and the test or run that shows it.
        schematic, with the sizes of finding 13: gain 8.35 dB or more
        (listed miss), feedthrough -11.5 to +1.4 dB (caught). With the kept
        sizes of the sizing study the faults check of the signoff run reads
-       a gain of 7.68 dB or more (slow_lowres, 1.2 GHz), still a miss. The faults
-       check of the signoff run catches switch_gate_open_feedthrough on the
-       schematic. The layout part of the patch and the fault entries on the
-       extracted core come with the layout of the core
+       a gain of 7.68 dB or more (slow_lowres, 1.2 GHz), still a miss. On
+       the extracted core with the 4 pF Cc1 of finding 21 the faults check
+       reads 5.93 dB at slow_lowres and 1.2 GHz, 0.50 dB under the design
+       without the fault, so the entry is caught by 0.07 dB. Five
+       extractions of one GDS gave that corner's gain within 0.0001 dB.
+       switch_gate_open_feedthrough is caught at every corner (+0.82 dB at
+       fast, 0.3 GHz)
    * - 5
      - Kappa and CG-width faults fail in one direction only
      - medium
@@ -245,8 +248,9 @@ the phase of the PMOS gates.
 4. Findings from the schematic
 ==============================
 
-The findings below came from runs of the core at schematic level.
-Findings 10 and 13 changed the sizes of the plan.
+The findings below came from runs of the core at schematic level, and from
+finding 17 on from runs of the extracted core. Findings 10, 13 and 21
+changed the sizes of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -359,15 +363,12 @@ Findings 10 and 13 changed the sizes of the plan.
        capacitance of the strips and the per-finger fringe of the device
        model
      - high
-     - Open. Three attempts on the half are recorded. On the whole core
-       the figure is 5.01 dB at slow_lowres; IBCS of 125 uA brings it to
-       4.91 dB but takes IIP3 at slow under the limit in mismatch, and
-       IBCG moves it by 0.009 dB for 10 uA. The next step is the finger
-       arrays of hk_cs_pair and hk_cg_device (strip pitch and gate
-       contacts), which changes cells that are already signed off
-     - Row downconverter:spec:noise_figure in signoff/pending,
-       `make study-layout-cost`, and the layout document of the core,
-       section 8
+     - Mended by finding 21. Three attempts on the half are recorded. On
+       the whole core the figure was 5.01 dB at slow_lowres; IBCS of
+       125 uA brought it to 4.91 dB but took IIP3 at slow under the limit
+       in mismatch. With Cc1 at 4 pF and IBCS at 110 uA it is 4.78 dB
+     - `make study-layout-cost`, `make study-loss-budget` and the layout
+       document of the core, sections 7 and 8
 
    * - 18
      - The layout cost was first measured with the noise bench's gain at
@@ -377,15 +378,13 @@ Findings 10 and 13 changed the sizes of the plan.
        the wiring capacitance of GM lies inside hk_cs_pair and
        hk_pmos_source
      - high
-     - Open. The half's own wires can win back about 0.15 dB. On the
-       whole core the gain at 1.2 GHz is 5.45 dB at slow_lowres and
-       5.96 dB at slow; the bias and ZL attempts reach 5.58 dB there at
-       most, and half the wiring capacitance of GM would give 5.91 dB.
-       The mend lies in the drain wiring of the two finger arrays, a
-       smaller MP, or the sizing of the GM node
+     - Mended by finding 21. On the whole core the gain at 1.2 GHz was
+       5.45 dB at slow_lowres and 5.96 dB at slow; the bias and ZL
+       attempts reached 5.58 dB there at most. With Cc1 at 4 pF it is
+       6.43 and 6.79 dB
      - `make study-layout-gain` and `make study-layout-split` (layout
        document of the half, section 7), the layout document of the core,
-       section 8; row downconverter:spec:conversion_gain in signoff/pending
+       sections 7 and 8
 
    * - 19
      - The first layout of the core pinned VDD and VSS on the rails of the
@@ -413,6 +412,24 @@ Findings 10 and 13 changed the sizes of the plan.
        0.01 dB or less. The whole run holds every row to the extracted
        core, and CI took 33 minutes on two cores with the SOA scan
      - Layout document of the core, sections 5 and 9
+
+   * - 21
+     - The loss budget of the extracted core (its view against the
+       schematic) puts 0.53 dB of the gain at 1.2 GHz in the capacitance of
+       the CS gates and 0.37 dB in the extracted description of the CS
+       pair, whose per-finger fringe the schematic divides by ng. Both load
+       the gate of M2, which holds its gate-drain capacitance multiplied by
+       a gain of about 7 to GM. Through the 2 pF Cc1 it took 0.54 of the RF
+       voltage at 0.6 GHz, against 0.95 at the gate of M3
+     - high
+     - Cc1 of M2 is 4 pF (hk_cmim_array_4p over band A) and Cc2 of M3 is a
+       2 pF row (hk_cmim_row_2p) over band B, so the half keeps its size.
+       The larger gate signal of M2 moves the IIP3 optimum, and IBCS is
+       110 uA. Gain at 1.2 GHz at slow_lowres 6.43 dB, noise figure at
+       slow_lowres 4.78 dB, least IIP3 of the slow mismatch samples
+       -6.91 dBm, supply current at fast 9.05 mA
+     - `make study-loss-budget`; the whole signoff run on the extracted
+       core; attempts in the layout document of the core, section 8
 
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um

@@ -11,9 +11,10 @@ Hokvane Downconverter Core, Transconductor Half Layout
 
 hk_gm_half is drawn by hokvane/layout/gm_half.py from the cells of its
 schematic, placed as instances: hk_cg_device (M1), hk_cs_pair (M2:M3),
-hk_pmos_source (MP), two hk_cmim_array_2p (Cc1 from G2 to RF, Cc2 from G3 to
-V1), two hk_rppd_20k (Rb), hk_rppd_350 (R1) and hk_rppd_300 (ZL). The half
-adds only wires and kit vias. The cell is 82.92 um by 72.95 um (6049 um2).
+hk_pmos_source (MP), hk_cmim_array_4p (Cc1, 4 pF from G2 to RF),
+hk_cmim_row_2p (Cc2, 2 pF from G3 to V1), two hk_rppd_20k (Rb), hk_rppd_350
+(R1) and hk_rppd_300 (ZL). The half adds only wires and kit vias. The cell is
+81.32 um by 72.95 um (5932 um2).
 
 The core holds two halves, the second mirrored about the right edge, which is
 the bias edge. RF faces the pad side at the bottom and GM faces the mixer at
@@ -27,16 +28,19 @@ The picture is written from the GDS by `make layout-plot`
 (hokvane/layout/plot.py). The devices stand in two bands:
 
 - The lower band holds Rb1 and Rb2 (turned, so their pads face up), M1 and
-  the CS pair. Cc1 and Cc2 lie over this band and over the lower tracks.
-  M1 sits under the 1.0 um gap between the caps, so its source column lies
-  under Cc1 and its drain column under Cc2, and each bottom plate is tapped
-  by Via4 straight above its column.
+  the CS pair. Cc1 lies over this band and over the lower tracks, and its
+  bottom plate is tapped by Via4 straight above M1's source column.
 - The upper band holds MP at the outer edge, R1 over M1's drain and ZL over
-  the drain of the CS pair, so V1 and GM run straight up on Metal3.
+  the drain of the CS pair, so V1 and GM run straight up on Metal3. Cc2, one
+  row of four units, lies over this band. Its bottom plate is tapped above
+  R1's lower pad, where V1 arrives.
 
 Tracks run along x on Metal4. G2, G3, VBCG and VBCS lie between the lower
-band and the top of the caps. The tongues of the top plates, GM and VBP lie
-between the caps and the upper band. Every other join is a Metal3 column.
+band and the top of Cc1. The tongue pads of both top plates, GM and VBP lie
+between the caps. Cc1's tongue rises to its pad and Cc2's falls to its own.
+Every other join is a Metal3 column. Cc2 ends 0.6 um under the Metal5 pad
+and 1.64 um (TM1.b) under the TopMetal1 tongue that the core puts on the GM
+port at the top edge.
 
 2. Ports
 ========
@@ -156,6 +160,17 @@ VBCG and VBCS carry no DC and are 1.0 um wide.
 4. Coupling Capacitors
 ======================
 
+Cc1 is 4 pF and Cc2 is 2 pF. Each divides its gate signal with the
+capacitance of the gate node, and the gate of M2 holds far more than that of
+M3: its own gate capacitance, its gate-drain capacitance multiplied by the
+gain of about 7 to GM, the per-finger fringe of the extracted device model
+and 96 fF of wiring. With Cc1 at 2 pF the gate of M2 took 0.54 of the RF
+voltage at 0.6 GHz on the extracted core, against 0.95 for M3 at 2 pF, which
+was the largest single loss of the core after extraction (layout document of
+the core, sections 7 and 8). At 4 pF, M2 takes about 0.7 of it. Cc2 could
+shrink to 1 pF for 0.2 dB of gain, but the 2 pF row fits over band B without
+growing the half, and the extra unit keeps the noise figure 0.1 dB lower.
+
 The bottom plate of each Cc (the Metal5 sheet) faces RF or V1 and the top
 plate faces G2 or G3, because the bottom plate holds about twice the stray
 capacitance of the top plate (19.0 against 9.6 fF in the extraction of
@@ -164,7 +179,7 @@ and G3 are held only by the 20 kohm Rb, where stray capacitance divides the
 signal with Cc.
 
 The SG13G2 Layout Rules (section 6.11) set no rule for devices or resistors
-under a MIM, so both caps lie over M1, Rb1, Rb2 and the CS pair. The Via4
+under a MIM, so Cc1 lies over M1, Rb1, Rb2 and the CS pair and Cc2 over MP, R1 and ZL. The Via4
 that tap the bottom plates lie under the MIM. The rule MIM.i, which limited
 Via4 under the bottom plate, was removed from the rules (change history,
 revision 0.2), and the kit's KLayout deck passes it. Magic's rule deck still
@@ -497,8 +512,9 @@ The rest of the cost lies inside the cells: the sidewall capacitance of the
 0.21 um Metal1 strips on their 0.51 um pitch, the one contact to each gate
 on its bar and the per-finger fringe of the device model. Mending these
 changes the finger arrays of hk_cs_pair and hk_cg_device, which were
-signed off before the half was laid out, so the row stands in
-signoff/pending with the figures of the kept layout.
+signed off before the half was laid out, so the row stood in
+signoff/pending with the figures of the kept layout. The coupling caps of
+section 4 mended it after the core was laid out.
 
 9. Not Covered
 ==============
@@ -509,15 +525,9 @@ signoff/pending with the figures of the kept layout.
   with it.
 - Mismatch was drawn on the extracted half with the noise bench only
   (section 7), not with the two-tone bench.
-- The fault patches that change the half's sizes also draw it (the faults
-  check builds them with `make views` and judges the rows on the
-  schematic). `signoff run signoff/downconverter.toml --only drc,lvs` on a
-  clone with each patch applied gave: cg_width_halved passes drc and lvs for
-  every cell; cs_ratio_off_kappa, whose CS pair has 2 rows of 100 fingers,
-  passes drc but fails lvs of hk_gm_half (11 nets against 10: the top
-  plate of one Cc is left off its gate net; the half is 110.24 um by
-  72.95 um). The generator places and joins the CS pair
-  for its rows of 28 fingers only. The fault's layout part is needed once
-  the rows run on the extracted core.
-- The core hk_downconverter has no layout, so Cm, the switch quad, hk_bias
-  and the wiring between them are still schematic.
+- The fault patches that change the half's sizes also draw it, and the
+  faults check builds them with `make views` and judges the rows on the
+  extracted core. `signoff run signoff/downconverter.toml --only drc,lvs`
+  on a worktree of commit 028b263 (the half with the 4 pF Cc1) with each of
+  cg_width_halved, cs_ratio_off_kappa, switch_gate_open and
+  pmos_gate_phase_swapped applied passed drc and lvs for every cell.

@@ -46,7 +46,7 @@ The repository is laid out as below.
 
 ## 4. Cells
 
-Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-23, on the sizes of the sizing study (doc/sizing_study.rst). The one list of cells is the `[library]` table of signoff/downconverter.toml. The Makefile reads it through `python3 -m hokvane.celllist` for the netlists (every cell) and the GDS (every cell without `layout = ""`), and a test holds the layout generators to the same list.
+Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-23, on the sizes of the sizing study (doc/sizing_study.rst) with the coupling caps of the half's layout document (doc/layout_gm_half.rst, section 4). The one list of cells is the `[library]` table of signoff/downconverter.toml. The Makefile reads it through `python3 -m hokvane.celllist` for the netlists (every cell) and the GDS (every cell without `layout = ""`), and a test holds the layout generators to the same list.
 
 | Cell             | Contents                                                                      | Ports                          | Area      |
 |------------------|-------------------------------------------------------------------------------|--------------------------------|-----------|
@@ -56,13 +56,14 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 | hk_switch_quad   | four transmission gates, NMOS 10 and PMOS 20 fingers each, shared diffusion   | XP XN IFP IFN LOP LON VDD VSS  | 338 um2   |
 | hk_cmim_array_2p | 2 x 2 units, 2.0 pF                                                           | PLUS MINUS                     | 1460 um2  |
 | hk_cmim_array_4p | 4 x 2 units, 4.0 pF                                                           | PLUS MINUS                     | 2897 um2  |
+| hk_cmim_row_2p   | 4 x 1 units, 2.0 pF                                                           | PLUS MINUS                     | 1471 um2  |
 | hk_rppd_300      | two 2 um segments in parallel, 300 ohm (ZL)                                   | PLUS MINUS VSS                 | 142 um2   |
 | hk_rppd_350      | two 2 um segments in parallel, 350 ohm (R1)                                   | PLUS MINUS VSS                 | 150 um2   |
 | hk_rppd_20k      | four 5 kohm units in series (Rb)                                              | PLUS MINUS VSS                 | 221 um2   |
 | hk_rppd_10k      | two 5 kohm units in series (Rm)                                               | PLUS MINUS VSS                 | 160 um2   |
 | hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
 | hk_bias          | CG replica (6 fingers), CS replica (8), mirror (2), MP replica (4, L = 0.5 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
-| hk_gm_half       | M1, R1, Cc1 and Cc2, Rb1 and Rb2, the CS pair, ZL and MP, placed as instances, caps over the devices (doc/layout_gm_half.rst) | RF VBCG VBCS VBP GM VDD VSS | 6049 um2 |
+| hk_gm_half       | M1, R1, Cc1 (4 pF) and Cc2 (2 pF), Rb1 and Rb2, the CS pair, ZL and MP, placed as instances, caps over the devices (doc/layout_gm_half.rst) | RF VBCG VBCS VBP GM VDD VSS | 5932 um2 |
 | hk_downconverter | two hk_gm_half (one mirrored), two Cm over the two Rm, the switch quad between them and hk_bias, placed as instances (doc/layout_downconverter.rst) | RFP RFN LOP LON IBCG IBCS IFP IFN VCM VDD VSS | 28140 um2 |
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
@@ -80,7 +81,7 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 ## 5. Core and testbenches
 
-The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out and pass drc, lvs and pex in the whole signoff run, and every row runs on the extracted core. Magic's netlist of the core takes about 4 minutes for one conversion transient and 14 for one two-tone transient, so the rows run on its finger-merged view, which `make reduced` writes with `python3 -m hokvane.reduce` and signoff takes as the core's `extracted` netlist. Each finger array of the view is one device with m = fingers, the wire between its fingers becomes one resistor of the same resistance, and every other wire and every capacitor is kept. Against Magic's netlist it reads the rows within 0.04 dB (the noise figure 0.010 to 0.014 dB low) at 16 to 18 times the speed (doc/layout_downconverter.rst, section 5). `-D core_extracted=` runs the rows on Magic's netlist instead. What the layout of the half costs is in doc/layout_gm_half.rst, and the datasheet of the core is doc/downconverter.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst).
+The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out and pass drc, lvs and pex in the whole signoff run, and every row runs on the extracted core. Magic's netlist of the core takes about 4 minutes for one conversion transient and 14 for one two-tone transient, so the rows run on its finger-merged view, which `make reduced` writes with `python3 -m hokvane.reduce` and signoff takes as the core's `extracted` netlist. Each finger array of the view is one device with m = fingers, the wire between its fingers becomes one resistor of the same resistance, and every other wire and every capacitor is kept. Against Magic's netlist it reads the rows within 0.04 dB (the noise figure 0.010 to 0.014 dB low) at 16 to 18 times the speed (doc/layout_downconverter.rst, section 5). `-D core_extracted=` runs the rows on Magic's netlist instead. What the layout of the half costs is in doc/layout_gm_half.rst, and the datasheet of the core is doc/downconverter.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst). Cc1 of M2 is 4 pF and Cc2 of M3 is 2 pF, and IBCS is 110 uA (doc/layout_downconverter.rst, section 8).
 
 The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below. The soa bench is a command of signoff (`python3 -m hokvane.bench.soa`) that writes its own transients around its testbench and scans every MOS terminal pair against the kit's ratings.
 
