@@ -260,8 +260,9 @@ The whole signoff run holds every row to the view of the extracted core at
 the four corners, and the mismatch rows to it in their samples. The worst
 figures are below, and doc/downconverter.rst gives every row at every
 corner next to the schematic. The figures are from the whole signoff run that
-made the table of doc/downconverter.rst, that of the CI trial of commit
-d8cb4d8 on two cores (2026-12-23).
+made the table of doc/downconverter.rst, that of commit 028b263 on eight
+cores (2026-12-23), with Cc1 at 4 pF, Cc2 at 2 pF and IBCS at 110 uA
+(section 8).
 
 .. list-table::
    :header-rows: 1
@@ -273,65 +274,66 @@ d8cb4d8 on two cores (2026-12-23).
      - Margin
    * - conversion_gain (at least 6 dB)
      - slow_lowres, 1.2 GHz
-     - 5.45 dB
-     - missed by 0.55 dB
+     - 6.43 dB
+     - 0.43 dB
    * -
      - slow, 1.2 GHz
-     - 5.96 dB
-     - missed by 0.04 dB
+     - 6.79 dB
+     - 0.79 dB
    * - rf_feedthrough (at most -30 dB)
      - fast, 0.3 GHz
-     - -35.33 dB
-     - 5.33 dB
+     - -33.79 dB
+     - 3.79 dB
    * - noise_figure (at most 5 dB)
      - slow_lowres
-     - 5.01 dB
-     - missed by 0.01 dB
+     - 4.78 dB
+     - 0.22 dB
    * - iip3 (at least -8 dBm)
      - slow
-     - -4.20 dBm
-     - 3.80 dB
+     - -3.18 dBm
+     - 4.82 dB
    * - s11 (at most -10 dB)
      - slow
-     - -12.43 dB
-     - 2.43 dB
+     - -12.07 dB
+     - 2.07 dB
    * - supply_current (at most 10 mA)
      - fast
-     - 9.25 mA
-     - 0.75 mA
+     - 9.05 mA
+     - 0.95 mA
    * - active_area (at most 30,000 um2)
      - bounding box
      - 28,140 um2
      - 1,860 um2
    * - soa_margin (at least 0 mV)
-     - fast, IFP dummy PMOS of the quad, VDS
-     - 349.8 mV
-     - 349.8 mV
+     - fast
+     - 340.3 mV
+     - 340.3 mV
    * - noise_figure_mismatch (10 samples)
-     - typical, sample 10
-     - 4.21 dB
-     - 0.79 dB
+     - typical, sample 8
+     - 3.95 dB
+     - 1.05 dB
    * - iip3_mismatch (10 samples)
-     - typical, sample 10
-     - -1.35 dBm
-     - 6.65 dB
+     - typical, sample 1
+     - -0.93 dBm
+     - 7.07 dB
    * - iip3_mismatch_slow (10 samples)
-     - slow, sample 2
-     - -7.31 dBm
-     - 0.69 dB
+     - slow, sample 1
+     - -6.91 dBm
+     - 1.09 dB
    * - pmos_ring_conversion (at least 0 dB)
      - slow_lowres
-     - 7.17 dB
-     - 7.17 dB
+     - 8.41 dB
+     - 8.41 dB
    * - noise_figure_mismatch_slow_lowres (10 samples, the project's own)
-     - slow_lowres, sample 10
-     - 5.14 dB
-     - missed by 0.14 dB
+     - slow_lowres, sample 8
+     - 4.82 dB
+     - 0.18 dB
 
 The planted faults run on the extracted core as well. Each layout fault
 patches the generator and the schematic alike, and `make views` rebuilds
 the GDS, Magic's netlist and the view from the patched sources. The patched
-layouts pass drc and lvs.
+layouts pass drc and lvs (layout document of the half, section 9). The
+figures below are from the same whole signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -342,19 +344,28 @@ layouts pass drc and lvs.
      - Extracted core
    * - cg_width_halved
      - M1 60 of 120 fingers
-     - caught by s11, -8.76 dB at slow
+     - caught by s11, -8.91 dB at slow
    * - cs_ratio_off_kappa
      - M3 4 of 28 fingers, M2 220
-     - noise figure 5.67 to 7.14 dB, but the row misses without the fault, so signoff cannot judge it
+     - caught by noise_figure, 5.34 to 6.70 dB over the four corners
    * - switch_gate_open
      - no Via2 from the LOP spine to the gate bar of S1's NMOS
-     - gain 4.94 dB at slow_lowres, 1.2 GHz, but the row misses without the fault
+     - caught by conversion_gain, 5.93 dB at slow_lowres and 1.2 GHz (0.50 dB
+       under the core without the fault, 0.07 dB under the limit)
    * - switch_gate_open_feedthrough
      - the same patch
-     - caught by rf_feedthrough, -0.55 dB at fast, 0.3 GHz
+     - caught by rf_feedthrough, +0.82 dB at fast, 0.3 GHz
    * - pmos_gate_phase_swapped
      - PMOS gates on the NMOS phase
      - caught by pmos_ring_conversion, -200 dB
+
+switch_gate_open is caught by a small margin. An open NMOS gate costs one
+IF node one of its two paths, 0.50 dB here, and the design's own margin at
+slow_lowres is 0.43 dB. Five extractions of one GDS gave the gain there
+within 0.0001 dB of each other, so the verdict does not move between runs.
+If the gain of the core rises, the entry will turn into a miss while
+switch_gate_open_feedthrough goes on catching the patch (design review,
+finding 4).
 
 7. Loss Budget
 ==============
@@ -519,13 +530,298 @@ diffusion itself and divides the outer fringe term cfrw by ng, so part of
 the schematic's gain rests on that description of its devices and not on
 the absence of wiring.
 
+The budget points at the gate of M2, which section 8 takes up. The table
+below is the same study on the kept design (Cc1 4 pF, Cc2 2 pF, IBCS
+110 uA), `make study-loss-budget` run on 2026-12-24 on commit 171c8b8, as
+the tool printed it. The study took 3 min 38 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Line
+     - Gain, dB
+     - Change, dB
+     - NF, dB
+     - Change, dB
+   * - view
+     - 6.43
+     -
+     - 4.781
+     -
+   * - capacitance of GM
+     - 7.49
+     - +1.05
+     - 4.711
+     - -0.070
+   * - capacitance of the CS gates
+     - 7.07
+     - +0.64
+     - 4.624
+     - -0.156
+   * - capacitance of Cm and quad nets
+     - 6.90
+     - +0.47
+     - 4.777
+     - -0.004
+   * - capacitance of RF and V1
+     - 6.97
+     - +0.54
+     - 4.683
+     - -0.098
+   * - resistance of VSS
+     - 6.40
+     - -0.03
+     - 4.742
+     - -0.038
+   * - resistance of G2
+     - 6.48
+     - +0.04
+     - 4.633
+     - -0.148
+   * - resistance of G3
+     - 6.44
+     - +0.00
+     - 4.776
+     - -0.004
+   * - resistance of GM
+     - 6.49
+     - +0.06
+     - 4.670
+     - -0.110
+   * - resistance of the quad nets
+     - 6.40
+     - -0.03
+     - 4.779
+     - -0.002
+   * - resistance of VDD
+     - 6.48
+     - +0.05
+     - 4.783
+     - +0.002
+   * - resistance of RF and V1
+     - 6.57
+     - +0.14
+     - 4.770
+     - -0.010
+   * - CS pair as schematic devices
+     - 6.72
+     - +0.28
+     - 4.753
+     - -0.028
+   * - MP as schematic devices
+     - 6.40
+     - -0.03
+     - 4.782
+     - +0.001
+   * - M1 as schematic devices
+     - 6.50
+     - +0.07
+     - 4.759
+     - -0.022
+   * - quad as schematic devices
+     - 6.41
+     - -0.02
+     - 4.781
+     - +0.000
+   * - check: all capacitance dropped
+     - 8.56
+     - +2.13
+     - 4.539
+     - -0.242
+   * - check: all resistance shorted
+     - 6.68
+     - +0.25
+     - 4.464
+     - -0.316
+   * - check: both
+     - 8.81
+     - +2.38
+     - 4.250
+     - -0.530
+   * - sum of the single lines
+     -
+     - +3.22
+     -
+     - -0.687
+   * - schematic (total)
+     - 9.19
+     - +2.76
+     - 4.204
+     - -0.577
+   * - remainder
+     -
+     - -0.46
+     -
+     - +0.111
+
+The schematic gains more from the larger Cc1 than the view (9.19 against
+8.01 dB at 1.2 GHz), so the total cost of the layout grows to 2.76 dB while
+the view itself gains 0.98 dB. The CS gates now take 0.64 dB and their
+extracted device description 0.28 dB, and GM remains the largest single
+line (1.05 dB).
+
 8. Mending the Missed Rows
 ==========================
 
-Two rows miss on the extracted core, both at the slow corners: the
-conversion gain at 1.2 GHz and the noise figure at slow_lowres. The runs
-below used the view (`signoff sim` with `--at`, or plain ngspice on copies
-of its run decks where the view itself was changed), in build/studies/mend.
+Two rows missed on the extracted core, both at the slow corners: the
+conversion gain at 1.2 GHz (5.45 dB at slow_lowres, 5.96 dB at slow) and
+the noise figure at slow_lowres (5.01 dB). The loss budget (section 7)
+places most of the gain in the wiring capacitance of GM and of the CS
+gates and in the extracted description of the CS pair. The last two load
+one node, the gate of M2, which holds the gate-drain capacitance of M2
+multiplied by a gain of about 7 to GM. A probe of the view at slow_lowres
+and 0.6 GHz read 0.54 of the RF voltage at the gate of M2 through its
+2 pF Cc1, against 0.95 at the gate of M3 through Cc2. The gate of M2 is
+therefore the lever: a larger Cc1 wins back both the divider's loss and
+part of the noise figure, because the CS path carries the signal that
+cancels M1's noise.
+
+8.1 Attempts
+------------
+
+Each attempt below was run with every row at the four corners by
+`signoff run signoff/downconverter.toml --only spec -j 4` in a copy of the
+tree whose schematics hold the attempt's sizes, on the view of the layout as
+first drawn with the devices of the attempt set in it
+(`-D core_extracted=`). Attempts 1 to 3 change the m of the cap_cmim
+units of Cc1 and Cc2 in the view, attempt 4 the m of the finger arrays of
+M2, M3 and the CS replica (M2:M3 168:24, replica 7 fingers). The wiring of
+these views is that of the first layout. The kept design was then laid out
+(layout document of the half, section 4), and its column is the whole
+signoff run of commit 028b263 on eight cores. The as-laid-out column is the
+CI trial of commit d8cb4d8 (section 6 before this change). The table gives
+the worst value of each row over the corners, frequencies and samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row (limit)
+     - As laid out, Cc1 2 pF, Cc2 2 pF, IBCS 115 uA
+     - 1. Cc1 4 pF, Cc2 1 pF, 115 uA
+     - 2. Cc1 4 pF, Cc2 2 pF, 115 uA
+     - 3. Cc1 4 pF, Cc2 2 pF, 110 uA
+     - 4. M2:M3 168:24, 115 uA
+     - Kept, laid out, 110 uA
+   * - conversion_gain, dB (at least 6)
+     - 5.45
+     - 6.49
+     - 6.67
+     - 6.59
+     - 5.82
+     - 6.43
+   * - rf_feedthrough, dB (at most -30)
+     - -35.33
+     - -33.97
+     - -33.64
+     - -33.70
+     - -34.89
+     - -33.79
+   * - noise_figure, dB (at most 5)
+     - 5.006
+     - 4.773
+     - 4.670
+     - 4.722
+     - 5.087
+     - 4.778
+   * - iip3, dBm (at least -8)
+     - -4.20
+     - -4.47
+     - -4.95
+     - -3.36
+     - -3.40
+     - -3.18
+   * - s11, dB (at most -10)
+     - -12.43
+     - -12.14
+     - -12.20
+     - -12.24
+     - -12.69
+     - -12.07
+   * - supply_current, mA (at most 10)
+     - 9.25
+     - 9.25
+     - 9.25
+     - 9.05
+     - 9.27
+     - 9.05
+   * - soa_margin, mV (at least 0)
+     - 349.8
+     - 337.7
+     - 339.6
+     - 339.2
+     - 336.0
+     - 340.3
+   * - noise_figure_mismatch, dB (at most 5)
+     - 4.21
+     - 4.04
+     - 3.95
+     - 4.00
+     - 4.29
+     - 3.95
+   * - iip3_mismatch, dBm (at least -8)
+     - -1.35
+     - -1.53
+     - -1.91
+     - -0.54
+     - -0.88
+     - -0.93
+   * - iip3_mismatch_slow, dBm (at least -8)
+     - -7.31
+     - -7.54
+     - -7.95
+     - -6.73
+     - -6.52
+     - -6.91
+   * - pmos_ring_conversion, dB (at least 0)
+     - 7.17
+     - 8.33
+     - 8.58
+     - 8.53
+     - 7.53
+     - 8.41
+   * - noise_figure_mismatch_slow_lowres, dB (at most 5)
+     - 5.14
+     - 4.92
+     - 4.81
+     - 4.87
+     - 5.24
+     - 4.82
+
+The worst point of conversion_gain is slow_lowres at 1.2 GHz, of the noise
+figure slow_lowres, of IIP3 slow and of the feedthrough fast at 0.3 GHz, in
+every column. The area is 28,140 um2 in every column.
+
+Attempt 1 meets every row, and attempt 2 adds 0.18 dB of gain and takes
+0.10 dB off the noise figure for one more pF on the gate of M3. In both the
+larger signal at the gate of M2 moves the CS bias of best IIP3 (Volterra
+study, section 4) down, and the least IIP3 of the slow mismatch samples
+falls to -7.54 and -7.95 dBm, within 0.5 dB of the limit. An IBCS sweep of
+attempt 1 on the view at slow (`signoff sim ... twotone --at ibcs=...`)
+gave -3.10, -4.83, -6.30 and -7.54 dBm for that least at 100, 105, 110 and
+115 uA, and the noise figure at slow_lowres 4.95, 4.88, 4.83 and 4.77 dB.
+Attempt 3 takes attempt 2 to 110 uA, where the mismatch samples of IIP3
+keep 1.3 dB from the limit and the noise figure keeps 0.28 dB, and the
+lower current lowers the supply current at fast by 0.2 mA. Attempt 4 is
+the smaller CS pair that a schematic probe had favoured. It gains 0.37 dB
+at 1.2 GHz but raises the noise figure to 5.09 dB, because gm2 falls with
+the width at the same current.
+
+The kept design is attempt 3 laid out: Cc1 is one 4 pF array over band A
+and Cc2 a 2 pF row over band B, so the half shrinks to 5932 um2. The kept
+layout reads 0.16 dB less gain and 0.06 dB more noise figure than attempt 3
+at slow_lowres. Its wiring differs from that of attempt 3 most on RF, which
+takes 51 fF more from the larger bottom plate of Cc1 (166 against 115 fF of
+wiring on RFP, `python3 -m hokvane.layout.netcap` on both views), while V1
+takes 15 fF less (117 against 132 fF).
+
+8.2 Earlier attempts on bias and load
+-------------------------------------
+
+The runs below came before the loss budget. They used the view of the first
+layout (`signoff sim` with `--at`, or plain ngspice on copies of its run
+decks where the view itself was changed).
 
 .. list-table::
    :header-rows: 1
@@ -539,19 +835,19 @@ of its run decks where the view itself was changed), in build/studies/mend.
      - 5.45 / 5.96 dB
      - 5.006 dB
      -
-   * - 1. IBCS 125 uA
+   * - IBCS 125 uA
      - 5.55 / 5.97 dB
      - 4.914 dB
      - IIP3 at slow -6.89 dBm, 5 of 10 mismatch samples under -8 dBm; supply 9.63 mA
-   * - 1. IBCS 135 uA
+   * - IBCS 135 uA
      - 5.58 / 5.84 dB
      - 4.845 dB
      - supply 10.01 mA at fast
-   * - 2. IBCG 55 uA / 65 uA
+   * - IBCG 55 uA / 65 uA
      -
      - 5.011 / 5.002 dB
      - IIP3 at slow -4.14 / -4.24 dBm
-   * - 3. ZL 250, 270, 360 ohm (view changed)
+   * - ZL 250, 270, 360 ohm (view changed)
      - 5.36, 5.41, 5.42 / 6.01, 6.01, 5.72 dB
      - 4.941, 4.965, 5.106 dB
      - GMP at 0.333, 0.314, 0.242 V
@@ -563,18 +859,68 @@ of its run decks where the view itself was changed), in build/studies/mend.
      - 5.91 / 6.46 dB
      -
      -
+   * - analysis: neutralizing caps from each gate of M2 to the other
+       half's GM, 50 to 200 fF (view changed)
+     - 5.60 to 5.84 dB at slow_lowres
+     - 5.08 to 5.29 dB
+     -
 
-The IBCS that the noise figure wants moves the CS gate bias away from the
-IIP3 optimum of the Volterra study, and the slow mismatch row fails first.
 IBCG is a weak lever (0.009 dB for 10 uA). ZL of 300 ohm gives the most
 gain at slow_lowres: a larger ZL pulls GMP down towards the triode edge of
-M2, a smaller one lowers the load. Even half the wiring capacitance of GM,
-which the three layout attempts on the half did not come near (layout
-document of the half, section 8), leaves the gain at slow_lowres 0.09 dB
-short. The two rows therefore stand in signoff/pending with the figures of
-the kept design. The noise figure misses by less than the view's own
-difference from Magic's netlist, and Magic's netlist misses as well
-(5.02 dB).
+M2, a smaller one lowers the load. The neutralizing caps cancel part of the
+Miller capacitance of M2 for the differential signal, but they feed GM of
+one half into the gate of the other and spoil the cancellation of M1's
+noise.
+
+8.3 Bias of the CS pair
+-----------------------
+
+The supply current spreads from 7.15 mA at slow to 9.05 mA at fast with
+fixed reference currents. The operating point of the schematic at the four
+corners (the noise decks of `signoff sim ... noise --schematic` with the
+op results printed, IBCS 110 uA) shows why. The CS replica sets its current
+at its own drain voltage, VBCS, while M2 and M3 sit at GM. The mirror ratio
+of M2 is 24.5, so 2.70 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - VBCS, V
+     - GM, V
+     - M2, mA
+     - Of the ratio
+   * - typical
+     - 0.512
+     - 0.362
+     - 2.31
+     - 86 %
+   * - slow
+     - 0.534
+     - 0.280
+     - 2.04
+     - 76 %
+   * - slow_lowres
+     - 0.534
+     - 0.329
+     - 2.17
+     - 80 %
+   * - fast
+     - 0.495
+     - 0.452
+     - 2.59
+     - 96 %
+
+A bias that held the replica's drain at GM would give M2 its ratio current
+at every corner. At slow that is 0.66 mA more in M2, and MP, which is
+mirrored from the same reference and also short of its ratio at slow
+(0.72 against 0.99 mA), would carry 0.27 mA more. The other 0.48 mA would
+flow in ZL and pull GM down by about 0.14 V to about 0.14 V, under the
+VDSAT of M2 (0.157 V at slow). At 0.81 V the CS pair has no headroom for
+its full ratio current, so the spread is what keeps it in saturation at
+slow, and the bias scheme was not changed. The IBCS attempts of section 8.2
+show the same limit from the other side.
 
 9. Simulation Time and CI
 =========================
