@@ -13,7 +13,10 @@ The study sizes the transconductor for noise margin on the schematic, with
 every other row held to at least half of the margin it had before, and
 brings every biased device at least 50 mV above its saturation voltage. The
 sizes below are kept. The sizes before are those of the Volterra study
-(commit c625211).
+(commit c625211). After the core was laid out, Cc1 of M2 grew to 4 pF and
+IBCS fell to 110 uA to mend the gain and noise figure of the extracted core
+(layout document of the core, section 8). The figures of this study are
+those of the schematic with the sizes below.
 
 .. list-table::
    :header-rows: 1
