@@ -37,7 +37,7 @@ TRACK_GAP     = 600      # between two Metal4 tracks
 CHANNEL_GAP   = 800      # band to its first track
 TONGUE_WIDTH  = 3000     # TopMetal1 tongue of a top plate
 TONGUE_INSET  = 2000     # tongue over the plate
-TM1_SPACE     = 1640     # TM1.b, Cc2's pad to Cc1's plate
+TM1_SPACE     = 1640     # TM1.b, between TopMetal1 of different nets
 PAD_GAP       = 600      # Metal5 pad to the Metal5 sheet
 PAD_HEIGHT    = 3000     # Metal5 pad of a tongue, six TopVia1
 RISER_WIDTH   = 1500     # VSS riser to band B
@@ -225,8 +225,8 @@ def hk_gm_half(layout, name="hk_gm_half"):
     cap_g3, _ = cmim.hk_cmim_row_2p(layout)
     cap_size = cmim.array_size(2, 2)[0]
 
-    # band A: M1 where it stood under two 2 pF arrays, so that R1 keeps its
-    # place over M1's drain
+    # band A: M1 where it stood under the gap of two 2 pF arrays, so that
+    # band A and band B keep the layout they had then
     band_a = RAIL_HEIGHT + BAND_GAP
     cg_ports = port_boxes(cg)
     gap = (cg_ports["S"][0][1].right + cg_ports["D"][0][1].left) // 2
