@@ -900,3 +900,52 @@ The limits below were found in the runs of this study.
   uncertainty.
 * The comparison with the bench is printed and never gates CI. Its miss at
   slow (section 5) stands as written.
+
+9. The Study with the 4 pF Cc1
+==============================
+
+After layout, Cc1 of M2 grew from 2 to 4 pF and Cc2 of M3 stayed at 2 pF
+(layout document of the core, section 8). The larger Cc1 raises the signal
+at the gate of M2, which changes the second-order terms that K3 holds, so
+the study was run again on these sizes with `make study-volterra
+VOLTERRA_JOBS=3` (2026-12-24, commit 2f98b38, schematic, 110 uA added to
+the bench's sweep). The comparison printed is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 12 12 12 12 12
+
+   * - Corner
+     - VBCS at 110 uA (V)
+     - Best VBCS, model (V)
+     - Best VBCS, bench (V)
+     - Difference
+     - IIP3 now, model (dBm)
+     - IIP3 now, bench (dBm)
+     - Difference
+   * - typical
+     - 0.5115
+     - 0.5168
+     - 0.5168
+     - 0.0 mV
+     - +0.24
+     - +1.23
+     - -0.99 dB
+   * - slow
+     - 0.5342
+     - 0.5258
+     - 0.5923
+     - -66.5 mV (miss)
+     - -2.68
+     - -1.69
+     - +0.99 dB
+
+At slow the bench has two peaks of nearly the same height: -0.52 dBm at
+0.5342 V (110 uA) and -0.45 dBm at 0.5898 V (224.94 uA), and the tool takes
+the higher one. The model finds the first, 8 mV under the bench's. The
+second peak lies where the supply row fails, so it is no candidate. The
+kept IBCS of 110 uA puts the slow corner on the bench's first peak and the
+typical corner 5 mV under its best VBCS. On the extracted core the
+two-tone bench gave -3.18 dBm at slow and +2.31 dBm at typical at this
+bias (layout document of the core, section 6). The plot of section 4 was
+not drawn again and shows the sizes before this change.
