@@ -946,6 +946,6 @@ the higher one. The model finds the first, 8 mV under the bench's. The
 second peak lies where the supply row fails, so it is no candidate. The
 kept IBCS of 110 uA puts the slow corner on the bench's first peak and the
 typical corner 5 mV under its best VBCS. On the extracted core the
-two-tone bench gave -3.18 dBm at slow and +2.31 dBm at typical at this
-bias (layout document of the core, section 6). The plot of section 4 was
+whole signoff run gave -3.18 dBm at slow and +2.31 dBm at typical at this
+bias (datasheet of the core, section 4). The plot of section 4 was
 not drawn again and shows the sizes before this change.
