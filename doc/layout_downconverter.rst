@@ -943,3 +943,9 @@ with SIGNOFF OPEN (spec 1404 s, faults 440 s). Before the SOA scan it took
 machine 11 min 56 s, while other simulations shared four of the cores.
 With the SOA scan, on all eight cores and nothing else running, it took
 11 min 51 s on commit 8c7a399 (spec 330 s, faults 259 s).
+
+With the coupling caps of section 8 (commit 2f98b38), `.ci/run` on a clean
+clone with CI=true, an empty HOME and `taskset -c 0,1` took 31 min 44 s and
+ended with SIGNOFF PASS (spec 1302 s, faults 466 s), while other studies ran
+on the other six cores. The whole signoff run of commit 028b263 on all
+eight cores took 10 min 26 s.
