@@ -13,6 +13,11 @@ from dataclasses import dataclass, field
 MOS   = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
+# The own X node of an IF node is the one that its LOP switch joins it to
+# (S1 XP-IFP, S2 XN-IFN). The ring stays balanced when each IF node couples
+# equally to both X nodes.
+OWN_X = {"IFP": "xp", "IFN": "xn"}
+
 
 class NetCapError(Exception):
     pass
@@ -53,11 +58,34 @@ def cards(path):
     for index, line in enumerate(lines, 1):
         if line.startswith("+") and joined:
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        elif line.strip() and not line.startswith("*"):
+        elif line.strip() and not line.lstrip().startswith("*"):
             joined.append((index, line))
     if not any(line.lower().startswith(".subckt") for _, line in joined):
         raise NetCapError(f"{path}: no .subckt")
     return joined
+
+
+def nodes_of(fields, where):
+    """The nodes of a statement: ports of a .subckt, the two ends of a
+    resistor or capacitor, the nodes of an instance."""
+    head = fields[0].lower()
+    if head == ".subckt":
+        return [word for word in fields[2:] if "=" not in word]
+    if head.startswith("."):
+        return []
+    if not head[0].isalpha():
+        raise NetCapError(f"{where}: '{fields[0]}' is no element")
+    if head[0] in "rc":
+        if len(fields) < 4:
+            kind = "capacitor" if head[0] == "c" else "resistor"
+            raise NetCapError(f"{where}: {kind} without a value")
+        return fields[1:3]
+    if head[0] == "x":
+        names = [word for word in fields[1:] if "=" not in word]
+        if len(names) < 2:
+            raise NetCapError(f"{where}: instance {fields[0]} without nodes")
+        return names[:-1]
+    raise NetCapError(f"{where}: element {fields[0]} is not read")
 
 
 def measure(path, nets):
@@ -65,12 +93,12 @@ def measure(path, nets):
     for index, line in cards(path):
         where = f"{path}:{index}"
         fields = line.split()
+        nodes = nodes_of(fields, where)
         head = fields[0][0].upper()
-        if head == "C":
-            if len(fields) < 4:
-                raise NetCapError(f"{where}: capacitor without a value")
-            first, second = net_of(fields[1]), net_of(fields[2])
+        if head in "RC":
             value = number(fields[3], where)
+        if head == "C":
+            first, second = net_of(fields[1]), net_of(fields[2])
             if first == second:
                 continue
             for net, other in ((first, second), (second, first)):
@@ -90,26 +118,76 @@ def measure(path, nets):
                     raise NetCapError(f"{where}: MOS device without {area} and {perimeter}")
                 results[net].junction_area_um2 += number(values[area], where) * 1e12
                 results[net].junction_perimeter_um += number(values[perimeter], where) * 1e6
-        for node in fields[1:]:
-            if "=" not in node and net_of(node) in results:
+        for node in nodes:
+            if net_of(node) in results:
                 results[net_of(node)].pieces += 1
     missing = [net for net, result in results.items() if result.pieces == 0]
     if missing:
         raise NetCapError(f"{path}: no node of net {', '.join(missing)}")
     return results
 
+# ------------------------------------------------------------------------------
+# Coupling of net pairs
+# ------------------------------------------------------------------------------
+
+def parse_pairs(text):
+    """Pairs of nets from a comma list of FIRST:SECOND."""
+    pairs = []
+    for item in text.split(","):
+        nets = item.split(":")
+        if len(nets) != 2 or not all(nets):
+            raise NetCapError(f"--pairs: '{item}' is not two nets as FIRST:SECOND")
+        if nets[0] == nets[1]:
+            raise NetCapError(f"--pairs: '{item}' names one net twice")
+        pairs.append(tuple(nets))
+    return pairs
+
+
+def coupling_ff(results, first, second):
+    return results[first].to_net_ff.get(second, 0.0)
+
+
+def quad_pairs():
+    return [(if_net, x_net) for if_net in OWN_X for x_net in OWN_X.values()]
+
+
+def quad_balance(results):
+    """IF node -> (own X, C to it, other X, C to it) in fF."""
+    balance = {}
+    for if_net, own in OWN_X.items():
+        other = next(x_net for x_net in OWN_X.values() if x_net != own)
+        balance[if_net] = (own, coupling_ff(results, if_net, own),
+                           other, coupling_ff(results, if_net, other))
+    return balance
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="wiring capacitance and junctions of nets")
+    parser = argparse.ArgumentParser(description="wiring capacitance and junctions of nets, "
+                                                 "and the coupling of net pairs")
     parser.add_argument("netlist")
-    parser.add_argument("nets", nargs="+")
-    args = parser.parse_args(argv)
+    parser.add_argument("nets", nargs="*")
+    parser.add_argument("--pairs", metavar="A:B,...",
+                        help="coupling capacitance between the two nets of each pair")
+    parser.add_argument("--quad", action="store_true",
+                        help="coupling of IFP and IFN to their own and the other X node")
+    args = parser.parse_intermixed_args(argv)
+    if not args.nets and args.pairs is None and not args.quad:
+        parser.error("give nets, --pairs or --quad")
+
     try:
-        results = measure(args.netlist, args.nets)
+        pairs = parse_pairs(args.pairs) if args.pairs is not None else []
+        quad = quad_pairs() if args.quad else []
+        wanted = args.nets + [net for pair in pairs + quad for net in pair]
+        results = measure(args.netlist, list(dict.fromkeys(wanted)))
     except NetCapError as error:
         print(f"netcap: {error}", file=sys.stderr)
-        return 1
-    for result in results.values():
+        return 2
+
+    for net in dict.fromkeys(args.nets):
+        result = results[net]
         print(f"{result.net}: wiring {result.wiring_ff:.1f} fF, junction area "
               f"{result.junction_area_um2:.2f} um2, perimeter {result.junction_perimeter_um:.1f} um")
         # the other nets, greatest first, those under 0.05 fF left out of the print
@@ -117,6 +195,14 @@ def main(argv=None):
         shares = [f"{other} {value:.1f}" for other, value in shares if value >= 0.05]
         if shares:
             print("  to " + ", ".join(shares) + " fF")
+
+    for first, second in pairs:
+        print(f"{first} to {second}: coupling {coupling_ff(results, first, second):.2f} fF")
+
+    if args.quad:
+        for if_net, (own, to_own, other, to_other) in quad_balance(results).items():
+            print(f"{if_net}: own {own} {to_own:.2f} fF, other {other} {to_other:.2f} fF, "
+                  f"own minus other {to_own - to_other:+.2f} fF")
     return 0
 
 
