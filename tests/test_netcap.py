@@ -178,6 +178,12 @@ def test_pairs_on_a_garbled_or_missing_netlist_fail(capsys, case, says):
     assert says in error
 
 
+def test_pairs_on_a_netlist_that_is_not_text_fail(tmp_path, capsys):
+    (tmp_path / "binary.spice").write_bytes(b".subckt x A B\nC0 A B 1f\n\xff\xfe\x00\n")
+    error = failure(capsys, [str(tmp_path / "binary.spice"), "--pairs", "A:B"])
+    assert "binary.spice: not a text file" in error
+
+
 @pytest.mark.parametrize("old, new, says", [
     ("Cg0 IFP VSS 1f", "%% 2f", "quad.spice:12:"),
     ("Rw0 xp__d1 xp 3.2", "Rw0 xp__d1 xp", "quad.spice:13: resistor without a value"),

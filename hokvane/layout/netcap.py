@@ -54,6 +54,8 @@ def cards(path):
             lines = handle.read().splitlines()
     except OSError as error:
         raise NetCapError(f"{path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise NetCapError(f"{path}: not a text file") from None
     joined = []
     for index, line in enumerate(lines, 1):
         if line.startswith("+") and joined:
