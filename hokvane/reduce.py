@@ -21,6 +21,8 @@ import sys
 
 import numpy as np
 
+from hokvane.netlist import net_of
+
 
 class ReduceError(Exception):
     pass
@@ -30,10 +32,6 @@ Device = collections.namedtuple("Device", "name nodes model params")
 
 PORTS_SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-
-
-def net_of(node):
-    return node.split("__", 1)[0]
 
 
 def number(text, where):

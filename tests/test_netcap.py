@@ -188,6 +188,7 @@ def test_pairs_on_a_netlist_that_is_not_text_fail(tmp_path, capsys):
     ("Cg0 IFP VSS 1f", "%% 2f", "quad.spice:12:"),
     ("Rw0 xp__d1 xp 3.2", "Rw0 xp__d1 xp", "quad.spice:13: resistor without a value"),
     ("Cg0 IFP VSS 1f", "D0 IFP VSS dantenna", "quad.spice:12: element D0 is not read"),
+    ("Cg0 IFP VSS 1f", "X9 w=1u sg13_lv_nmos", "quad.spice:12: instance X9 without nodes"),
     ("* X and IF nets", "+ IFP VSS 1f\n*", "quad.spice:1:"),
 ])
 def test_a_stray_line_fails(tmp_path, capsys, old, new, says):

@@ -10,8 +10,10 @@ import argparse
 import sys
 from dataclasses import dataclass, field
 
-MOS   = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+from hokvane import netlist
+from hokvane.netlist import NetlistError, net_of
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # The own X node of an IF node is the one that its LOP switch joins it to
 # (S1 XP-IFP, S2 XN-IFN). The ring stays balanced when each IF node couples
@@ -36,70 +38,62 @@ class NetCap:
 
 def number(text, where):
     try:
-        if text and text[-1] in SCALE:
-            return float(text[:-1]) * SCALE[text[-1]]
-        return float(text)
+        return netlist.number(text)
     except ValueError:
-        raise NetCapError(f"{where}: '{text}' is not a number")
-
-
-def net_of(node):
-    return node.split("__", 1)[0]
+        raise NetCapError(f"{where}: '{text}' is not a number") from None
 
 
 def cards(path):
-    """Lines of the netlist with continuations joined, and their line numbers."""
+    """Statements of the netlist, comments left out."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except OSError as error:
         raise NetCapError(f"{path}: {error.strerror}")
     except UnicodeDecodeError:
         raise NetCapError(f"{path}: not a text file") from None
-    joined = []
-    for index, line in enumerate(lines, 1):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append((index, line))
-    if not any(line.lower().startswith(".subckt") for _, line in joined):
+    try:
+        found = netlist.statements(text.splitlines())
+    except NetlistError as error:
+        raise NetCapError(f"{path}:{error.number}: {error}") from None
+    if not any(statement.keyword == ".subckt" for statement in found):
         raise NetCapError(f"{path}: no .subckt")
-    return joined
+    return found
 
 
-def nodes_of(fields, where):
+def nodes_of(statement, where):
     """The nodes of a statement: ports of a .subckt, the two ends of a
     resistor or capacitor, the nodes of an instance."""
-    head = fields[0].lower()
-    if head == ".subckt":
-        return [word for word in fields[2:] if "=" not in word]
-    if head.startswith("."):
+    words = statement.words
+    if statement.keyword == ".subckt":
+        return [word for word in words[2:] if "=" not in word]
+    if statement.keyword:
         return []
-    if not head[0].isalpha():
-        raise NetCapError(f"{where}: '{fields[0]}' is no element")
-    if head[0] in "rc":
-        if len(fields) < 4:
-            kind = "capacitor" if head[0] == "c" else "resistor"
+    if not statement.kind.isalpha():
+        raise NetCapError(f"{where}: '{words[0]}' is no element")
+    if statement.kind in ("r", "c"):
+        if len(words) < 4:
+            kind = "capacitor" if statement.kind == "c" else "resistor"
             raise NetCapError(f"{where}: {kind} without a value")
-        return fields[1:3]
-    if head[0] == "x":
-        names = [word for word in fields[1:] if "=" not in word]
-        if len(names) < 2:
-            raise NetCapError(f"{where}: instance {fields[0]} without nodes")
-        return names[:-1]
-    raise NetCapError(f"{where}: element {fields[0]} is not read")
+        return words[1:3]
+    if statement.kind == "x":
+        target = netlist.instance_target(words) or 1
+        nodes = [word for word in words[1:target] if "=" not in word]
+        if not nodes:
+            raise NetCapError(f"{where}: instance {words[0]} without nodes")
+        return nodes
+    raise NetCapError(f"{where}: element {words[0]} is not read")
 
 
 def measure(path, nets):
     results = {net: NetCap(net) for net in nets}
-    for index, line in cards(path):
-        where = f"{path}:{index}"
-        fields = line.split()
-        nodes = nodes_of(fields, where)
-        head = fields[0][0].upper()
-        if head in "RC":
+    for statement in cards(path):
+        where = f"{path}:{statement.number}"
+        fields = statement.words
+        nodes = nodes_of(statement, where)
+        if statement.kind in ("r", "c"):
             value = number(fields[3], where)
-        if head == "C":
+        if statement.kind == "c":
             first, second = net_of(fields[1]), net_of(fields[2])
             if first == second:
                 continue
@@ -108,7 +102,7 @@ def measure(path, nets):
                     results[net].wiring_ff += value * 1e15
                     to_net = results[net].to_net_ff
                     to_net[other] = to_net.get(other, 0.0) + value * 1e15
-        elif head == "X" and any(model in fields for model in MOS):
+        elif statement.kind == "x" and any(model in fields for model in MOS):
             if len(fields) < 6:
                 raise NetCapError(f"{where}: MOS device with too few nodes")
             values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
