@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from hokvane.bench import lossbudget
-from hokvane.bench.layoutdeck import blocks, statements, words
+from hokvane import netlist
+from hokvane.netlist import Statement
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lossbudget"
@@ -84,12 +85,18 @@ def failed(status, output):
     return message
 
 
+def statements(text):
+    return netlist.statements(text.splitlines(), comments=True)
+
+
 def body():
-    return blocks(statements((CASES / "cells.spice").read_text().splitlines()), "cells")[lossbudget.CELL][1]
+    cells = netlist.subcircuits(statements((CASES / "cells.spice").read_text()))
+    return cells[lossbudget.CELL].statements
 
 
-def devices(groups):
-    return {words(group)[0]: words(group) for group in groups if words(group)[0][0] == "X"}
+def devices(body):
+    return {statement.words[0]: statement.words for statement in body
+            if statement.words[0][0] == "X"}
 
 # ------------------------------------------------------------------------------
 # Rewriting the view
@@ -124,23 +131,24 @@ def test_each_swap_line_takes_its_own_arrays(select, chosen):
 
 
 def test_swap_of_an_array_without_the_view_form_fails():
-    groups = body()
-    groups[1] = [groups[1][0].replace(" pre_layout=0", "")]
+    statements = body()
+    statements[1] = Statement(2, [statements[1].lines[0].replace(" pre_layout=0", "")])
     with pytest.raises(lossbudget.BudgetError, match="X0 is no finger array"):
-        lossbudget.swapped(groups, lossbudget.cs_pair)
+        lossbudget.swapped(statements, lossbudget.cs_pair)
 
 
 def test_swap_that_takes_nothing_fails():
-    groups = [group for group in body() if words(group)[0] not in ("X5", "X6", "X14")]
+    statements = [statement for statement in body() if statement.words[0] not in ("X5", "X6", "X14")]
     with pytest.raises(lossbudget.BudgetError, match="no device for quad"):
-        lossbudget.swapped(groups, lossbudget.quad)
+        lossbudget.swapped(statements, lossbudget.quad)
 
 
 def test_all_resistance_leaves_the_tie_to_ground():
     assert lossbudget.wire_nets(body()) == {"gmp", "gmn", "VSS", "x1_g2", "RFP", "x1_v1"}
     line = next(line for line in lossbudget.LINES if line.name == "r_all")
-    resistors = {words(group)[0]: words(group)[3] for group in lossbudget.rewritten_body(body(), line)
-                 if words(group)[0][0] == "R"}
+    resistors = {statement.words[0]: statement.words[3]
+                 for statement in lossbudget.rewritten_body(body(), line)
+                 if statement.words[0][0] == "R"}
     assert resistors.pop("R8") == "1e+15"
     assert set(resistors.values()) == {"1e-3"}
 
@@ -148,7 +156,7 @@ def test_all_resistance_leaves_the_tie_to_ground():
 def test_capacitance_line_rewrites_only_the_core():
     line = next(line for line in lossbudget.LINES if line.name == "c_gm")
     text = lossbudget.rewrite_cells((CASES / "cells.spice").read_text(), line, "cells")
-    names = [words(group)[0] for group in statements(text.splitlines()) if words(group)]
+    names = [statement.words[0] for statement in statements(text) if statement.words]
     assert not {"C0", "C1", "C5"} & set(names)
     assert {"C2", "C3", "C4", "C6", "C7", "R0", "X0"} <= set(names)
     assert text.endswith("E2 CT RFN P 0 1\n.ends balun\n")

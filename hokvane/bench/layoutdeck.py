@@ -12,7 +12,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from hokvane.layout.netcap import net_of
+from hokvane import netlist
+from hokvane.netlist import NetlistError, Statement, instance_target, net_of
 
 SUFFIX = "_layoutcost"
 
@@ -27,71 +28,21 @@ class DeckError(Exception):
 # Parsing
 # ------------------------------------------------------------------------------
 
-def statements(lines):
-    """Physical lines grouped into statements, continuation lines included."""
-    groups = []
-    for line in lines:
-        if line.startswith("+") and groups:
-            groups[-1].append(line)
-        else:
-            groups.append([line])
-    return groups
-
-
-def words(group):
-    text = " ".join([group[0]] + [line[1:] for line in group[1:]])
-    return text.split()
-
-
-def dot(group):
-    tokens = words(group)
-    return tokens[0].lower() if tokens and tokens[0].startswith(".") else ""
-
-
-def instance_target(tokens):
-    """Index of the subcircuit name in an X statement, or None."""
-    if not tokens or tokens[0][0] not in "xX":
-        return None
-    names = [index for index, token in enumerate(tokens) if "=" not in token]
-    if len(names) < 2:
-        return None
-    return names[-1]
-
-
-def blocks(groups, source):
-    """Name -> (ports, statements) of each .subckt."""
-    found = {}
-    current = None
-    for group in groups:
-        kind = dot(group)
-        if kind == ".subckt":
-            if current is not None:
-                raise DeckError(f"{source}: .subckt inside .subckt {current[0]}")
-            tokens = words(group)
-            if len(tokens) < 2:
-                raise DeckError(f"{source}: .subckt without a name")
-            ports = [token for token in tokens[2:] if "=" not in token]
-            current = (tokens[1].lower(), ports, [group])
-        elif kind == ".ends":
-            if current is None:
-                raise DeckError(f"{source}: .ends outside a .subckt")
-            current[2].append(group)
-            found[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append(group)
-    if current is not None:
-        raise DeckError(f"{source}: .subckt {current[0]} has no .ends")
-    return found
+def read(lines, source, first=1):
+    """Statements of the lines, comments kept, and the .subckt blocks among them."""
+    try:
+        found = netlist.statements(lines, first, comments=True)
+        return found, netlist.subcircuits(found)
+    except NetlistError as error:
+        raise DeckError(f"{source}: {error}") from None
 
 
 def references(body):
     names = set()
-    for group in body:
-        tokens = words(group)
-        index = instance_target(tokens)
+    for statement in body:
+        index = instance_target(statement.words)
         if index is not None:
-            names.add(tokens[index].lower())
+            names.add(statement.words[index].lower())
     return names
 
 # ------------------------------------------------------------------------------
@@ -109,14 +60,14 @@ def parse_nets(text, option):
 
 
 def nets_of_cell(body):
-    nets = {net_of(port) for port in words(body[0])[2:] if "=" not in port}
-    for group in body[1:-1]:
-        tokens = words(group)
-        if tokens and tokens[0][0] in "rRcC":
-            nets.update(net_of(token) for token in tokens[1:3])
-        index = instance_target(tokens)
+    nets = {net_of(port) for port in body[0].words[2:] if "=" not in port}
+    for statement in body[1:-1]:
+        words = statement.words
+        if statement.kind in ("r", "c"):
+            nets.update(net_of(word) for word in words[1:3])
+        index = instance_target(words)
         if index is not None:
-            nets.update(net_of(token) for token in tokens[1:index])
+            nets.update(net_of(word) for word in words[1:index])
     return nets
 
 
@@ -134,18 +85,18 @@ def without_parasitics(body, drop_c=None, short_r=None, source="extracted netlis
         return nets == "all" or net_of(node) in nets
 
     out = [body[0]]
-    for group in body[1:-1]:
-        tokens = words(group)
-        kind = tokens[0][0].lower() if tokens else ""
-        if kind in ("r", "c") and len(tokens) < 4:
-            raise DeckError(f"{source}: '{' '.join(tokens)}' has no value")
-        if kind == "c" and drop_c is not None:
-            if listed(drop_c, tokens[1]) or listed(drop_c, tokens[2]):
+    for statement in body[1:-1]:
+        words = statement.words
+        if statement.kind in ("r", "c") and len(words) < 4:
+            raise DeckError(f"{source}: '{' '.join(words)}' has no value")
+        if statement.kind == "c" and drop_c is not None:
+            if listed(drop_c, words[1]) or listed(drop_c, words[2]):
                 continue
-        if kind == "r" and short_r is not None:
-            if listed(short_r, tokens[1]) and listed(short_r, tokens[2]):
-                group = [" ".join(tokens[:3] + [SHORT_OHM] + tokens[4:])]
-        out.append(group)
+        if statement.kind == "r" and short_r is not None:
+            if listed(short_r, words[1]) and listed(short_r, words[2]):
+                shorted = " ".join(words[:3] + [SHORT_OHM] + words[4:])
+                statement = Statement(statement.number, [shorted])
+        out.append(statement)
     out.append(body[-1])
     return out
 
@@ -159,51 +110,51 @@ def above(cell, found):
     changed = True
     while changed:
         changed = False
-        for name, (_, body) in found.items():
+        for name, subcircuit in found.items():
             if name in holders:
                 continue
-            if references(body) & (holders | {cell}):
+            if references(subcircuit.statements) & (holders | {cell}):
                 holders.add(name)
                 changed = True
     return holders
 
 
-def renamed(group, names, suffix):
+def renamed(statement, names, suffix):
     """The statement with any instance of a cell in names pointed at its copy."""
-    tokens = words(group)
-    index = instance_target(tokens)
-    if index is None or tokens[index].lower() not in names:
-        return group
-    tokens[index] += suffix
-    return [" ".join(tokens)]
+    words = list(statement.words)
+    index = instance_target(words)
+    if index is None or words[index].lower() not in names:
+        return statement
+    words[index] += suffix
+    return Statement(statement.number, [" ".join(words)])
 
 
 def renamed_block(body, new_name, names, suffix):
-    head = words(body[0])
-    out = [[" ".join([head[0], new_name] + head[2:])]]
-    for group in body[1:-1]:
-        out.append(renamed(group, names, suffix))
-    out.append([f".ends {new_name}"])
+    head = body[0].words
+    out = [Statement(body[0].number, [" ".join([head[0], new_name] + head[2:])])]
+    for statement in body[1:-1]:
+        out.append(renamed(statement, names, suffix))
+    out.append(Statement(body[-1].number, [f".ends {new_name}"]))
     return out
 
 
-def top_level(groups, names, suffix):
+def top_level(statements, names, suffix):
     """The deck's statements, with instances at the top pointed at the copies."""
     out = []
     inside = in_control = False
-    for group in groups:
-        kind = dot(group)
-        if kind == ".subckt":
+    for statement in statements:
+        keyword = statement.keyword
+        if keyword == ".subckt":
             inside = True
-        elif kind == ".control":
+        elif keyword == ".control":
             in_control = True
         if inside or in_control:
-            out.append(group)
+            out.append(statement)
         else:
-            out.append(renamed(group, names, suffix))
-        if kind == ".ends":
+            out.append(renamed(statement, names, suffix))
+        if keyword == ".ends":
             inside = False
-        elif kind == ".endc":
+        elif keyword == ".endc":
             in_control = False
     return out
 
@@ -216,42 +167,42 @@ def substitute(deck_text, extracted_text, cell, suffix=SUFFIX, deck_name="deck",
     deck_lines = deck_text.splitlines()
     if not deck_lines or not deck_lines[0].startswith("*"):
         raise DeckError(f"{deck_name}: no title line")
-    groups = statements(deck_lines[1:])
-    found = blocks(groups, deck_name)
+    deck, found = read(deck_lines[1:], deck_name, first=2)
     if cell not in found:
         raise DeckError(f"{deck_name}: no .subckt {cell}")
 
-    extracted = blocks(statements(extracted_text.splitlines()), extracted_name)
+    _, extracted = read(extracted_text.splitlines(), extracted_name)
     if cell not in extracted:
         raise DeckError(f"{extracted_name}: no .subckt {cell}")
     if len(extracted) > 1:
         others = sorted(set(extracted) - {cell})
         raise DeckError(f"{extracted_name}: not flat, it also defines {' '.join(others)}")
-    deck_ports = [port.lower() for port in found[cell][0]]
-    layout_ports = [port.lower() for port in extracted[cell][0]]
+    deck_ports = [port.lower() for port in found[cell].ports]
+    layout_ports = [port.lower() for port in extracted[cell].ports]
     if deck_ports != layout_ports:
         raise DeckError(f"{extracted_name}: ports {' '.join(layout_ports)} of {cell}, "
                         f"the deck has {' '.join(deck_ports)}")
 
     names = above(cell, found) | {cell}
-    top = top_level(groups, names, suffix)
-    if top == groups:
+    top = top_level(deck, names, suffix)
+    if top == deck:
         raise DeckError(f"{deck_name}: the bench does not instantiate {cell}")
-    ends = [index for index, group in enumerate(top) if dot(group) == ".end"]
+    ends = [index for index, statement in enumerate(top) if statement.keyword == ".end"]
     if not ends:
         raise DeckError(f"{deck_name}: no .end")
 
     # copies of the cells above, then the extracted cell
-    added = [["*"], [f"* {cell} from its layout, and the cells above it renamed"]]
+    added = [Statement(0, ["*"]),
+             Statement(0, [f"* {cell} from its layout, and the cells above it renamed"])]
     for name in sorted(names - {cell}):
-        added += renamed_block(found[name][1], name + suffix, names, suffix)
-    body = extracted[cell][1]
+        added += renamed_block(found[name].statements, name + suffix, names, suffix)
+    body = extracted[cell].statements
     if drop_c is not None or short_r is not None:
         body = without_parasitics(body, drop_c, short_r, extracted_name)
     added += renamed_block(body, cell + suffix, names, suffix)
 
     out = top[:ends[-1]] + added + top[ends[-1]:]
-    lines = [deck_lines[0]] + [line for group in out for line in group]
+    lines = [deck_lines[0]] + [line for statement in out for line in statement.lines]
     return "\n".join(lines) + "\n"
 
 # ------------------------------------------------------------------------------

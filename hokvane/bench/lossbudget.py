@@ -18,10 +18,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hokvane.bench.layoutcost import StudyError, figure
-from hokvane.bench.layoutdeck import (DeckError, dot, instance_target, statements,
-                                      without_parasitics, words)
-from hokvane.layout import netcap
-from hokvane.layout.netcap import net_of
+from hokvane import netlist
+from hokvane.bench.layoutdeck import DeckError, without_parasitics
+from hokvane.netlist import NetlistError, Statement, instance_target, net_of
 
 CELL      = "hk_downconverter"
 KIT       = "ihp-sg13g2"
@@ -129,9 +128,9 @@ def parameters(tokens, where):
 
 def value(text, where):
     try:
-        return netcap.number(text, where)
-    except netcap.NetCapError as error:
-        raise BudgetError(str(error)) from None
+        return netlist.number(text)
+    except ValueError:
+        raise BudgetError(f"{where}: '{text}' is not a number") from None
 
 
 def schematic_device(tokens, where):
@@ -156,15 +155,15 @@ def swapped(body, select, source=CELL):
     as its schematic device. A dummy with every terminal on one net stays."""
     out = [body[0]]
     count = 0
-    for group in body[1:-1]:
-        tokens = words(group)
-        target = instance_target(tokens)
-        if target == 5 and tokens[target].lower() in MOS:
-            nodes = [net_of(node) for node in tokens[1:5]]
+    for statement in body[1:-1]:
+        words = statement.words
+        target = instance_target(words)
+        if target == 5 and words[target].lower() in MOS:
+            nodes = [net_of(node) for node in words[1:5]]
             if len(set(nodes)) > 1 and select(nodes):
-                group = [schematic_device(tokens, source)]
+                statement = Statement(statement.number, [schematic_device(words, source)])
                 count += 1
-        out.append(group)
+        out.append(statement)
     out.append(body[-1])
     if not count:
         raise BudgetError(f"{source}: no device for {select.__name__}")
@@ -175,10 +174,10 @@ def wire_nets(body, source=CELL):
     """Every net that holds a resistor inside itself. A resistor between two
     of them would be shorted as well, so none may exist."""
     pairs = []
-    for group in body[1:-1]:
-        tokens = words(group)
-        if tokens and tokens[0][0] in "rR" and len(tokens) >= 4:
-            pairs.append((tokens[0], net_of(tokens[1]), net_of(tokens[2])))
+    for statement in body[1:-1]:
+        words = statement.words
+        if statement.kind == "r" and len(words) >= 4:
+            pairs.append((words[0], net_of(words[1]), net_of(words[2])))
     nets = {first for _, first, second in pairs if first == second}
     for name, first, second in pairs:
         if first != second and first in nets and second in nets:
@@ -197,21 +196,24 @@ def rewritten_body(body, line, source=CELL):
 
 def rewrite_cells(text, line, source):
     """Text of cells.spice with the core's subcircuit changed for the line."""
-    groups = statements(text.splitlines())
+    try:
+        statements = netlist.statements(text.splitlines(), comments=True)
+    except NetlistError as error:
+        raise BudgetError(f"{source}:{error.number}: {error}") from None
     start = end = None
-    for index, group in enumerate(groups):
-        kind = dot(group)
-        if kind == ".subckt" and words(group)[1:2] and words(group)[1].lower() == CELL:
+    for index, statement in enumerate(statements):
+        keyword = statement.keyword
+        if keyword == ".subckt" and statement.words[1:2] and statement.words[1].lower() == CELL:
             start = index
-        elif kind == ".ends" and start is not None and end is None:
+        elif keyword == ".ends" and start is not None and end is None:
             end = index
     if start is None or end is None:
         raise BudgetError(f"{source}: no .subckt {CELL} with its .ends")
-    if any(dot(group) == ".subckt" for group in groups[start + 1:end]):
+    if any(statement.keyword == ".subckt" for statement in statements[start + 1:end]):
         raise BudgetError(f"{source}: {CELL} is not flat")
-    body = rewritten_body(groups[start:end + 1], line, source)
-    out = groups[:start] + body + groups[end + 1:]
-    return "\n".join(part for group in out for part in group) + "\n"
+    body = rewritten_body(statements[start:end + 1], line, source)
+    out = statements[:start] + body + statements[end + 1:]
+    return "\n".join(part for statement in out for part in statement.lines) + "\n"
 
 # ------------------------------------------------------------------------------
 # Runs
