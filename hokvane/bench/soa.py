@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from hokvane import netlist
+from hokvane.netlist import NetlistError
+
 # ------------------------------------------------------------------------------
 # Files and limits
 # ------------------------------------------------------------------------------
@@ -65,10 +68,6 @@ PASSIVES = {"rppd": 3, "cap_cmim": 2}
 WIRES    = "rcl"
 SHOWN    = 5
 
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$",
-                    re.IGNORECASE)
 LOG_ERROR = re.compile(r"^(Error|ERROR|Warning from checkvalid|doAnalyses|.*[Tt]imestep too small)",
                        re.MULTILINE)
 
@@ -99,19 +98,11 @@ def kit_folder(kit=KIT, root=None):
 
 
 def statements(text):
-    """(line number, words) of each statement, continuation lines joined and comments left out."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not found:
-                raise ScanError(f"line {number}: continuation without a statement")
-            found[-1][1].extend(stripped[1:].split())
-        else:
-            found.append((number, stripped.split()))
-    return found
+    """Statements of a netlist, continuation lines joined and comments left out."""
+    try:
+        return netlist.statements(text.splitlines())
+    except NetlistError as error:
+        raise ScanError(f"line {error.number}: {error}") from None
 
 
 def device_models(path):
@@ -204,36 +195,22 @@ def ratings_from(library, parameters_path):
 # ------------------------------------------------------------------------------
 
 def parse_number(text, where):
-    found = NUMBER.match(text.strip("'"))
-    if not found:
-        raise ScanError(f"{where}: not a number: {text}")
-    scale = UNITS.get((found.group(2) or "").lower(), 1.0)
-    return float(found.group(1)) * scale
+    try:
+        return netlist.number(text.strip("'"), units=True)
+    except ValueError:
+        raise ScanError(f"{where}: not a number: {text}") from None
 
 
 def subcircuits(text, source):
-    """Name -> (ports, statements) of each .subckt of a netlist."""
-    cells = {}
-    current = None
-    for number, words in statements(text):
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise ScanError(f"{source}:{number}: .subckt inside .subckt {current[0]}")
-            if len(words) < 2:
-                raise ScanError(f"{source}:{number}: .subckt without a name")
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            current = (words[1].lower(), ports, [])
-        elif keyword.startswith(".ends"):
-            if current is None:
-                raise ScanError(f"{source}:{number}: .ends outside a .subckt")
-            cells[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append((number, words))
-    if current is not None:
-        raise ScanError(f"{source}: .subckt {current[0]} has no .ends")
-    return cells
+    """Name -> (ports, (line number, words) of each statement) of each .subckt of a netlist."""
+    try:
+        cells = netlist.subcircuits(statements(text))
+    except NetlistError as error:
+        where = source if error.number is None else f"{source}:{error.number}"
+        raise ScanError(f"{where}: {error}") from None
+    return {name: ([port.lower() for port in cell.ports],
+                   [(statement.number, statement.words) for statement in cell.body])
+            for name, cell in cells.items()}
 
 
 def instance(words):
@@ -300,14 +277,14 @@ def dut_instance(bench_text, cell, source):
     """(name, nets) of the bench's instance of the cell, at its top level."""
     found = []
     depth = 0
-    for number, words in statements(bench_text):
-        keyword = words[0].lower()
+    for statement in statements(bench_text):
+        keyword = statement.words[0].lower()
         if keyword == ".subckt":
             depth += 1
         elif keyword.startswith(".ends"):
             depth -= 1
         elif depth == 0 and keyword.startswith("x"):
-            nodes, target, _ = instance(words)
+            nodes, target, _ = instance(statement.words)
             if target == cell:
                 found.append((keyword, nodes))
     if len(found) != 1:
