@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {conversion bench, hokvane downconverter core} -400 -700 0 0 0.4 0.4 {}
-T {Gain and RF feedthrough at frf with the LO at frf - 20 MHz. The tones are read by integrals over one IF period after 100 ns.} -400 -640 0 0 0.25 0.25 {}
+T {Gain, RF feedthrough and LO leakage at the port, with the LO at frf - 20 MHz. The tones are read by integrals over one IF period from 50 to 100 ns.} -400 -640 0 0 0.25 0.25 {}
 C {hk_downconverter.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -100 -100 0 0 {name=l1 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} -100 -60 0 0 {name=l2 sig_type=std_logic lab=RFN}
@@ -89,10 +89,27 @@ C {code_shown.sym} 700 200 0 0 {name=control only_toplevel=false value="
 .param flo=\{frf-20e6\}
 .param vemf=\{sqrt(400*1e-3*10**(pin_dbm/10))\}
 .csparam frf=\{frf\}
+.csparam flo=\{flo\}
 .control
 set num_threads=1
 option klu
+
+* window checks
+* The window holds whole periods of the IF, frf and flo only when frf is a
+* multiple of 20 MHz. meas integ stops at the last point of a short transient
+* without a warning, so the end of the record is checked too, to 1 fs because
+* the last time point can fall short of 100 ns by rounding.
+let lo_cycles = flo*50n
+if abs(lo_cycles - floor(lo_cycles + 0.5)) > 1e-6
+  echo conversion: frf off the 20 MHz grid, no whole LO periods in the window
+  quit 1
+end
 tran 10p 100n 0 10p
+if 100n - vecmax(time) > 1f
+  echo conversion: transient ends before the window
+  quit 1
+end
+
 meas tran ifc integ v(ifc) from=50n to=100n
 meas tran ifs integ v(ifs) from=50n to=100n
 meas tran ftc integ v(ftc) from=50n to=100n
@@ -103,6 +120,15 @@ meas tran gmc integ v(gmc) from=50n to=100n
 meas tran gms integ v(gms) from=50n to=100n
 meas tran xc integ v(xc) from=50n to=100n
 meas tran xs integ v(xs) from=50n to=100n
+
+* LO at the port
+* The products are vectors of the control block, not B sources, so the circuit
+* solved is exactly that of the other figures.
+let port_lo_cos = v(port)*cos(2*pi*flo*time)
+let port_lo_sin = v(port)*sin(2*pi*flo*time)
+meas tran loc integ port_lo_cos from=50n to=100n
+meas tran los integ port_lo_sin from=50n to=100n
+
 let rf = sqrt(rfc^2 + rfs^2)
 let gm = sqrt(gmc^2 + gms^2)
 let x = sqrt(xc^2 + xs^2)
@@ -113,5 +139,15 @@ let stage_gm_db = 20*log10(gm/rf)
 let stage_cm_db = 20*log10(x/gm)
 let stage_switch_db = 20*log10(if/x)
 print gain_db feedthrough_db stage_gm_db stage_cm_db stage_switch_db
+
+* The EMF holds no flo, so all of V(PORT) at flo is delivered into RS. A dead
+* port would print -inf, which meets any max, so it stops the run instead.
+let lo_port_v = 2/50n*sqrt(loc^2 + los^2)
+if lo_port_v = 0
+  echo conversion: no signal at flo on PORT
+  quit 1
+end
+let lo_leakage_dbm = 10*log10(lo_port_v^2/(2*50)/1m)
+print lo_leakage_dbm
 .endc
 "}
