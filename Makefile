@@ -234,6 +234,42 @@ study-volterra-shift: netlists benches build/studies/twotone_shift.spice
 	  -j $(VOLTERRA_JOBS) --at device=2 --at dvt=-5.41m,5.41m --out $(VOLTERRA_SHIFT)/mn3
 
 # ------------------------------------------------------------------------------
+# LO leakage by hand
+# ------------------------------------------------------------------------------
+
+# The conversion deck with RS moved from SRC to INJ and a tone at flo in
+# series (benches/studies/lo_injection.spice), on the schematic at typical and
+# 0.6 GHz. The bench runs alone first, for the figure without the tone. The
+# row of the study holds lo_leakage_dbm within 0.1 dB of the hand value.
+LOLEAK_OUT    := build/studies/lo_leakage
+LOLEAK_DECK   := build/studies/lo_leakage.spice
+LOLEAK_CONFIG := build/studies/lo_leakage.toml
+LOLEAK_LEVELS ?= -40,-80
+
+.PHONY: study-lo-leakage
+
+$(LOLEAK_DECK): build/benches/conversion.spice benches/studies/lo_injection.spice
+	mkdir -p $(@D)
+	awk '/^RS SRC PORT / { sub(/^RS SRC PORT /, "RS INJ PORT "); moved = 1 } \
+	  /^\*\*\.ends$$/ && !done { while ((getline line < "benches/studies/lo_injection.spice") > 0) print line; done = 1 } \
+	  { print } END { if (!moved || !done) { print "no RS or no end of the top level in $<" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+$(LOLEAK_CONFIG): $(CONFIG) Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "$(CONFIG)"' '' \
+	  '[[bench]]' 'name = "lo_injection"' 'deck = "$(LOLEAK_DECK)"' '' \
+	  '[[spec]]' 'name = "lo_leakage_hand"' 'figure = "lo_injection.lo_hand_error_db"' 'max = 0.1' \
+	  'unit = "dB"' 'about = "lo_leakage_dbm off the hand value of a tone at flo in series with RS"' > $@
+	$(SIGNOFF) validate $@
+
+study-lo-leakage: netlists benches $(LOLEAK_DECK) $(LOLEAK_CONFIG)
+	$(SIGNOFF) sim $(CONFIG) conversion --schematic --corner typical --at frf=6e8 -j 1 --out $(LOLEAK_OUT)/bench
+	$(SIGNOFF) sim $(LOLEAK_CONFIG) lo_injection --schematic --corner typical --at frf=6e8 \
+	  --at inject_dbm=$(LOLEAK_LEVELS) -j 2 --out $(LOLEAK_OUT)/injected
+
+# ------------------------------------------------------------------------------
 # Layout of the half
 # ------------------------------------------------------------------------------
 

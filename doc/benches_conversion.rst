@@ -54,6 +54,9 @@ The figures that the benches print are listed below.
    * - conversion
      - stage_switch_db
      - IF of IFP-IFN over XP-XN at frf
+   * - conversion
+     - lo_leakage_dbm
+     - power at flo delivered into the 50 ohm port (section 4)
    * - supply
      - idd_ma
      - mean current of the VDD source from 50 to 100 ns, LO at 1.18 GHz,
@@ -251,3 +254,130 @@ Miller capacitance of M2 and M3, which load GMP. The switch stage of the
 bench lies 2.2 dB above the 2/pi of ideal commutation into a
 high-impedance load, which this hand model does not explain. The trial of
 the plan gave -1.5 to -2.8 dB for the same stage.
+
+4. LO Leakage at the RF Port
+============================
+
+The conversion bench prints lo_leakage_dbm, the power at flo that the core
+delivers into the 50 ohm port. V(PORT) is read at flo over the window of the
+other figures (50 to 100 ns, T = 50 ns). With C and S the integrals of
+V(PORT) cos(2 pi flo t) and V(PORT) sin(2 pi flo t) over the window, the
+amplitude and the power are
+
+.. code-block:: text
+
+   |V| = 2/T x sqrt(C^2 + S^2)
+   P   = |V|^2 / (2 x 50 ohm)
+
+and P is printed in dBm. The EMF of the port holds no flo, so the whole of V(PORT) at flo appears across RS. The LO is a
+square wave and also leaks its harmonics, which fall on other whole numbers
+of cycles in the window and are not read. The products with cos and sin are
+vectors of the control block rather than behavioural sources, so the circuit
+that the other figures are read from is unchanged. The deck exits with
+status 1 and prints no figure when frf is off the 20 MHz grid, when the
+transient ends before 100 ns, or when PORT carries no flo at all, which would
+print -inf. Note that `meas integ` alone would integrate a short transient
+up to its last point without a warning.
+
+The figure was checked on the schematic at typical and 0.6 GHz by the
+command
+
+.. code-block:: sh
+
+   make study-lo-leakage
+
+which runs the bench alone and then a copy of its deck with RS moved from SRC
+to a node INJ and a sine EMF at flo (580 MHz) placed between INJ and SRC
+(benches/studies/lo_injection.spice), at -40 and -80 dBm available power. The
+port passes the injected EMF by the divider abs(Zin / (Zin + RS)), which the
+copy reads from the RF tone at frf in the same run (0.5358). The hand value is
+thus the available power of the injected EMF plus 20 log10(2 x 0.5358) =
+0.60 dB. The study's own row holds the figure within 0.1 dB of it. The hand
+values and the figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Injected EMF
+     - Hand value
+     - lo_leakage_dbm
+     - Difference
+   * - none
+     -
+     - -160.79 dBm
+     -
+   * - -40 dBm
+     - -39.400 dBm
+     - -39.348 dBm
+     - 0.052 dB
+   * - -80 dBm
+     - -79.400 dBm
+     - -79.349 dBm
+     - 0.051 dB
+
+Without the tone the schematic reads the numerical residue of a symmetric
+core behind the ideal balun, which passes no common mode. The figure follows
+the injected tone over 40 dB and lies 0.05 dB above the hand value at both
+levels. The divider falls with frequency, so it is larger at flo than at
+frf, in the direction of the difference. An .ac of the copy with the LO static
+gave 0.5302 at 580 MHz and 0.5287 at 600 MHz (plain ngspice on a copy of
+signoff's run deck), 0.03 dB apart. The same .ac lies 0.12 dB below the
+divider that the switching core shows at 600 MHz, so the hand value takes the
+divider from the RF tone. That divider is read by the same integrals as the
+figure, and the scale of the integrals is held by
+tests/test_bench_conversion.py, which recovers known tones at PORT within
+0.05 dB.
+
+The figure at the four corners was measured by the commands
+
+.. code-block:: sh
+
+   signoff sim signoff/downconverter.toml conversion --corner typical,slow,slow_lowres,fast \
+     --at frf=3e8,6e8,9e8,1.2e9 -j 2 --out build/loleak
+   signoff sim signoff/downconverter.toml conversion --schematic --corner typical,slow,slow_lowres,fast \
+     --at frf=3e8,6e8,9e8,1.2e9 -j 2 --out build/loleak_schematic
+
+on the extracted core (its finger-merged view) and on the schematic. The
+figures in dBm are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Corner
+     - 0.3 GHz
+     - 0.6 GHz
+     - 0.9 GHz
+     - 1.2 GHz
+     - Schematic, worst
+   * - typical
+     - -121.53
+     - -110.83
+     - -105.20
+     - -101.40
+     - -154.33 (1.2 GHz)
+   * - slow
+     - -121.91
+     - -111.17
+     - -105.42
+     - -101.56
+     - -154.44 (1.2 GHz)
+   * - slow_lowres
+     - -123.36
+     - -112.38
+     - -106.46
+     - -102.48
+     - -157.79 (1.2 GHz)
+   * - fast
+     - -121.67
+     - -110.87
+     - -105.22
+     - -101.48
+     - -154.93 (0.6 GHz)
+
+The leakage of the extracted core is worst at 1.2 GHz at every corner and
+rises by about 20 dB from 0.3 to 1.2 GHz. The worst figure is -101.40 dBm
+(typical, 1.2 GHz), 41 dB below the -60 dBm that the next release will lock.
+The schematic reads between -173 and -154 dBm, its numerical residue, so the
+leakage of the extracted core comes from its layout.
