@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from hokvane.layout import bias, cells, switch, tech
+from hokvane.layout import array, bias, cells, switch, tech
 
 
 def gates(cell):
@@ -112,6 +112,71 @@ def test_switch_quad_gate_count():
 def test_switch_quad_refuses_odd_fingers():
     with pytest.raises(ValueError):
         switch.hk_switch_quad(cells.new_layout(), nmos_fingers=9)
+
+
+def quad_metal2(cell):
+    """Metal2 tracks and bars of the quad from the bottom up, each with the
+    net of the spine whose Via2 lands on it."""
+    layout = cell.layout()
+    spines = [(net, box) for net, boxes in bias.port_boxes(cell).items()
+              for metal, box in boxes if metal == tech.METAL3]
+    vias = [shape.bbox().center()
+            for shape in db.Region(cell.begin_shapes_rec(layout.layer(*tech.VIA2))).each()]
+    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(*tech.METAL2))).merged()
+    found = []
+    for polygon in metal2.each():
+        box = polygon.bbox()
+        nets = {net for net, spine in spines for via in vias
+                if box.contains(via) and spine.contains(via)}
+        assert len(nets) == 1, (box, nets)
+        found.append((box, nets.pop()))
+    return sorted(found, key=lambda item: item[0].bottom)
+
+
+@pytest.fixture(scope="module")
+def quad():
+    layout = cells.new_layout()
+    cell, _ = switch.hk_switch_quad(layout)
+    yield cell
+    del layout
+
+
+def test_switch_quad_puts_each_if_track_between_xp_and_xn(quad):
+    metal2 = quad_metal2(quad)
+    if_tracks = 0
+    for index, (box, net) in enumerate(metal2):
+        if net not in ("IFP", "IFN"):
+            continue
+        (below, below_net), (above, above_net) = metal2[index - 1], metal2[index + 1]
+        assert {below_net, above_net} == {"XP", "XN"}
+        assert box.bottom - below.top == above.bottom - box.top == array.TRACK_GAP
+        if_tracks += 1
+    assert if_tracks == 6
+
+
+def test_switch_quad_spines_put_xp_and_xn_alike_beside_each_if_node(quad):
+    centres = {}
+    for net, boxes in bias.port_boxes(quad).items():
+        for metal, box in boxes:
+            if metal == tech.METAL3:
+                centres.setdefault(net, set()).add(box.center().x)
+    (xp,), (xn,) = centres["XP"], centres["XN"]
+    assert len(centres["IFN"]) == 2
+    for net in ("IFP", "IFN"):
+        assert (sorted(abs(x - xp) for x in centres[net])
+                == sorted(abs(x - xn) for x in centres[net]))
+    # every spine runs the whole height of both arrays
+    layout = quad.layout()
+    metal3 = db.Region(quad.begin_shapes_rec(layout.layer(*tech.METAL3))).merged()
+    assert len({(polygon.bbox().bottom, polygon.bbox().top) for polygon in metal3.each()}) == 1
+
+
+def test_array_refuses_a_track_order_that_misses_a_strip_net():
+    spec = switch.switch_spec("nmos", 10, 2)
+    spec.track_order = [("XP", "IFP"), ("XP", "IFN", "XN")]
+    layout = cells.new_layout()
+    with pytest.raises(ValueError):
+        array.draw_array(layout.create_cell("probe"), spec)
 
 
 @pytest.mark.parametrize("ratio, units, rows", [(3, 1, 1), (5, 1, 1), (2, 2, 1), (3, 2, 1), (6, 10, 5)])

@@ -40,6 +40,11 @@ class ArraySpec:
     rows holds, for each row, the device label of each unit left to right.
     A unit is two fingers around one drain strip, so every row starts and
     ends on a source strip.
+
+    track_order gives, for each row, its strip nets from the bottom up, and
+    spine_order the spine nets left to right, where a net may take more than
+    one column. Left out, each follows the order in which the nets first
+    appear in the rows.
     """
     kind: str
     rows: list
@@ -50,6 +55,8 @@ class ArraySpec:
     finger_width: int = FINGER_WIDTH
     labels: dict = field(default_factory=dict)
     row_sources: list = None
+    track_order: list = None
+    spine_order: list = None
 
 
 @dataclass
@@ -60,6 +67,7 @@ class ArrayResult:
     fingers: dict
     spines: dict = field(default_factory=dict)
     activ_x1: int = 0
+    columns: list = field(default_factory=list)
 
 
 @dataclass
@@ -266,23 +274,34 @@ def plan_ring(cell, plan):
                      inner[2] + guard.RING_WIDTH, inner[3] + guard.RING_WIDTH)
 
 
+def track_orders(plan):
+    """Track nets of each row from the bottom up."""
+    order = plan.spec.track_order
+    if order is None:
+        first_seen = list(dict.fromkeys(net for strips, _ in plan.row_nets for net in strips))
+        return [[net for net in first_seen if net in strips] for strips, _ in plan.row_nets]
+    if len(order) != len(plan.row_nets):
+        raise ValueError("track_order must give one order for each row")
+    for row, ((strips, _), nets) in enumerate(zip(plan.row_nets, order)):
+        if sorted(nets) != sorted(set(strips)):
+            raise ValueError(f"track_order of row {row} must name each strip net of the row once")
+    return [list(nets) for nets in order]
+
+
 def draw_tracks(cell, plan):
     """One Metal2 strap for each strip net of a row, vias on its own strips;
     the ring net's strap runs onto the ring on both sides."""
     spec = plan.spec
     length = plan.length
     track_span = (TRACK_MARGIN, plan.width - TRACK_MARGIN)
-    track_nets = []
-    for strips, _ in plan.row_nets:
-        for net in strips:
-            if net not in track_nets:
-                track_nets.append(net)
+    orders = track_orders(plan)
+    track_nets = list(dict.fromkeys(net for row_tracks in orders for net in row_tracks))
     tracks = {}
     inner = plan.inner
     ring_box = plan.ring_box
     for row, (strips, _) in enumerate(plan.row_nets):
         base = plan.row_bottoms[row] + track_span[0]
-        row_tracks = [net for net in track_nets if net in strips]
+        row_tracks = orders[row]
         count = len(row_tracks)
         height = (track_span[1] - track_span[0] - (count - 1) * TRACK_GAP) // count
         height -= height % (2 * GRID)
@@ -313,18 +332,39 @@ def draw_tracks(cell, plan):
     plan.track_nets = track_nets
 
 
-def draw_spines(cell, plan):
-    """One Metal3 column for each net that leaves the cell, with Via2 on
-    each of its tracks and bars and a port label; returns the spine boxes."""
+def spine_columns(plan):
+    """Net and centre of each Metal3 column, left to right."""
     spec = plan.spec
     spine_nets = [net for net in plan.track_nets + plan.gate_nets
                   if net != spec.ring_net]
     spine_nets = list(dict.fromkeys(spine_nets))
     span = plan.activ_x1
-    spines = {}
-    for order, net in enumerate(spine_nets):
-        centre = (2 * order + 1) * span // (2 * len(spine_nets))
-        centre -= centre % GRID
+    if spec.spine_order is None:
+        centres = []
+        for order in range(len(spine_nets)):
+            centre = (2 * order + 1) * span // (2 * len(spine_nets))
+            centres.append(centre - centre % GRID)
+        return list(zip(spine_nets, centres))
+
+    nets = list(spec.spine_order)
+    if set(nets) != set(spine_nets):
+        raise ValueError(f"spine_order must name exactly the nets {', '.join(spine_nets)}")
+    # An own order is laid out at one even pitch about the centre of the
+    # Activ, so that a column's gaps to its two neighbours are equal.
+    pitch = span // len(nets)
+    pitch -= pitch % (2 * GRID)
+    middle = span // 2 - span // 2 % GRID
+    return [(net, middle + (2 * order + 1 - len(nets)) * pitch // 2)
+            for order, net in enumerate(nets)]
+
+
+def draw_spines(cell, plan):
+    """One Metal3 column for each net that leaves the cell, with Via2 on
+    each of its tracks and bars and a port label; returns the columns as
+    (net, box) from left to right."""
+    spec = plan.spec
+    columns = []
+    for net, centre in spine_columns(plan):
         x0 = centre - SPINE_WIDTH // 2
         x1 = centre + SPINE_WIDTH // 2
         spans = plan.tracks[net]
@@ -334,12 +374,13 @@ def draw_spines(cell, plan):
         for y0, y1 in spans:
             draw.via2(cell, x0, y0, x1, y1)
         draw.port(cell, tech.METAL3, spec.labels.get(net, net), x0, low, x1, high)
-        spines[net] = (x0, low, x1, high)
-    return spines
+        columns.append((net, (x0, low, x1, high)))
+    return columns
 
 
-def summarise(plan, spines):
-    """Off dummies, finger counts per gate net and the ring's kind."""
+def summarise(plan, columns):
+    """Off dummies, finger counts per gate net and the ring's kind. spines
+    holds the nets drawn as one column, columns every column."""
     spec = plan.spec
     off_dummies = 0
     for strips, _ in plan.row_nets:
@@ -349,8 +390,11 @@ def summarise(plan, spines):
         for net in gates:
             counts[net] = counts.get(net, 0) + 1
     ring_kind = "ptap" if spec.kind == "nmos" else "ntap"
+    nets = [net for net, _ in columns]
+    spines = {net: box for net, box in columns if nets.count(net) == 1}
     return ArrayResult(inner=plan.inner, ring_kind=ring_kind, off_dummies=off_dummies,
-                       fingers=counts, spines=spines, activ_x1=plan.activ_x1)
+                       fingers=counts, spines=spines, activ_x1=plan.activ_x1,
+                       columns=columns)
 
 
 def draw_array(cell, spec):
@@ -361,5 +405,5 @@ def draw_array(cell, spec):
     draw_dummies(cell, plan)
     plan_ring(cell, plan)
     draw_tracks(cell, plan)
-    spines = draw_spines(cell, plan)
-    return summarise(plan, spines)
+    columns = draw_spines(cell, plan)
+    return summarise(plan, columns)

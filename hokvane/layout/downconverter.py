@@ -36,6 +36,7 @@ STRAP_WIDTH    = 1200     # Metal2 supply straps of the quad and the Rm rings
 STRAP_INSET    = 100      # strap beyond the outer edge of a ring side
 STRAP_SPACE    = 600      # strap's Metal3 to a bias column
 SHEET_GAP      = 1000     # quad to the sheet of Cm
+SHEET_CLEAR    = 200      # sheet of Cm short of the first bias column
 QUAD_DROP      = 600      # quad's top below the top of the Cm row
 RM_LIFT        = 450      # Rm above the bottom of the Cm row
 RM_GAP         = 1000     # Rm to the inner edge of its sheet
@@ -99,13 +100,27 @@ def spine(placed, net):
 
 
 def spine_of(ports, net, name):
-    boxes = [box for metal, box in ports[net] if metal == tech.METAL3]
-    if not boxes:
+    found = columns_of(ports, net, name)
+    if len(found) != 1:
+        raise ValueError(f"{name} has {len(found)} Metal3 spines for {net}")
+    return found[0]
+
+
+def columns(placed, net):
+    """Each Metal3 spine of a net of the quad, left to right."""
+    return columns_of(placed.ports, net, placed.name)
+
+
+def columns_of(ports, net, name):
+    """Port boxes of a net on Metal3 joined into one box for each column."""
+    joined = {}
+    for metal, box in ports[net]:
+        if metal == tech.METAL3:
+            key = (box.left, box.right)
+            joined[key] = joined.get(key, db.Box()) + box
+    if not joined:
         raise ValueError(f"{name} has no Metal3 spine for {net}")
-    whole = db.Box()
-    for box in boxes:
-        whole += box
-    return whole
+    return [joined[key] for key in sorted(joined)]
 
 
 def full_bus(placed, net):
@@ -167,9 +182,10 @@ def hk_downconverter(layout, name="hk_downconverter"):
     left = place(cell, half, 0, 0)
     right = place(cell, half, half_width, 0, db.Trans.M90)
 
-    # row 2: Cm sheets symmetric about the axis, quad between them
+    # row 2: Cm sheets symmetric about the axis, quad between them, the left
+    # sheet clear of the bias columns
     cm_bottom = half_height + ROW_GAP
-    sheet_inner = quad_box.right - spine_mid + SHEET_GAP
+    sheet_inner = max(quad_box.right - spine_mid + SHEET_GAP, axis - COLUMN_LEFT + SHEET_CLEAR)
     cm_left = place(cell, cm, axis - sheet_inner - cm_width, cm_bottom)
     cm_right = place(cell, cm, axis + sheet_inner, cm_bottom)
     cm_top = cm_bottom + cm_height
@@ -260,7 +276,7 @@ def hk_downconverter(layout, name="hk_downconverter"):
         x += COLUMN_WIDTH + COLUMN_GAP
     for net in ("IFP", "IFN", "LOP", "LON"):
         end = width if net.startswith("IF") else lo_columns[net][1]
-        spans[net] = (spine(switches, net).left, end)
+        spans[net] = (columns(switches, net)[0].left, end)
     boxes = {}
     for net, (y0, y1) in tracks.items():
         x0, x1 = spans[net]
@@ -268,9 +284,10 @@ def hk_downconverter(layout, name="hk_downconverter"):
 
     # quad spines up to their tracks
     for net in ("IFP", "IFN", "LOP", "LON"):
-        spine_box = spine(switches, net)
-        rise = hbox(cell, tech.METAL3, spine_box.left, spine_box.right, spine_box.top, boxes[net][3])
-        via3_on(cell, rise, boxes[net])
+        for spine_box in columns(switches, net):
+            rise = hbox(cell, tech.METAL3, spine_box.left, spine_box.right, spine_box.top,
+                        boxes[net][3])
+            via3_on(cell, rise, boxes[net])
 
     # IF pins on the right edge
     for net in ("IFP", "IFN"):

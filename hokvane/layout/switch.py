@@ -19,6 +19,15 @@ SWITCHES = {
 }
 OPPOSITE = {"LOP": "LON", "LON": "LOP"}
 
+# Metal2 tracks of a row from the bottom up, by the row's IF node, and the
+# Metal3 spines from the left. Each IF track and spine has XP and XN beside
+# it at equal gaps, so the RF on XP and XN cancels on each IF node. IFN
+# takes two spines for that. The LO spines stay on the right, away from the
+# bias columns that the core runs up beside the quad's left edge, because LO
+# coupled onto the CG bias brings the RF back out at the IF pins.
+ROW_TRACKS = {"IFP": ("XP", "IFP", "XN"), "IFN": ("XP", "IFN", "XN")}
+SPINES     = ("IFN", "XP", "IFP", "XN", "IFN", "LON", "LOP")
+
 
 def interleave(first, second, count):
     """Units of two devices alternated in pairs, count of each."""
@@ -60,22 +69,28 @@ def switch_devices(kind):
     return devices
 
 
-def switch_array(cell, kind, fingers, rows):
-    """One row type of the quad, each switch of the given finger count."""
+def switch_spec(kind, fingers, rows):
+    """Array of one row type of the quad, each switch of the given finger count."""
     if fingers % 2:
         raise ValueError(f"{fingers} fingers do not make whole two-finger units")
     layout_rows, sources = switch_rows(fingers // 2, rows)
-    ring_net = "VSS" if kind == "nmos" else "VDD"
-    spec = ArraySpec(
+    return ArraySpec(
         kind=kind,
         rows=layout_rows,
         devices=switch_devices(kind),
         source=sources[0],
-        ring_net=ring_net,
+        ring_net="VSS" if kind == "nmos" else "VDD",
         row_sources=sources,
+        track_order=[ROW_TRACKS[source] for source in sources],
+        spine_order=SPINES,
     )
+
+
+def switch_array(cell, kind, fingers, rows):
+    """One row type of the quad in its ring."""
+    spec = switch_spec(kind, fingers, rows)
     result = draw_array(cell, spec)
-    ring_port(cell, result, ring_net)
+    ring_port(cell, result, spec.ring_net)
     return result
 
 
@@ -91,8 +106,8 @@ def hk_switch_quad(layout, nmos_fingers=10, pmos_fingers=20, nmos_rows=2, pmos_r
 
     pmos_cell = layout.create_cell(f"{name}_pmos")
     pmos = switch_array(pmos_cell, "pmos", pmos_fingers, pmos_rows)
-    columns = {net: (x0, x1) for net, (x0, _, x1, _) in nmos.spines.items()}
-    if columns != {net: (x0, x1) for net, (x0, _, x1, _) in pmos.spines.items()}:
+    columns = [(net, x0, x1) for net, (x0, _, x1, _) in nmos.columns]
+    if columns != [(net, x0, x1) for net, (x0, _, x1, _) in pmos.columns]:
         raise ValueError("the NMOS and PMOS arrays must put their spines in the same columns")
 
     # PMOS array above the NMOS ring, its NWell clear of the ptap ring
@@ -100,9 +115,11 @@ def hk_switch_quad(layout, nmos_fingers=10, pmos_fingers=20, nmos_rows=2, pmos_r
     shift = draw.place(cell, pmos_cell, pmos_cell.bbox().left, nmos_top + ARRAY_GAP).disp.y
     layout.delete_cell(pmos_cell.cell_index())
 
-    # spines run through both arrays
-    for net, (x0, low, x1, _) in nmos.spines.items():
-        high = pmos.spines[net][3] + shift
+    # Every spine runs from the lowest bar to the highest, so that XP and XN
+    # cross the same IF tracks and run alike beside each IF spine.
+    low = min(box[1] for _, box in nmos.columns)
+    high = max(box[3] for _, box in pmos.columns) + shift
+    for _, (x0, _, x1, _) in nmos.columns:
         draw.box(cell, tech.METAL3, x0, low, x1, high)
 
     nmos.fingers.update({f"p{net}": count for net, count in pmos.fingers.items()})
