@@ -350,10 +350,12 @@ def spine_columns(plan):
     if set(nets) != set(spine_nets):
         raise ValueError(f"spine_order must name exactly the nets {', '.join(spine_nets)}")
     # An own order is laid out at one even pitch about the centre of the
-    # Activ, so that a column's gaps to its two neighbours are equal.
-    pitch = span // len(nets)
-    pitch -= pitch % (2 * GRID)
+    # Activ, so that a column's gaps to its two neighbours are equal. The
+    # outer columns keep their Via2 the Metal2 end cap inside the gate bars.
     middle = span // 2 - span // 2 % GRID
+    first_via = _gate_span(1, plan.length)[0] - BAR_OVERHANG + tech.VIA_ENC_END + VIA_HALF
+    pitch = 2 * (middle - first_via) // max(len(nets) - 1, 1)
+    pitch -= pitch % (2 * GRID)
     return [(net, middle + (2 * order + 1 - len(nets)) * pitch // 2)
             for order, net in enumerate(nets)]
 
