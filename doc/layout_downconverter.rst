@@ -12,9 +12,8 @@ Hokvane Downconverter Core, Core Layout
 hk_downconverter is drawn by hokvane/layout/downconverter.py from the cells
 of its schematic, placed as instances: two hk_gm_half (the second mirrored),
 two hk_cmim_array_4p (Cm), two hk_rppd_10k (Rm), hk_switch_quad and hk_bias.
-The core adds only wires and kit vias. It is 174.71 um by 161.07 um, and its
-bounding box of 28,140 um2 meets the active area row (at most 30,000 um2).
-The cells alone take 23,400 um2.
+The core adds only wires and kit vias. It is 175.33 um by 161.07 um, and its
+bounding box of 28,240 um2 meets the active area row (at most 30,000 um2).
 
 .. image:: img/hk_downconverter.png
    :width: 100%
@@ -26,9 +25,10 @@ built in three rows from the pad side up:
   tracks meet. RF faces the bottom edge and GM the top.
 - The two Cm lie above the halves, with the switch quad between them and an
   Rm under the inner edge of each. The quad and the Cm are symmetric about
-  the axis midway between the XP and XN spines of the quad (x = 89.105 um),
-  so XP and XN are mirror images. The halves abut 6.2 um left of that axis,
+  the axis midway between the XP and XN spines of the quad (x = 89.405 um),
+  so XP and XN are mirror images. The halves abut 8.085 um left of that axis,
   where three Metal3 columns take the bias nets of the halves up past the quad.
+  The left Cm sheet ends 0.2 um short of the first of these columns.
 - A channel of six Metal4 tracks (VSS, IFP, IFN, VSS, LOP, LON) lies above
   the Cm, and hk_bias above it, with the LO columns to its right.
 
@@ -81,14 +81,14 @@ schematic at typical and the noise figure is 4.09 dB.
 3. Routing
 ==========
 
-XP, XN, IF and LO leave the quad on its Metal3 spines. XP and XN run down to
-their Metal4 tracks, which are mirror images 2.0 um wide. Each track takes
-the MINUS end of its Rm and ends under its Cm sheet, into which Via4 tap it.
-The XP track crosses the three bias columns and the XN track crosses nothing.
-IF and LO run up to the channel. IFP and IFN run right to the right edge,
-and LOP and LON run right to their columns in row 3 and up to the top edge.
-The two LO wires are 74.7 um and 73.7 um long and the two IF wires differ by
-5.8 um, the spacing of their spines in the quad.
+XP, XN, IF and LO leave the quad on its Metal3 spines (section 6.1). XP and
+XN run down to their Metal4 tracks, which are mirror images 2.0 um wide.
+Each track takes the MINUS end of its Rm and ends under its Cm sheet, into
+which Via4 tap it. The XP track crosses the three bias columns and the XN
+track crosses nothing. IF and LO run up to the channel, IFN from both of its
+spines. IFP and IFN run right to the right edge, and LOP and LON run right
+to their columns in row 3 and up to the top edge. The LO spines lie at the
+right of the quad, away from the bias columns on its left.
 
 The LO pair is kept away from RF and GM as below.
 
@@ -99,7 +99,7 @@ The LO pair is kept away from RF and GM as below.
    * - Between
      - Spacing or shield
    * - LO spines and the top plate of Cm (GMN)
-     - 3.64 um, the quad's own spacing to the sheet gap (1.0 um) and the plate inset
+     - 4.2 um, the quad's own spacing to the sheet gap and the plate inset
    * - LO tracks and the Cm row
      - 5.8 um, with the VSS track and the IF pair under a second VSS track
    * - LO and RF
