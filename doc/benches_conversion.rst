@@ -12,7 +12,7 @@ Hokvane Downconverter Core, Conversion, Supply and PMOS Ring
 The three benches run the whole core in transient with the LO switching
 from 0 V to VDD at frf - 20 MHz (20 ps edges, 50 % duty), the IF load of
 1 pF from each IF output to VSS and 10 kohm between them, and the ideal bias
-currents IBCG = 60 uA and IBCS = 115 uA drawn from VDD. The RF tone of
+currents IBCG = 60 uA and IBCS = 110 uA drawn from VDD. The RF tone of
 -40 dBm available power comes from the 50 ohm port through the ideal 1:2
 balun. Each tone is read over exactly one IF period (50 to 100 ns) by
 behavioural sources that multiply the waveform by cos and sin at the exact
@@ -87,8 +87,10 @@ phase.
 The figures of this section and section 3 were measured on the sizes before the
 Volterra study (M2:M3 = 120:20 fingers, MP 96 fingers, IBCS = 150 uA). The
 figures of the present sizes (M1 120 fingers, R1 350 ohm, M2:M3 = 196:28
-fingers, IBCS = 115 uA), from a run of every bench at the four corners and
-the five crossings, are in the sizing study's document, section 4.
+fingers, Cc1 2 pF, IBCS = 115 uA), from a run of every bench at the four
+corners and the five crossings, are in the sizing study's document,
+section 4. Those of the extracted core with Cc1 at 4 pF and IBCS at 110 uA
+are in the datasheet of the core.
 
 The figures below were made by the commands
 
@@ -215,8 +217,8 @@ the Volterra plan.
 * Transconductance of a half: 0.86 gm2 + 0.97 gm3 x 4.49 = 50.0 mS.
 * Load at GMP: ZL = 300 ohm, the output conductances (2.99 mS) and the Cm
   branch, 1/(j w Cm) + Ron + 1/(j w 1 pF) = 108 - j332 ohm, in parallel give
-  |Z| = 130 ohm. The node capacitance at GMP is left out.
-* Cm to the switch node: |108 - j265| / |108 - j332| = 0.821.
+  a magnitude of 130 ohm. The node capacitance at GMP is left out.
+* Cm to the switch node: ``|108 - j265| / |108 - j332|`` = 0.821.
 * Switch node to IF: 2/pi for ideal commutation.
 
 The hand figures and those that the conversion bench prints at typical and

@@ -79,11 +79,11 @@ with the change made to the plan and the test or run that shows it.
        sizes of the sizing study the faults check of the signoff run reads
        a gain of 7.68 dB or more (slow_lowres, 1.2 GHz), still a miss. On
        the extracted core with the 4 pF Cc1 of finding 21 the faults check
-       reads 5.93 dB at slow_lowres and 1.2 GHz, 0.50 dB under the design
-       without the fault, so the entry is caught by 0.07 dB. Five
-       extractions of one GDS gave that corner's gain within 0.0001 dB.
-       switch_gate_open_feedthrough is caught at every corner (+0.82 dB at
-       fast, 0.3 GHz)
+       read 5.93 dB at slow_lowres and 1.2 GHz, caught by 0.07 dB. The
+       balanced quad of finding 22 adds 0.07 dB of gain, and the patched
+       core reads 6.02 dB there (0.48 dB under the core without the fault),
+       a listed miss in signoff/pending. switch_gate_open_feedthrough is
+       caught at every corner (+0.88 dB at fast, 0.3 GHz)
    * - 5
      - Kappa and CG-width faults fail in one direction only
      - medium
@@ -430,6 +430,21 @@ changed the sizes of the plan.
        -6.91 dBm, supply current at fast 9.05 mA
      - `make study-loss-budget`; the whole signoff run on the extracted
        core; attempts in the layout document of the core, section 8
+
+   * - 22
+     - On the extracted core rf_feedthrough read -34 to -35 dB, 30 dB
+       over the schematic. In the switch quad each IF track ran 0.30 um
+       from the track of its own X node only, and C(XP,IFP) and
+       C(XN,IFN) exceeded the cross pairs by 5.1 and 5.6 fF (hand figure
+       5.31 fF). A die with a little more asymmetry would miss the row
+     - high
+     - Tracks XP, IF, XN in every row and spines IFN, XP, IFP, XN, IFN,
+       LON, LOP, so each IF node couples to XP and XN alike (imbalance
+       -0.06 fF). rf_feedthrough is -61.8 dB or lower at every corner and
+       frf, and lo_leakage_dbm -103.2 dBm or lower
+     - `python3 -m hokvane.layout.netcap ... --quad`; the whole signoff
+       run; tests of the track and spine order in tests/test_layout.py;
+       layout document of the core, section 6.1
 
 The figures at L = 1 um come from a first operating-point run of hk_bias
 with one half whose R1, ZL and Rb were ideal resistors. Those at L = 0.5 um

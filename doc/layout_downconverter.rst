@@ -260,9 +260,9 @@ The whole signoff run holds every row to the view of the extracted core at
 the four corners, and the mismatch rows to it in their samples. The worst
 figures are below, and doc/downconverter.rst gives every row at every
 corner next to the schematic. The figures are from the whole signoff run that
-made the table of doc/downconverter.rst, that of commit 028b263 on eight
-cores (2026-12-23), with Cc1 at 4 pF, Cc2 at 2 pF and IBCS at 110 uA
-(section 8).
+made the table of doc/downconverter.rst, that of commit 4ca030d on eight
+cores (2026-12-24), with Cc1 at 4 pF, Cc2 at 2 pF and IBCS at 110 uA
+(section 8) and the balanced switch quad (section 6.1).
 
 .. list-table::
    :header-rows: 1
@@ -274,66 +274,67 @@ cores (2026-12-23), with Cc1 at 4 pF, Cc2 at 2 pF and IBCS at 110 uA
      - Margin
    * - conversion_gain (at least 6 dB)
      - slow_lowres, 1.2 GHz
-     - 6.43 dB
-     - 0.43 dB
+     - 6.50 dB
+     - 0.50 dB
    * -
      - slow, 1.2 GHz
-     - 6.79 dB
-     - 0.79 dB
+     - 6.86 dB
+     - 0.86 dB
    * - rf_feedthrough (at most -30 dB)
-     - fast, 0.3 GHz
-     - -33.79 dB
-     - 3.79 dB
+     - fast, 1.2 GHz
+     - -61.78 dB
+     - 31.78 dB
    * - noise_figure (at most 5 dB)
      - slow_lowres
      - 4.78 dB
      - 0.22 dB
    * - iip3 (at least -8 dBm)
      - slow
-     - -3.18 dBm
-     - 4.82 dB
+     - -3.15 dBm
+     - 4.85 dB
    * - s11 (at most -10 dB)
      - slow
-     - -12.07 dB
-     - 2.07 dB
+     - -12.05 dB
+     - 2.05 dB
    * - supply_current (at most 10 mA)
      - fast
      - 9.05 mA
      - 0.95 mA
    * - active_area (at most 30,000 um2)
      - bounding box
-     - 28,140 um2
-     - 1,860 um2
+     - 28,240 um2
+     - 1,760 um2
    * - soa_margin (at least 0 mV)
      - fast
-     - 340.3 mV
-     - 340.3 mV
+     - 340.2 mV
+     - 340.2 mV
    * - noise_figure_mismatch (10 samples)
-     - typical, sample 8
-     - 3.95 dB
-     - 1.05 dB
+     - typical, sample 9
+     - 4.01 dB
+     - 0.99 dB
    * - iip3_mismatch (10 samples)
-     - typical, sample 1
-     - -0.93 dBm
-     - 7.07 dB
+     - typical, sample 7
+     - -0.49 dBm
+     - 7.51 dB
    * - iip3_mismatch_slow (10 samples)
-     - slow, sample 1
-     - -6.91 dBm
-     - 1.09 dB
+     - slow, sample 7
+     - -6.84 dBm
+     - 1.16 dB
    * - pmos_ring_conversion (at least 0 dB)
      - slow_lowres
-     - 8.41 dB
-     - 8.41 dB
+     - 8.45 dB
+     - 8.45 dB
    * - noise_figure_mismatch_slow_lowres (10 samples, the project's own)
-     - slow_lowres, sample 8
-     - 4.82 dB
-     - 0.18 dB
+     - slow_lowres, sample 9
+     - 4.86 dB
+     - 0.14 dB
 
 The planted faults run on the extracted core as well. Each layout fault
 patches the generator and the schematic alike, and `make views` rebuilds
-the GDS, Magic's netlist and the view from the patched sources. The patched
-layouts pass drc and lvs (layout document of the half, section 9). The
-figures below are from the same whole signoff run.
+the GDS, Magic's netlist and the view from the patched sources. With the
+balanced quad the patched trees of all four layout faults pass drc and lvs
+(layout document of the half, section 9). The figures below are from the
+same whole signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -350,22 +351,176 @@ figures below are from the same whole signoff run.
      - caught by noise_figure, 5.34 to 6.70 dB over the four corners
    * - switch_gate_open
      - no Via2 from the LOP spine to the gate bar of S1's NMOS
-     - caught by conversion_gain, 5.93 dB at slow_lowres and 1.2 GHz (0.50 dB
-       under the core without the fault, 0.07 dB under the limit)
+     - listed miss, conversion_gain 6.02 dB at slow_lowres and 1.2 GHz
+       (0.48 dB under the core without the fault)
    * - switch_gate_open_feedthrough
      - the same patch
-     - caught by rf_feedthrough, +0.82 dB at fast, 0.3 GHz
+     - caught by rf_feedthrough, +0.88 dB at fast, 0.3 GHz
    * - pmos_gate_phase_swapped
      - PMOS gates on the NMOS phase
      - caught by pmos_ring_conversion, -200 dB
 
-switch_gate_open is caught by a small margin. An open NMOS gate costs one
-IF node one of its two paths, 0.50 dB here, and the design's own margin at
-slow_lowres is 0.43 dB. Five extractions of one GDS gave the gain there
-within 0.0001 dB of each other, so the verdict does not move between runs.
-If the gain of the core rises, the entry will turn into a miss while
-switch_gate_open_feedthrough goes on catching the patch (design review,
-finding 4).
+An open NMOS gate costs one IF node one of its two paths, 0.48 dB here,
+while the core keeps 0.50 dB of margin at slow_lowres and 1.2 GHz. With
+the 4 pF Cc1 and the first quad the entry was caught by 0.07 dB (5.93 dB
+at that point, commit 028b263), and the balanced quad, which adds 0.07 dB
+of gain, turned it into a miss. The design is not weakened to catch it.
+It stands in signoff/pending as a listed miss, and
+switch_gate_open_feedthrough catches the same patch at every corner and
+frequency (design review, finding 4).
+
+6.1 Balance of the Switch Quad
+------------------------------
+
+A balanced ring passes almost none of the RF to the IF, because each IF
+node couples to XP and XN alike. The first quad ran its Metal2 tracks
+IFP, XP, XN in the IFP rows and XP, XN, IFN in the IFN rows, and its Metal3
+spines IFP, XP, XN, IFN. Each IF track lay 0.30 um from the track of its
+own X node and from no track of the other, so rf_feedthrough on the
+extracted core read -34 to -35 dB against -57 to -67 dB on the schematic.
+
+Each row of hk_switch_quad now runs its tracks XP, IF, XN from the bottom
+up, so every IF track has XP and XN at 0.30 um on its two sides. The spines
+run IFN, XP, IFP, XN, IFN, LON, LOP from the left at a 1.62 um pitch over
+the full height of both arrays, so each IF spine has one XP and one XN
+spine beside it (IFN takes two spines). The orders are inputs of the array
+generator (track_order and spine_order of ArraySpec) that only the quad
+sets, and the GDS of every other array is unchanged by a KLayout XOR of
+every layer. An order with the LO spines on both sides of the quad
+(LOP, IFN, XP, IFP, XN, IFN, LON) balanced the LO as well, but it put LOP
+beside the VBCG column of the core and read -48.6 dB at fast and 0.3 GHz.
+Taking the 1.65 fF of LO coupling to the bias and VCM nets out of that view
+gave -61.0 dB, so LO on the CG bias mixes RF back to the IF pins, and the
+LO spines were kept on the right.
+
+The couplings of the four X-to-IF pairs are printed by `python3 -m
+hokvane.layout.netcap build/reduced/hk_downconverter.spice --quad`, and
+the table gives them on the view of the first and of the balanced quad.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Quad
+     - C(XP,IFP)
+     - C(XN,IFP)
+     - C(XN,IFN)
+     - C(XP,IFN)
+     - Imbalance
+   * - first
+     - 13.11 fF
+     - 8.03 fF
+     - 13.53 fF
+     - 7.97 fF
+     - +10.64 fF
+   * - balanced
+     - 13.65 fF
+     - 13.87 fF
+     - 14.05 fF
+     - 13.90 fF
+     - -0.06 fF
+
+The imbalance is C(XP,IFP) - C(XN,IFP) + C(XN,IFN) - C(XP,IFN), the
+difference that reaches the IF pins. C(XP,XN) fell from 12.3 to 1.9 fF,
+because XP and XN are no longer neighbouring spines.
+
+The excess of the first quad was compared with a hand figure. Each IF node
+had three runs of 10.50 um beside its own X track, with Metal2 tracks
+0.33 um wide and 0.30 um apart (measured on hk_switch_quad.gds with
+klayout.db). The kit's Magic extraction rules (defaultsidewall allm2 in
+ihp-sg13g2-extract.tech, nominal variant) divide 40.981 aF/um by the
+spacing less 0.033 um, which gives 0.153 fF/um and 4.83 fF for the three
+runs. The Metal3 spines of an IF node and its own X node face each other
+over 16.04 um at 1.32 um and add 0.47 fF (37.679 aF/um over the spacing
+less 0.045 um), so the hand figure is 5.31 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 16 16 16
+
+   * - Netlist
+     - IF node
+     - C to own X
+     - C to other X
+     - Excess
+     - Hand
+   * - core view
+     - IFP
+     - 13.11 fF
+     - 8.03 fF
+     - 5.08 fF
+     - 5.31 fF
+   * - core view
+     - IFN
+     - 13.53 fF
+     - 7.97 fF
+     - 5.56 fF
+     - 5.31 fF
+   * - hk_switch_quad alone
+     - IFP
+     - 13.09 fF
+     - 7.76 fF
+     - 5.33 fF
+     - 5.31 fF
+   * - hk_switch_quad alone
+     - IFN
+     - 13.13 fF
+     - 7.80 fF
+     - 5.33 fF
+     - 5.31 fF
+
+The quad alone (`signoff extract`, `--pairs` of netcap, since the cell
+names its nets in upper case) meets the hand figure within 0.02 fF. In the
+core each IF node stays within 5 % of it, the rest coming from wiring
+outside the quad. A Magic extraction of two lone Metal2 tracks 0.30 um
+apart gave 0.152 fF/um, which fits an offset of 0.030 um in place of
+0.033 um, 1 % of the figure.
+
+The table gives rf_feedthrough and lo_leakage_dbm at each corner, worst
+over the four frf, on the view of each quad. The first quad's figures are
+from `signoff sim signoff/downconverter.toml conversion --corner
+typical,slow,slow_lowres,fast --at frf=3e8,6e8,9e8,1.2e9` on commit
+22f28d5 (feedthrough, build/ft_before of the quad's worktree) and on the
+same sources with the LO leakage figure (build/loleak of its worktree),
+those of the balanced quad from the whole signoff run of commit 4ca030d.
+lo_leakage_dbm is the power at flo delivered into the 50 ohm port
+(doc/benches_conversion.rst, section 4). It is a printed figure of the
+core, and the next release holds it under -60 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Feedthrough, first
+     - Feedthrough, balanced
+     - LO leakage, first
+     - LO leakage, balanced
+   * - typical
+     - -34.66 dB
+     - -64.02 dB
+     - -101.40 dBm
+     - -104.24 dBm
+   * - slow
+     - -34.71 dB
+     - -64.10 dB
+     - -101.56 dBm
+     - -103.18 dBm
+   * - slow_lowres
+     - -35.35 dB
+     - -64.63 dB
+     - -102.48 dBm
+     - -104.02 dBm
+   * - fast
+     - -33.82 dB
+     - -61.78 dB
+     - -101.48 dBm
+     - -106.19 dBm
+
+The feedthrough meets the aim of -50 dB at every corner and frf. The worst
+LO leakage lies at 1.2 GHz at every corner on both quads, and the X tracks
+beside the LO gate bars did not raise it. The conversion gain at
+slow_lowres and 1.2 GHz rose from 6.43 to 6.50 dB with the balanced quad.
 
 7. Loss Budget
 ==============

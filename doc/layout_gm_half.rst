@@ -530,4 +530,7 @@ section 4 mended it after the core was laid out.
   extracted core. `signoff run signoff/downconverter.toml --only drc,lvs`
   on a worktree of commit 028b263 (the half with the 4 pF Cc1) with each of
   cg_width_halved, cs_ratio_off_kappa, switch_gate_open and
-  pmos_gate_phase_swapped applied passed drc and lvs for every cell.
+  pmos_gate_phase_swapped applied passed drc and lvs for every cell. With
+  the balanced switch quad, cg_width_halved and cs_ratio_off_kappa passed
+  again on commit d416500, and switch_gate_open and pmos_gate_phase_swapped
+  on the branch that brought the quad.

@@ -37,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators, the layout picture and the net capacitance of an extraction (hokvane.layout), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
+| hokvane/    | layout generators, the layout picture and the net capacitance and pair couplings of an extraction (hokvane.layout), the one reader of SPICE netlists of the tools (hokvane.netlist), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -46,14 +46,14 @@ The repository is laid out as below.
 
 ## 4. Cells
 
-Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-23, on the sizes of the sizing study (doc/sizing_study.rst) with the coupling caps of the half's layout document (doc/layout_gm_half.rst, section 4). The one list of cells is the `[library]` table of signoff/downconverter.toml. The Makefile reads it through `python3 -m hokvane.celllist` for the netlists (every cell) and the GDS (every cell without `layout = ""`), and a test holds the layout generators to the same list.
+Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-24, on the sizes of the sizing study (doc/sizing_study.rst) with the coupling caps of the half's layout document (doc/layout_gm_half.rst, section 4). The one list of cells is the `[library]` table of signoff/downconverter.toml. The Makefile reads it through `python3 -m hokvane.celllist` for the netlists (every cell) and the GDS (every cell without `layout = ""`), and a test holds the layout generators to the same list.
 
 | Cell             | Contents                                                                      | Ports                          | Area      |
 |------------------|-------------------------------------------------------------------------------|--------------------------------|-----------|
 | hk_cg_device     | M1, 120 fingers in 5 rows, 10 off dummies on the source diffusion             | D G S VSS                      | 219 um2   |
 | hk_cs_pair       | M2:M3 = 196:28 fingers in 7 rows, common-centroid, shorted dummies            | D G2 G3 VSS                    | 451 um2   |
 | hk_pmos_source   | MP, 144 fingers of L = 0.5 um in 6 rows, ntap ring on VDD, shorted dummies    | D G VDD                        | 435 um2   |
-| hk_switch_quad   | four transmission gates, NMOS 10 and PMOS 20 fingers each, shared diffusion   | XP XN IFP IFN LOP LON VDD VSS  | 338 um2   |
+| hk_switch_quad   | four transmission gates, NMOS 10 and PMOS 20 fingers each, shared diffusion, tracks XP, IF, XN in every row | XP XN IFP IFN LOP LON VDD VSS  | 338 um2   |
 | hk_cmim_array_2p | 2 x 2 units, 2.0 pF                                                           | PLUS MINUS                     | 1460 um2  |
 | hk_cmim_array_4p | 4 x 2 units, 4.0 pF                                                           | PLUS MINUS                     | 2897 um2  |
 | hk_cmim_row_2p   | 4 x 1 units, 2.0 pF                                                           | PLUS MINUS                     | 1471 um2  |
@@ -64,7 +64,7 @@ Every primitive of the core is built. Transistors are drawn on a 2 um unit finge
 | hk_rppd_divider  | five 5 kohm units over one, VCM = VDD/6                                       | VDD VCM VSS                    | 290 um2   |
 | hk_bias          | CG replica (6 fingers), CS replica (8), mirror (2), MP replica (4, L = 0.5 um), divider, three 2 pF bypasses | VBCG VBCS VBP VCM VDD VSS | 4841 um2 |
 | hk_gm_half       | M1, R1, Cc1 (4 pF) and Cc2 (2 pF), Rb1 and Rb2, the CS pair, ZL and MP, placed as instances, caps over the devices (doc/layout_gm_half.rst) | RF VBCG VBCS VBP GM VDD VSS | 5932 um2 |
-| hk_downconverter | two hk_gm_half (one mirrored), two Cm over the two Rm, the switch quad between them and hk_bias, placed as instances (doc/layout_downconverter.rst) | RFP RFN LOP LON IBCG IBCS IFP IFN VCM VDD VSS | 28140 um2 |
+| hk_downconverter | two hk_gm_half (one mirrored), two Cm over the two Rm, the switch quad between them and hk_bias, placed as instances (doc/layout_downconverter.rst) | RFP RFN LOP LON IBCG IBCS IFP IFN VCM VDD VSS | 28240 um2 |
 
 Rows of transistors share their gate bars, and every net leaves its array on a Metal3 column with its label. Where a row end is a signal net (the source of hk_cg_device and the IF nodes of hk_switch_quad), the end dummies are off devices in the schematic. Each row of the switch quad shares one IF node as its diffusion and holds the two switches of that node. The PMOS of each transmission gate takes the LO phase opposite to its NMOS, so LOP drives the NMOS of S1 and S2 and the PMOS of S3 and S4.
 
@@ -87,7 +87,7 @@ The testbenches are xschem schematics in benches/, netlisted by `make benches`. 
 
 | Bench      | Rows                                   | Document                      |
 |------------|----------------------------------------|-------------------------------|
-| conversion | conversion_gain, rf_feedthrough        | doc/benches_conversion.rst    |
+| conversion | conversion_gain, rf_feedthrough; prints lo_leakage_dbm | doc/benches_conversion.rst |
 | supply     | supply_current                         | doc/benches_conversion.rst    |
 | pmosring   | pmos_ring_conversion                   | doc/benches_conversion.rst    |
 | noise      | noise_figure, noise_figure_mismatch    | doc/benches_noise_match.rst   |
@@ -106,6 +106,7 @@ The sizing for noise margin, the crossings of the supply and temperature ranges 
 | `make study-layout-gain`     | after study-layout-cost: the conversion bench at 1.2 GHz and the PMOS ring, schematic and extracted half, at slow_lowres |
 | `make study-layout-split`    | after study-layout-cost: the noise bench at slow_lowres with one part of the half's parasitics taken away at a time |
 | `make study-netcap`          | the extracted wiring capacitance and junctions of the RF and GM nets of the half |
+| `make study-lo-leakage`      | the conversion bench on the schematic with a known tone injected at flo in series with the port, against its hand value (doc/benches_conversion.rst, section 4) |
 | `make layout-plot`           | the pictures of hk_gm_half and hk_downconverter in doc/img, written from their GDS |
 | `make study-core-views`      | each bench once at the corner where its row is least, on Magic's netlist of the core and on its finger-merged view |
 | `make study-loss-budget`     | the conversion bench at 1.2 GHz and the noise bench at slow_lowres on the view and the schematic, then the view with one part of its layout taken away at a time by `python3 -m hokvane.bench.lossbudget` (layout document of the core, section 7) |
