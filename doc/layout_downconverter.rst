@@ -1103,4 +1103,7 @@ With the coupling caps of section 8 (commit 2f98b38), `.ci/run` on a clean
 clone with CI=true, an empty HOME and `taskset -c 0,1` took 31 min 44 s and
 ended with SIGNOFF PASS (spec 1302 s, faults 466 s), while other studies ran
 on the other six cores. The whole signoff run of commit 028b263 on all
-eight cores took 10 min 26 s.
+eight cores took 10 min 26 s. With the balanced switch quad and the tests of the LO
+leakage figure and the netlist reader (commit 53e5a1f) the same CI run took
+29 min 57 s and ended with SIGNOFF OPEN on the listed miss of
+switch_gate_open (spec 1256 s, faults 426 s).
