@@ -397,3 +397,73 @@ datasheet-crossings: $(CROSSINGS_CONFIG)
 	$(PYTHON) -m hokvane.datasheet $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)_extracted/spec/values.csv \
 	  $(CROSSINGS_OUT)/spec/values.csv --corners $(CROSSINGS) --out $(DATASHEET_CROSSINGS) \
 	  --run "make study-crossings-extracted (extracted core) and make study-crossings (schematic)"
+
+# ------------------------------------------------------------------------------
+# CACE datasheet
+# ------------------------------------------------------------------------------
+
+# The templates of cace/templates are made from the benches and committed. The
+# layout source of CACE (rcx) is the finger-merged view that signoff simulates,
+# copied to CACE's rcx netlist path after the GDS, so CACE finds it newer than
+# the layout and runs no extraction of its own for the simulations.
+CACE_SHEET     := cace/hk_downconverter.yaml
+CACE_OUT       := build/cace
+CACE_JOBS      ?= 4
+CACE_RCX       := $(CACE_OUT)/netlist/rcx/hk_downconverter.spice
+CACE_CORNERS   := $(CACE_OUT)/corners/typical.spice
+CACE_TEMPLATES := $(addprefix cace/templates/,conversion.sch noise.sch match.sch twotone.sch supply.sch supply_sweep.sch)
+CACE_HOME      := $(abspath $(CACE_OUT)/home)
+CACE_RUN       := HOME=$(CACE_HOME) PDK=ihp-sg13g2 COLUMNS=160 $(PYTHON) -m cace $(CACE_SHEET) --no-progress-bar
+
+CACE_WRITE_conversion := --write gain_db,feedthrough_db,lo_leakage_dbm
+CACE_WRITE_noise      := --write nf_db
+CACE_WRITE_match      := --curve s11_curve
+CACE_WRITE_twotone    := --write vbcs_v
+CACE_WRITE_supply     := --write idd_ma
+
+.PHONY: cace-templates cace-ready cace-check datasheet
+
+cace-templates: $(CACE_TEMPLATES)
+
+cace/templates/supply_sweep.sch: benches/supply.sch hokvane/cace/template.py
+	$(PYTHON) -m hokvane.cace.template $< $(CACE_WRITE_supply) --header supply --out $@
+
+cace/templates/%.sch: benches/%.sch hokvane/cace/template.py
+	$(PYTHON) -m hokvane.cace.template $< $(CACE_WRITE_$*) --out $@
+
+$(CACE_RCX): $(REDUCED)
+	mkdir -p $(@D)
+	cp $< $@
+
+$(CACE_CORNERS): $(CROSSINGS_CONFIG) hokvane/cace/corners.py
+	$(PYTHON) -m hokvane.cace.corners $(CROSSINGS_CONFIG) \
+	  --models $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models --out $(@D)
+
+cace-ready: $(CACE_TEMPLATES) $(CACE_RCX) $(CACE_CORNERS)
+	mkdir -p $(CACE_HOME)/.xschem
+
+# the short run of CI: the supply current at typical on the extracted core
+cace-check: cace-ready
+	rm -rf $(CACE_OUT)/check
+	$(CACE_RUN) -s rcx -p supply_current_typical -j 2 --run-path $(CACE_OUT)/check
+
+# Every parameter on the extracted core, then the rows at typical (noise and
+# match at every corner) by signoff sim for the agreement records, the table
+# of doc/downconverter.rst and the plots. CACE exits 2 when a parameter misses
+# a limit somewhere, which the report lists; any other failure stops here.
+CACE_SIGNOFF := $(CACE_OUT)/signoff
+CACE_NOTE    := make datasheet, $(shell date +%F), commit $(shell git describe --always --dirty 2>/dev/null)
+
+datasheet: views cace-ready
+	rm -rf $(CACE_OUT)/runs
+	$(CACE_RUN) -s rcx -j $(CACE_JOBS) --run-path $(CACE_OUT)/runs || test $$? -eq 2
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) noise match --corner typical,slow,slow_lowres,fast,$(CROSSINGS) \
+	  --samples 0 -j $(CACE_JOBS) --out $(CACE_SIGNOFF)/corners
+	$(SIGNOFF) sim $(CONFIG) conversion twotone --corner typical --at frf=6e8 --samples 0 \
+	  -j $(CACE_JOBS) --out $(CACE_SIGNOFF)/typical
+	$(SIGNOFF) sim $(CONFIG) supply --corner typical --samples 0 -j 1 --out $(CACE_SIGNOFF)/supply
+	$(PYTHON) -m hokvane.cace.report $(CACE_SHEET) $(CACE_OUT)/runs --limits signoff/downconverter.limits.toml \
+	  --signoff $(CACE_SIGNOFF)/corners/spec/values.csv $(CACE_SIGNOFF)/typical/spec/values.csv \
+	  $(CACE_SIGNOFF)/supply/spec/values.csv --run "$(CACE_NOTE)" \
+	  --table doc/downconverter_cace.inc --records doc/cace --plots doc/img/cace
+	$(PYTHON) -m hokvane.cace.agreement doc/cace
