@@ -77,7 +77,7 @@ signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
 # the whole run comes last, so its verdict is the last line
-test: pytest guardring signoff
+test: pytest guardring cace-check signoff
 
 clean:
 	rm -rf build
@@ -466,4 +466,4 @@ datasheet: views cace-ready
 	  --signoff $(CACE_SIGNOFF)/corners/spec/values.csv $(CACE_SIGNOFF)/typical/spec/values.csv \
 	  $(CACE_SIGNOFF)/supply/spec/values.csv --run "$(CACE_NOTE)" \
 	  --table doc/downconverter_cace.inc --records doc/cace --plots doc/img/cace
-	$(PYTHON) -m hokvane.cace.agreement doc/cace
+	$(PYTHON) -m hokvane.cace.agreement doc/cace --table doc/downconverter_agreement.inc

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# report.py    datasheet table, agreement records and plots of a CACE run
+# report.py    table, records and plots of a CACE run
 # ------------------------------------------------------------------------------
 
 import argparse
 import csv
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -16,12 +17,21 @@ from hokvane.cace.results import (ResultError, condition_value, netlist_source, 
 # the point of a parameter that the table gives as typical
 TYPICAL = {"corner": "typical", "frf": 6e8, "ibcs": 110e-6, "vdd": 0.9, "temperature": 27}
 VIEWS   = {"rcx": "extracted", "schematic": "schematic"}
+UNIT_IN_NAME = re.compile(r"\((\w+)\)$")
+
 # the netlist column of signoff's values for the same netlist as CACE's source
 NETLISTS = {"rcx": "layout", "schematic": "schematic"}
 
 # ------------------------------------------------------------------------------
 # Limits and points
 # ------------------------------------------------------------------------------
+
+def unit_of(spec):
+    """The unit of a spec entry, or the one in parentheses at the end of its
+    name where CACE would scale a unit with a prefix (mA)."""
+    match = UNIT_IN_NAME.search(spec.get("display", ""))
+    return spec.get("unit") or (match[1] if match else "")
+
 
 def limits(name, parameter):
     """(result, minimum or maximum, limit, unit) of each spec entry."""
@@ -32,7 +42,7 @@ def limits(name, parameter):
                 value = spec[kind].get("value") if isinstance(spec[kind], dict) else None
                 if not isinstance(value, (int, float)):
                     raise ResultError(f"parameter {name}: {result} has no {kind} value")
-                found.append((result, kind, float(value), spec.get("unit", "")))
+                found.append((result, kind, float(value), unit_of(spec)))
     if not found:
         raise ResultError(f"parameter {name}: no limit")
     return found
@@ -99,7 +109,7 @@ def summarize(name, parameter, runs):
         raise ResultError(f"parameter {name}: {len(typical)} runs at the typical point")
     lines = []
     for result, kind, limit, unit in limits(name, parameter):
-        display = parameter["spec"][result].get("display", result)
+        display = UNIT_IN_NAME.sub("", parameter["spec"][result].get("display", result)).strip()
         _, typical_value, _, _ = worst_point(kind, limit, typical, result)
         left, value, run, index = worst_point(kind, limit, runs, result)
         frequency = run.values["frequency"][index] if len(run.values[result]) > 1 else None

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# results.py    reader of the CACE datasheet and of a CACE run
+# results.py    reader of the CACE datasheet and runs
 # ------------------------------------------------------------------------------
 
 import csv

@@ -9,7 +9,7 @@ Both commands are run from the repository's root.
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make`      | builds every view (GDS, LVS netlists) and runs `signoff run signoff/downconverter.toml` |
-| `make test` | runs the pytest tests, the guard-ring check on every built GDS and the whole signoff run |
+| `make test` | runs the pytest tests, the guard-ring check on every built GDS, the short CACE run (`make cace-check`) and the whole signoff run |
 
 The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and the list printed by CI says what is still open. `.ci/run` installs what the project uses, builds every view from source, runs `make test` and prints `signoff/pending`.
 
@@ -27,9 +27,10 @@ The project needs the tools below. The EDA tools and the kit are taken from the 
 | ngspice 45           | simulation                                                        |
 | Python 3.11, pytest  | tests                                                             |
 | python3 with NumPy   | post-processing of the two-tone bench, which signoff runs          |
-| matplotlib           | optional (`pip install -e ".[plot]"`), the plot of the Volterra study |
+| CACE 2.13.0          | characterisation of the core (cace/hk_downconverter.yaml), from PyPI as `cace==2.13.0`, the version that the registry serves |
+| PyYAML, matplotlib   | the CACE datasheet and its plots, and the plot of the Volterra study |
 
-The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. CACE, which the plan names for the characterisation sweeps of the datasheet, is not installed or run yet. The datasheet (doc/downconverter.rst) holds so far the rows of the specification, from signoff runs. No package that the project asked for was refused.
+The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. The same testbenches run under CACE for the characterisation of the datasheet (section 7). The test extra of pyproject.toml holds CACE, so `.ci/run` installs it into `.venv` with the rest. No package that the project asked for was refused.
 
 ## 3. Layout
 
@@ -37,7 +38,8 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators, the layout picture and the net capacitance and pair couplings of an extraction (hokvane.layout), the one reader of SPICE netlists of the tools (hokvane.netlist), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
+| cace/       | CACE datasheet of the core, its testbench templates and the post script of the two-tone runs |
+| hokvane/    | layout generators, the layout picture and the net capacitance and pair couplings of an extraction (hokvane.layout), the one reader of SPICE netlists of the tools (hokvane.netlist), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), the Volterra model of the transconductor (hokvane.volterra), and the templates, corner files, report and agreement check of the CACE characterisation (hokvane.cace) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -128,3 +130,21 @@ The Volterra model of one transconductor half (hokvane.volterra) predicts IIP3 a
 | `make study-volterra-shift` | the two-tone bench at slow with the threshold of mn2 or mn3 moved by one Pelgrom sigma |
 
 The comparison is printed and never gates CI.
+
+## 7. Characterisation with CACE
+
+The characterisation of the datasheet (doc/downconverter.rst, section 8) is run by CACE 2.13.0 from PyPI, the version that the registry serves, from the CACE datasheet cace/hk_downconverter.yaml. CACE ran on the IHP SG13G2 kit and ngspice 45 as installed, with no error or warning in its logs, so the fallback to plain ngspice decks through `signoff sim --at` was not needed.
+
+The templates in cace/templates are xschem testbenches made from the benches in benches/ by `python3 -m hokvane.cace.template` (`make cace-templates`), and they are committed. Each template is its bench with the literal `.param` defaults turned into CACE conditions that keep those defaults, the corner and the netlist of the core included ahead of them, and a line that writes the figures to CACE's result file before the control block ends. Nothing else of the bench changes, and tests/test_cace_template.py fails when a committed template differs from what its bench makes. A corner is one CACE condition, a file of build/cace/corners written by `python3 -m hokvane.cace.corners` from the locked corners and the five crossings, with the kit's model sections, the temperature and VDD of signoff's run decks. The IIP3 of the twotone runs comes from the bench's own post script, called by CACE through cace/scripts/twotone.py.
+
+Every parameter runs on the extracted core, CACE's netlist source `rcx`. Make copies the finger-merged view that signoff simulates (build/reduced/hk_downconverter.spice) to CACE's rcx netlist path build/cace/netlist/rcx after the GDS is built. CACE extracts a netlist of its own only when that file is missing or older than the GDS, so both tools simulate the same netlist. CACE still writes its Magic LVS netlist (source `layout`) to build/cace/netlist/layout, which no parameter uses.
+
+The limits of the CACE datasheet mirror rows of the locked limits file, which CACE cannot read. Each parameter's description names its row, and tests/test_cace_datasheet.py fails when a limit, a row's frequencies or corners, or the written figures of a template drift apart.
+
+| Command               | What it does                                                                 |
+|-----------------------|------------------------------------------------------------------------------|
+| `make cace-templates` | the templates of cace/templates from the benches                             |
+| `make cace-check`     | the parameter supply_current_typical alone on the extracted core, one run at typical (about 20 s); `make test` and so CI run it |
+| `make datasheet`      | every parameter on the extracted core with 4 jobs, the rows at typical (noise and match at every corner) by `signoff sim`, the table, the agreement records and the plots of doc/downconverter.rst, and the agreement check |
+
+`make datasheet` took 52 minutes 42 seconds of wall time on 4 cores (2026-12-24, commit 256caaf), of which the CACE run took 51 minutes. CACE exits 2 when a parameter misses a limit somewhere in its conditions, which the target takes and the report lists. The agreement check (`python3 -m hokvane.cace.agreement`) fails when a point of `signoff sim` differs from CACE's by more than 0.1 dB (IIP3 0.3 dB), and tests/test_cace_agreement.py runs it on the committed records in doc/cace.
