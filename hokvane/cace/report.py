@@ -14,13 +14,12 @@ from hokvane.cace import agreement
 from hokvane.cace.results import (ResultError, condition_value, netlist_source, read_datasheet,
                                   read_run, run_folder, swept)
 
-# the point of a parameter that the table gives as typical
-TYPICAL = {"corner": "typical", "frf": 6e8, "ibcs": 110e-6, "vdd": 0.9, "temperature": 27}
-VIEWS   = {"rcx": "extracted", "schematic": "schematic"}
+# TYPICAL is the point that the table gives as typical, and NETLISTS the
+# netlist column of signoff's values for the same netlist as CACE's source.
+TYPICAL      = {"corner": "typical", "frf": 6e8, "ibcs": 110e-6, "vdd": 0.9, "temperature": 27}
+VIEWS        = {"rcx": "extracted", "schematic": "schematic"}
+NETLISTS     = {"rcx": "layout", "schematic": "schematic"}
 UNIT_IN_NAME = re.compile(r"\((\w+)\)$")
-
-# the netlist column of signoff's values for the same netlist as CACE's source
-NETLISTS = {"rcx": "layout", "schematic": "schematic"}
 
 # ------------------------------------------------------------------------------
 # Limits and points

@@ -18,12 +18,12 @@ class TemplateError(Exception):
     pass
 
 
-CODE_START  = re.compile(r'^C \{code_shown\.sym\} .*\{name=\S+ .*value="$')
-CODE_END    = '"}'
-SYMBOL      = re.compile(r"^C \{([^/{}]+\.sym)\}")
-LITERAL     = re.compile(r"^([A-Za-z_]\w*)=([-+]?[0-9.]+(?:[eE][-+]?\d+)?[a-zA-Z]*)$")
-NAME        = re.compile(r"^[A-Za-z_]\w*$")
-RESULT_FILE = "CACE{simpath}/CACE{filename}_CACE{N}.data"
+CODE_START      = re.compile(r'^C \{code_shown\.sym\} .*\{name=\S+ .*value="$')
+CODE_END        = '"}'
+SYMBOL          = re.compile(r"^C \{([^/{}]+\.sym)\}")
+LITERAL         = re.compile(r"^([A-Za-z_]\w*)=([-+]?[0-9.]+(?:[eE][-+]?\d+)?[a-zA-Z]*)$")
+NAME            = re.compile(r"^[A-Za-z_]\w*$")
+RESULT_FILE     = "CACE{simpath}/CACE{filename}_CACE{N}.data"
 DEFAULT_CORNERS = "build/cace/corners"
 
 # corner: one condition names the models, VDD and temperature of a corner
