@@ -353,6 +353,40 @@ study-loss-budget: views
 	  $(LOSS_OUT)/schematic_noise/$(LOSS_NOISE) -j $(LOSS_JOBS) --out $(LOSS_OUT)/lines
 
 # ------------------------------------------------------------------------------
+# DSB noise figure from transient noise
+# ------------------------------------------------------------------------------
+
+# The long form of the dsbnoise bench and the check of its sizing with the LO
+# static run from a configuration of their own (doc/dsb_noise.rst). The
+# sizing row holds one device source alone and the port source alone within
+# 10 % of .noise.
+DSB_OUT    := build/studies/dsbnoise
+DSB_CONFIG := build/studies/dsbnoise.toml
+DSB_RECORD ?= 20
+
+.PHONY: study-dsb-noise-long study-dsb-sizing
+
+$(DSB_CONFIG): $(CONFIG) Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "$(CONFIG)"' '' \
+	  '[[bench]]' 'name = "dsbnoise_long"' 'cell = "hk_downconverter"' \
+	  'command = "python3 -m hokvane.bench.dsbnoise --record $(DSB_RECORD) --minutes 100"' \
+	  'minutes = 120' '' \
+	  '[[bench]]' 'name = "dsbsizing"' 'cell = "hk_downconverter"' \
+	  'command = "python3 -m hokvane.bench.dsbnoise --check"' '' \
+	  '[[spec]]' 'name = "dsb_sizing"' 'figure = "dsbsizing.sizing_error_pct"' 'max = 10' \
+	  'unit = "%"' 'at = {frf = 6.0e8}' 'corners = ["typical"]' \
+	  'reason = "the sizing is checked where the stretch row is measured"' \
+	  'about = "transient density of one source alone, LO static, off its .noise share"' > $@
+	$(SIGNOFF) validate $@
+
+study-dsb-noise-long: views $(DSB_CONFIG)
+	$(SIGNOFF) sim $(DSB_CONFIG) dsbnoise_long --corner typical --at frf=6e8 -j 1 --out $(DSB_OUT)/long
+
+study-dsb-sizing: views $(DSB_CONFIG)
+	$(SIGNOFF) sim $(DSB_CONFIG) dsbsizing --corner typical --at frf=6e8 -j 1 --out $(DSB_OUT)/sizing
+
+# ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
 

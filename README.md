@@ -37,7 +37,7 @@ The repository is laid out as below.
 
 | Path        | Contents                                                           |
 |-------------|--------------------------------------------------------------------|
-| hokvane/    | layout generators, the layout picture and the net capacitance and pair couplings of an extraction (hokvane.layout), the one reader of SPICE netlists of the tools (hokvane.netlist), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
+| hokvane/    | layout generators, the layout picture and the net capacitance and pair couplings of an extraction (hokvane.layout), the one reader of SPICE netlists of the tools (hokvane.netlist), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the transient DSB noise figure, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), and the Volterra model of the transconductor (hokvane.volterra) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
 | signoff/    | sign-off configuration, the locked limits and the pending list     |
@@ -83,7 +83,7 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out and pass drc, lvs and pex in the whole signoff run, and every row runs on the extracted core. Magic's netlist of the core takes about 4 minutes for one conversion transient and 14 for one two-tone transient, so the rows run on its finger-merged view, which `make reduced` writes with `python3 -m hokvane.reduce` and signoff takes as the core's `extracted` netlist. Each finger array of the view is one device with m = fingers, the wire between its fingers becomes one resistor of the same resistance, and every other wire and every capacitor is kept. Against Magic's netlist it reads the rows within 0.04 dB (the noise figure 0.010 to 0.014 dB low) at 16 to 18 times the speed (doc/layout_downconverter.rst, section 5). `-D core_extracted=` runs the rows on Magic's netlist instead. What the layout of the half costs is in doc/layout_gm_half.rst, and the datasheet of the core is doc/downconverter.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst). Cc1 of M2 is 4 pF and Cc2 of M3 is 2 pF, and IBCS is 110 uA (doc/layout_downconverter.rst, section 8).
 
-The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below. The soa bench is a command of signoff (`python3 -m hokvane.bench.soa`) that writes its own transients around its testbench and scans every MOS terminal pair against the kit's ratings.
+The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below. The soa bench is a command of signoff (`python3 -m hokvane.bench.soa`) that writes its own transients around its testbench and scans every MOS terminal pair against the kit's ratings. The dsbnoise bench is a command too (`python3 -m hokvane.bench.dsbnoise`), which sizes noise sources against .noise on the netlist that signoff gives it and reads the DSB noise figure at the IF from two transients.
 
 | Bench      | Rows                                   | Document                      |
 |------------|----------------------------------------|-------------------------------|
@@ -94,6 +94,7 @@ The testbenches are xschem schematics in benches/, netlisted by `make benches`. 
 | match      | s11                                    | doc/benches_noise_match.rst   |
 | twotone    | iip3, iip3_mismatch, iip3_mismatch_slow | doc/benches_twotone.rst      |
 | soa        | soa_margin                             | doc/soa_scan.rst              |
+| dsbnoise   | dsb_noise_figure (stretch)             | doc/dsb_noise.rst             |
 
 The sizing for noise margin, the crossings of the supply and temperature ranges and the bias headroom are in doc/sizing_study.rst. The studies below run outside CI, in a configuration of their own (build/studies/crossings.toml) that adds the five crossings of architecture section 4 to the locked corners, so no locked file changes.
 
@@ -109,6 +110,8 @@ The sizing for noise margin, the crossings of the supply and temperature ranges 
 | `make study-lo-leakage`      | the conversion bench on the schematic with a known tone injected at flo in series with the port, against its hand value (doc/benches_conversion.rst, section 4) |
 | `make layout-plot`           | the pictures of hk_gm_half and hk_downconverter in doc/img, written from their GDS |
 | `make study-core-views`      | each bench once at the corner where its row is least, on Magic's netlist of the core and on its finger-merged view |
+| `make study-dsb-sizing`      | the sizing of the dsbnoise bench with the LO static, one device source alone and the port source alone against .noise (doc/dsb_noise.rst) |
+| `make study-dsb-noise-long`  | the dsbnoise bench with a 20 us record, its long form |
 | `make study-loss-budget`     | the conversion bench at 1.2 GHz and the noise bench at slow_lowres on the view and the schematic, then the view with one part of its layout taken away at a time by `python3 -m hokvane.bench.lossbudget` (layout document of the core, section 7) |
 | `make study-crossings-extracted` | every bench of the core once at each crossing, on the extracted core |
 | `make study-fresh-draw`      | 20 mismatch samples with seed 23 on the extracted core, the two-tone bench at slow and the noise bench at slow_lowres |

@@ -17,7 +17,7 @@ Every bench uses the source, LO and load below.
 | IF load   | 1 pF from each IF output to VSS and 10 kohm between IFP and IFN                                  |
 | Bias      | ideal currents from VDD into IBCG and IBCS (params ibcg = 60 uA and ibcs = 110 uA)               |
 
-The twotone bench writes its waveform to its run folder, and its post script (`python3 -m hokvane.bench.twotone`) reads the tones by exact-frequency integrals. The soa bench holds no analysis of its own. The scan (`python3 -m hokvane.bench.soa`, a command of signoff) includes signoff's header and netlist, adds the saves and the transients at 0.6 and 1.2 GHz and reads every MOS terminal pair from the waveforms (doc/soa_scan.rst). The other benches compute their figures in ngspice.
+The twotone bench writes its waveform to its run folder, and its post script (`python3 -m hokvane.bench.twotone`) reads the tones by exact-frequency integrals. The soa bench holds no analysis of its own. The scan (`python3 -m hokvane.bench.soa`, a command of signoff) includes signoff's header and netlist, adds the saves and the transients at 0.6 and 1.2 GHz and reads every MOS terminal pair from the waveforms (doc/soa_scan.rst). The dsbnoise bench holds the port noise source VPN and no analysis. Its command (`python3 -m hokvane.bench.dsbnoise`) runs .noise and .ac with the LO static to size a source across every element above its threshold, then the transients with every source and with the port alone, and reads the IF density (doc/dsb_noise.rst). The other benches compute their figures in ngspice.
 
 Each deck sets `.option rshunt=1e12`, runs ngspice with `set num_threads=1`, takes the supply from {vdd} and the RF frequency from {frf} with defaults given by `.param`, and prints each figure as `name = number`. Braces in an attribute of a testbench are escaped as `\{` and `\}`.
 
