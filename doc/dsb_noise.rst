@@ -163,9 +163,10 @@ and at 20 MHz. The port holds 35.82 % at 0.6 GHz and 13.23 % at 20 MHz.
 The 62 elements at or above 0.1 % in one of the four runs get sources, and
 with the port they hold 97.54 % of the noise at 0.6 GHz (LOP high, 97.45 %
 with LON high) and 99.05 % at 20 MHz. The largest element left without a
-source is a wire of IFP (r112, 0.098 %), and the 2.46 % left out at
+source is a wire of IFN (r112, 0.098 %), and the 2.46 % left out at
 0.6 GHz would lower the DSB figure by about 0.1 dB if it reached the IF as
-the rest does.
+the rest does. On the schematic, 38 elements get sources and hold 99.86 %
+with the port.
 
 The elements are grouped below by their place in the core. The density is
 the noise current of one element, the least and greatest of the group, and
@@ -341,11 +342,17 @@ target took 11 minutes on one core.
 
 The bench ran at typical and 0.6 GHz in the three runs below, on
 2026-12-24. The short form is the bench of the signoff run (record of
-1.5 us, three windows). The long form is ``make study-dsb-noise-long``
-(record of 20 us, 40 windows), on the extracted core and, with
-``--schematic`` added to its signoff command, on the schematic. The short
-form ran at commit 39b3153. The long runs were made before that commit,
-with the same decks (section 5).
+1.5 us, three windows). The long form has a record of 20 us (40 windows).
+The runs were made by the commands below, the first at commit 39b3153 and
+the others before it, with the same decks (section 5).
+
+.. code-block:: sh
+
+   signoff sim signoff/downconverter.toml dsbnoise --corner typical \
+     --out build/studies/dsbnoise/short
+   make study-dsb-noise-long
+   signoff sim build/studies/dsbnoise.toml dsbnoise_long --schematic --corner typical \
+     --at frf=6e8 -j 1 --out build/studies/dsbnoise/long_schematic
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +399,7 @@ The transconductor's noise figure from the noise bench at the same point
 is 3.92 dB on the extracted core and 3.39 dB on the schematic (``signoff
 sim signoff/downconverter.toml noise --corner typical``, with and without
 ``--schematic``). The switching ring thus adds 1.07 dB on the extracted
-core and 0.33 dB on the schematic, each +- 0.25 dB. Its SSB figure, for
-equal conversion of both sidebands, is 8.0 dB on the extracted core.
+core and 0.33 dB on the schematic, each +- 0.25 dB.
 
 The density ratio is flat over the IF band within its spread. The long
 records read in other bands (same windows and estimator) give the figures
