@@ -26,7 +26,7 @@ The project needs the tools below. The EDA tools and the kit are taken from the 
 | Magic and Netgen     | extraction and LVS, called by signoff                             |
 | ngspice 45           | simulation                                                        |
 | Python 3.11, pytest  | tests                                                             |
-| python3 with NumPy   | post-processing of the two-tone bench, which signoff runs          |
+| python3 with NumPy   | post-processing of the two-tone bench and the dsbnoise bench, which signoff runs |
 | matplotlib           | optional (`pip install -e ".[plot]"`), the plot of the Volterra study |
 
 The testbenches run through `signoff sim` and `signoff run`, which supply the corners, the models and the cells. CACE, which the plan names for the characterisation sweeps of the datasheet, is not installed or run yet. The datasheet (doc/downconverter.rst) holds so far the rows of the specification, from signoff runs. No package that the project asked for was refused.
