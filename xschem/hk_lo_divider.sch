@@ -7,7 +7,8 @@ E {}
 T {CML divider by two. The slave changes only when CK rises, so Q and QB
 keep 50 % duty whatever the duty of CK. RLS1 is 3 % longer than RLS2
 to give the latch pair a defined state at start-up.
-Each output is AC coupled into a self-biased inverter and squared up.} -400 -500 0 0 0.3 0.3 {}
+A resistively loaded pair amplifies the slave outputs, and each side is
+AC coupled into a self-biased inverter and squared up.} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -580 -400 0 0 {name=p1 lab=CK}
 C {opin.sym} -560 -360 0 0 {name=p2 lab=Q}
 C {opin.sym} -560 -320 0 0 {name=p3 lab=QB}
@@ -272,61 +273,95 @@ C {lab_pin.sym} 1020 290 0 1 {name=l75 sig_type=std_logic lab=SS2}
 C {lab_pin.sym} 980 320 0 0 {name=l76 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1020 350 0 1 {name=l77 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1020 320 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 320 0 0 {name=CC1
-model=cap_cmim
-w=7e-6
-l=7e-6
-m=1
+C {sg13g2_pr/rppd.sym} 1200 320 0 0 {name=RK1
+w=1e-6
+l=17.3e-6
+model=rppd
+body=VSS
 spiceprefix=X
-}
-C {lab_pin.sym} 1200 290 0 0 {name=l79 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1200 350 0 0 {name=l80 sig_type=std_logic lab=AP}
-C {sg13g2_pr/cap_cmim.sym} 1400 320 0 0 {name=CC2
-model=cap_cmim
-w=7e-6
-l=7e-6
+b=0
 m=1
-spiceprefix=X
 }
-C {lab_pin.sym} 1400 290 0 0 {name=l81 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1400 350 0 0 {name=l82 sig_type=std_logic lab=AN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MNA1
+C {lab_pin.sym} 1200 290 0 0 {name=l79 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 1200 350 0 0 {name=l80 sig_type=std_logic lab=OP}
+C {sg13g2_pr/rppd.sym} 1400 320 0 0 {name=RK2
+w=1e-6
+l=17.3e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1400 290 0 0 {name=l81 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 1400 350 0 0 {name=l82 sig_type=std_logic lab=ON}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MNK1
 l=0.13u
-w=2u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 450 0 1 {name=l83 sig_type=std_logic lab=BP}
-C {lab_pin.sym} -20 480 0 0 {name=l84 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 20 510 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 450 0 1 {name=l83 sig_type=std_logic lab=ON}
+C {lab_pin.sym} -20 480 0 0 {name=l84 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 20 510 0 1 {name=l85 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 20 480 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=MPA1
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=MNK2
 l=0.13u
-w=4u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 450 0 1 {name=l87 sig_type=std_logic lab=VDDLO}
-C {lab_pin.sym} 180 480 0 0 {name=l88 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 220 510 0 1 {name=l89 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 220 480 0 1 {name=l90 sig_type=std_logic lab=VDDLO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MNA2
-l=0.13u
-w=2u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 450 0 1 {name=l91 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 380 480 0 0 {name=l92 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 220 450 0 1 {name=l87 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 180 480 0 0 {name=l88 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 220 510 0 1 {name=l89 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 220 480 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MNKT
+l=0.25u
+w=24u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 450 0 1 {name=l91 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 380 480 0 0 {name=l92 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 420 510 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 480 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=MPA2
+C {sg13g2_pr/cap_cmim.sym} 600 480 0 0 {name=CC1
+model=cap_cmim
+w=7e-6
+l=7e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 600 450 0 0 {name=l95 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 600 510 0 0 {name=l96 sig_type=std_logic lab=AP}
+C {sg13g2_pr/cap_cmim.sym} 800 480 0 0 {name=CC2
+model=cap_cmim
+w=7e-6
+l=7e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 450 0 0 {name=l97 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 800 510 0 0 {name=l98 sig_type=std_logic lab=AN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 480 0 0 {name=MNA1
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 450 0 1 {name=l99 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 980 480 0 0 {name=l100 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 1020 510 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 480 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPA1
 l=0.13u
 w=4u
 ng=2
@@ -334,11 +369,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 450 0 1 {name=l95 sig_type=std_logic lab=VDDLO}
-C {lab_pin.sym} 580 480 0 0 {name=l96 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 620 510 0 1 {name=l97 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 620 480 0 1 {name=l98 sig_type=std_logic lab=VDDLO}
-C {sg13g2_pr/rhigh.sym} 800 480 0 0 {name=RF1
+C {lab_pin.sym} 1220 450 0 1 {name=l103 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 1180 480 0 0 {name=l104 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 1220 510 0 1 {name=l105 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 1220 480 0 1 {name=l106 sig_type=std_logic lab=VDDLO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MNA2
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 450 0 1 {name=l107 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1380 480 0 0 {name=l108 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1420 510 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 480 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPA2
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 610 0 1 {name=l111 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} -20 640 0 0 {name=l112 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 20 670 0 1 {name=l113 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 20 640 0 1 {name=l114 sig_type=std_logic lab=VDDLO}
+C {sg13g2_pr/rhigh.sym} 200 640 0 0 {name=RF1
 w=0.5e-6
 l=20e-6
 model=rhigh
@@ -347,9 +406,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 800 450 0 0 {name=l99 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 800 510 0 0 {name=l100 sig_type=std_logic lab=BP}
-C {sg13g2_pr/rhigh.sym} 1000 480 0 0 {name=RF2
+C {lab_pin.sym} 200 610 0 0 {name=l115 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 200 670 0 0 {name=l116 sig_type=std_logic lab=BP}
+C {sg13g2_pr/rhigh.sym} 400 640 0 0 {name=RF2
 w=0.5e-6
 l=20e-6
 model=rhigh
@@ -358,9 +417,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1000 450 0 0 {name=l101 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 1000 510 0 0 {name=l102 sig_type=std_logic lab=BN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=MNB1
+C {lab_pin.sym} 400 610 0 0 {name=l117 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 400 670 0 0 {name=l118 sig_type=std_logic lab=BN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 640 0 0 {name=MNB1
 l=0.13u
 w=2u
 ng=2
@@ -368,11 +427,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 450 0 1 {name=l103 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1180 480 0 0 {name=l104 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 1220 510 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 480 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MPB1
+C {lab_pin.sym} 620 610 0 1 {name=l119 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 580 640 0 0 {name=l120 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 620 670 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 640 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=MPB1
 l=0.13u
 w=4u
 ng=2
@@ -380,11 +439,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 450 0 1 {name=l107 sig_type=std_logic lab=VDDLO}
-C {lab_pin.sym} 1380 480 0 0 {name=l108 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 1420 510 0 1 {name=l109 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1420 480 0 1 {name=l110 sig_type=std_logic lab=VDDLO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MNB2
+C {lab_pin.sym} 820 610 0 1 {name=l123 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 780 640 0 0 {name=l124 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 820 670 0 1 {name=l125 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 820 640 0 1 {name=l126 sig_type=std_logic lab=VDDLO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=MNB2
 l=0.13u
 w=2u
 ng=2
@@ -392,11 +451,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 610 0 1 {name=l111 sig_type=std_logic lab=CN}
-C {lab_pin.sym} -20 640 0 0 {name=l112 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 20 670 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 640 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 640 0 0 {name=MPB2
+C {lab_pin.sym} 1020 610 0 1 {name=l127 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 980 640 0 0 {name=l128 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1020 670 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 640 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=MPB2
 l=0.13u
 w=4u
 ng=2
@@ -404,11 +463,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 610 0 1 {name=l115 sig_type=std_logic lab=VDDLO}
-C {lab_pin.sym} 180 640 0 0 {name=l116 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 220 670 0 1 {name=l117 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 220 640 0 1 {name=l118 sig_type=std_logic lab=VDDLO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MNC1
+C {lab_pin.sym} 1220 610 0 1 {name=l131 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 1180 640 0 0 {name=l132 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1220 670 0 1 {name=l133 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 1220 640 0 1 {name=l134 sig_type=std_logic lab=VDDLO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 640 0 0 {name=MNC1
 l=0.13u
 w=4u
 ng=4
@@ -416,11 +475,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 610 0 1 {name=l119 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 380 640 0 0 {name=l120 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 420 670 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 640 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 640 0 0 {name=MPC1
+C {lab_pin.sym} 1420 610 0 1 {name=l135 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1380 640 0 0 {name=l136 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 1420 670 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 640 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPC1
 l=0.13u
 w=8u
 ng=4
@@ -428,11 +487,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 610 0 1 {name=l123 sig_type=std_logic lab=VDDLO}
-C {lab_pin.sym} 580 640 0 0 {name=l124 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 620 670 0 1 {name=l125 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 620 640 0 1 {name=l126 sig_type=std_logic lab=VDDLO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=MNC2
+C {lab_pin.sym} 20 770 0 1 {name=l139 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} -20 800 0 0 {name=l140 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 20 830 0 1 {name=l141 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 20 800 0 1 {name=l142 sig_type=std_logic lab=VDDLO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MNC2
 l=0.13u
 w=4u
 ng=4
@@ -440,11 +499,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 610 0 1 {name=l127 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 780 640 0 0 {name=l128 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 820 670 0 1 {name=l129 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 640 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 640 0 0 {name=MPC2
+C {lab_pin.sym} 220 770 0 1 {name=l143 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 180 800 0 0 {name=l144 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 220 830 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 800 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MPC2
 l=0.13u
 w=8u
 ng=4
@@ -452,7 +511,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 610 0 1 {name=l131 sig_type=std_logic lab=VDDLO}
-C {lab_pin.sym} 980 640 0 0 {name=l132 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1020 670 0 1 {name=l133 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1020 640 0 1 {name=l134 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 420 770 0 1 {name=l147 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 380 800 0 0 {name=l148 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 420 830 0 1 {name=l149 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 420 800 0 1 {name=l150 sig_type=std_logic lab=VDDLO}
