@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNT1
 l=0.25u
-w=16u
+w=32u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -75,7 +75,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNT2
 l=0.25u
-w=16u
+w=32u
 ng=4
 m=1
 model=sg13_lv_nmos
