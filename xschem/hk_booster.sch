@@ -7,7 +7,8 @@ E {}
 T {Clock booster. While IN is high, B lifts X by way of CB and MPO passes X to OUT.
 B is driven one stage after GP, so MPO conducts before X is lifted.
 MB recharges X to VDDLO while B is low. The NWell W of every PMOS on X is
-switched to VDDLO while B is low and to X while GP is low.
+switched to VDDLO while B is low and to X while GP is low, and the
+cross-coupled pair MSWC, MSWD holds it to the higher of the two in between.
 MNU halves the boosted VDS of the pull-down.} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -580 -400 0 0 {name=p1 lab=IN}
 C {opin.sym} -560 -360 0 0 {name=p2 lab=OUT}
@@ -135,8 +136,8 @@ C {lab_pin.sym} 220 190 0 1 {name=l39 sig_type=std_logic lab=B}
 C {lab_pin.sym} 220 160 0 1 {name=l40 sig_type=std_logic lab=VDDLO}
 C {sg13g2_pr/cap_cmim.sym} 400 160 0 0 {name=CB
 model=cap_cmim
-w=14e-6
-l=14e-6
+w=15e-6
+l=15e-6
 m=1
 spiceprefix=X
 }
@@ -192,7 +193,7 @@ C {lab_pin.sym} 1220 190 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 160 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 160 0 0 {name=MSWA
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -204,7 +205,7 @@ C {lab_pin.sym} 1420 190 0 1 {name=l61 sig_type=std_logic lab=W}
 C {lab_pin.sym} 1420 160 0 1 {name=l62 sig_type=std_logic lab=W}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MSWB
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -214,3 +215,27 @@ C {lab_pin.sym} 20 290 0 1 {name=l63 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 320 0 0 {name=l64 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 20 350 0 1 {name=l65 sig_type=std_logic lab=W}
 C {lab_pin.sym} 20 320 0 1 {name=l66 sig_type=std_logic lab=W}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MSWC
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 290 0 1 {name=l67 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 180 320 0 0 {name=l68 sig_type=std_logic lab=X}
+C {lab_pin.sym} 220 350 0 1 {name=l69 sig_type=std_logic lab=W}
+C {lab_pin.sym} 220 320 0 1 {name=l70 sig_type=std_logic lab=W}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=MSWD
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 290 0 1 {name=l71 sig_type=std_logic lab=X}
+C {lab_pin.sym} 380 320 0 0 {name=l72 sig_type=std_logic lab=VDDLO}
+C {lab_pin.sym} 420 350 0 1 {name=l73 sig_type=std_logic lab=W}
+C {lab_pin.sym} 420 320 0 1 {name=l74 sig_type=std_logic lab=W}

@@ -16,8 +16,8 @@ C {iopin.sym} -600 -280 0 0 {name=p4 lab=VDDLO}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNCK
 l=0.13u
-w=4u
-ng=4
+w=3u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -28,8 +28,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPCK
 l=0.13u
-w=8u
-ng=4
+w=6u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -40,7 +40,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VDDLO}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RB
 w=1e-6
-l=23.08e-6
+l=46e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNT1
 l=0.25u
-w=32u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -75,7 +75,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNT2
 l=0.25u
-w=32u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -321,7 +321,7 @@ C {lab_pin.sym} 220 510 0 1 {name=l89 sig_type=std_logic lab=TA}
 C {lab_pin.sym} 220 480 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MNKT
 l=0.25u
-w=24u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -351,8 +351,8 @@ C {lab_pin.sym} 800 450 0 0 {name=l97 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 800 510 0 0 {name=l98 sig_type=std_logic lab=AN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 480 0 0 {name=MNA1
 l=0.13u
-w=2u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -363,8 +363,8 @@ C {lab_pin.sym} 1020 510 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 480 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPA1
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -375,8 +375,8 @@ C {lab_pin.sym} 1220 510 0 1 {name=l105 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1220 480 0 1 {name=l106 sig_type=std_logic lab=VDDLO}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MNA2
 l=0.13u
-w=2u
-ng=2
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -387,8 +387,8 @@ C {lab_pin.sym} 1420 510 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 480 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPA2
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
