@@ -12,6 +12,8 @@ benches: $(BENCH_DECKS)
 
 # The deck's first line must be its title, so the title text of the testbench
 # (its first T line) is put ahead of the netlist that xschem writes.
+# xschem writes an empty .subckt for a placed cell whose schematic it cannot
+# open, and exits 0, so its log is searched for that too.
 $(BENCH_OUT)/%.spice: benches/%.sch $(wildcard benches/*.sym benches/*.sch xschem/*.sym xschem/*.sch) $(XSCHEM_RC)
 	@echo "XSCHEM $< -> $@"
 	@rm -rf $(XSCHEM_WORK)/bench-$* $@ && mkdir -p $(XSCHEM_WORK)/bench-$*/home/.xschem $(@D)
@@ -24,5 +26,6 @@ $(BENCH_OUT)/%.spice: benches/%.sch $(wildcard benches/*.sym benches/*.sch xsche
 	test -s $$tmp || fail "no netlist written"; \
 	! grep -q 'IS MISSING' $$tmp || fail "missing symbol in netlist"; \
 	! grep -Eqi 'symbol not found|tcleval\(\)|Tcl_AppInit\(\) err' $$log || fail "errors in xschem log"; \
+	! grep -q 'unable to open file' $$log || fail "missing schematic of a placed cell"; \
 	grep -q '^\.end$$' $$tmp || fail "netlist does not end with .end"; \
 	{ echo "* $$title"; cat $$tmp; } > $@
