@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
-# celllist.py    cell list of the sign-off configuration
+# celllist.py    cell lists of the sign-off configurations
 # ------------------------------------------------------------------------------
 
 # The Makefile, the netlist rules and the GDS build read their cells from the
-# [library] table of the configuration, so a cell that is added there is
+# [library] tables of the configurations, so a cell that is added there is
 # built, netlisted and checked everywhere.
 
 import argparse
@@ -45,13 +45,21 @@ def cells(path, drawn=False):
     return [name for name in names if name not in undrawn]
 
 
+def union(paths, drawn=False):
+    """Cells of several configurations, each once, in the order first listed."""
+    found = []
+    for path in paths:
+        found += [name for name in cells(path, drawn) if name not in found]
+    return found
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="print the cells of a sign-off configuration")
-    parser.add_argument("config")
+    parser = argparse.ArgumentParser(description="print the cells of sign-off configurations")
+    parser.add_argument("configs", nargs="+", metavar="config")
     parser.add_argument("--drawn", action="store_true", help="only cells with a layout")
     args = parser.parse_args(argv)
     try:
-        print(" ".join(cells(args.config, args.drawn)))
+        print(" ".join(union(args.configs, args.drawn)))
     except CellListError as error:
         print(f"celllist: {error}", file=sys.stderr)
         return 1
