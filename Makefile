@@ -1,21 +1,22 @@
 # ------------------------------------------------------------------------------
-# Makefile    views, checks and sign-off of the downconverter core
+# Makefile    views, checks and sign-off of the downconverter and LO path
 # ------------------------------------------------------------------------------
 
 PYTHON   ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/downconverter.toml
+FRONTEND := signoff/frontend.toml
 GDS_DIR  := build/gds
 
-# The cells come from the configuration's [library] list, every one for the
-# netlists and those with a layout for the GDS.
-ALL_CELLS := $(shell python3 -m hokvane.celllist $(CONFIG))
-CELLS     := $(shell python3 -m hokvane.celllist --drawn $(CONFIG))
+# The cells come from the [library] lists of both configurations, every one
+# for the netlists and those with a layout for the GDS.
+ALL_CELLS := $(shell python3 -m hokvane.celllist $(CONFIG) $(FRONTEND))
+CELLS     := $(shell python3 -m hokvane.celllist --drawn $(CONFIG) $(FRONTEND))
 ifeq ($(strip $(ALL_CELLS)),)
-$(error no cell list read from $(CONFIG))
+$(error no cell list read from $(CONFIG) and $(FRONTEND))
 endif
 ifeq ($(strip $(CELLS)),)
-$(error no drawn cell read from $(CONFIG))
+$(error no drawn cell read from $(CONFIG) and $(FRONTEND))
 endif
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 
@@ -38,12 +39,12 @@ include xschem/netlist.mk
 include benches/bench.mk
 include benches/layoutcost.mk
 
-.PHONY: all views gds reduced guardring pytest signoff test clean study-switch-ron study-soa-warnings study-cmim-capacitance study-rppd study-operating-point \
+.PHONY: all views gds reduced guardring pytest signoff signoff-frontend test clean study-switch-ron study-soa-warnings study-cmim-capacitance study-rppd study-operating-point \
         study-crossings study-crossings-extracted study-fresh-draw study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
         layout-plot study-netcap study-loss-budget
 
-all: views signoff
+all: views signoff signoff-frontend
 
 views: gds netlists benches reduced
 
@@ -76,8 +77,11 @@ pytest:
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
-# the whole run comes last, so its verdict is the last line
-test: pytest guardring cace-check signoff
+signoff-frontend: views
+	$(SIGNOFF) run $(FRONTEND)
+
+# the whole runs come last, the core's first, and each ends on its verdict
+test: pytest guardring cace-check signoff .WAIT signoff-frontend
 
 clean:
 	rm -rf build

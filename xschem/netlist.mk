@@ -10,12 +10,19 @@
 # Undo is kept in memory, because parallel runs can otherwise cut a netlist short.
 XSCHEM          ?= xschem
 XSCHEM_RC       := xschem/xschemrc
-XSCHEM_CELLS    := $(ALL_CELLS)
+XSCHEM_CELLS    := $(foreach cell,$(ALL_CELLS),$(if $(wildcard xschem/$(cell).sch),$(cell)))
 XSCHEM_OUT      := build/xschem
 XSCHEM_WORK     := $(XSCHEM_OUT)/.work
 XSCHEM_TCL      := set top_is_subckt 1; set lvs_netlist 1; set spiceprefix 1; set undo_type memory
 XSCHEM_FLAGS    := -n -s -q -x -r --rcfile $(XSCHEM_RC)
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_OUT)/%.spice)
+
+# A listed cell whose schematic has not landed yet is left out with a warning,
+# so that the core still builds. signoff fails every item that needs it.
+XSCHEM_MISSING  := $(filter-out $(XSCHEM_CELLS),$(ALL_CELLS))
+ifneq ($(XSCHEM_MISSING),)
+$(warning no schematic yet of $(XSCHEM_MISSING), left out of the netlists)
+endif
 
 # ------------------------------------------------------------------------------
 # Netlists
