@@ -199,6 +199,15 @@ at 0.6 GHz and 0.7 mV lower at 1.2 GHz, and 500 ns is kept as the length
 with that residue. The largest gate voltage of M3 falls at the end of the
 ramp (100.6 ns), where its gate overshoots through Cc.
 
+The scan of hk_frontend runs the same code on a testbench of its own,
+benches/soa_frontend.sch, as the command ``python3 -m hokvane.bench.soa
+--bench build/benches/soa_frontend.spice --cell hk_frontend --supply
+vddlo``. VDDLO has its own source with the ramp of VDD, and LO2 runs from
+0 V to the corner's VDD at 2 flo with 50 % duty from 0 s, so LOP and LON
+come from hk_lo_path. The runs, steps and length are those of the core.
+Each net named by ``--supply`` is saved and checked like VDD, so a deck
+whose VDDLO does not ramp with VDD stops the scan.
+
 4. Results
 ==========
 
@@ -642,7 +651,7 @@ of the failures below.
    * - waveform
      - no file, not a binary raw file, a garbled header or count, too few bytes, non-finite values, time not increasing
    * - run
-     - time not from 0 to 500 ns, a step above the run's step, VDD not ramped to SIGNOFF_VDD, a device node or rppd current not in the waveform
+     - time not from 0 to 500 ns, a step above the run's step, VDD or a net of --supply not ramped to SIGNOFF_VDD, a device node or rppd current not in the waveform
 
 6. Tests
 ========
@@ -661,6 +670,12 @@ tests/cases/soa (listed in its README).
   show that the least card and the stated maximum are taken.
 - A flat case in the form of the extracted view and a hierarchical case in
   the form of the schematic resolve to the expected nodes.
+- In a case of hk_frontend read with the kit's ratings, the pull-down
+  NMOS of a booster at a VDS of 1.51 V reads -10 mV and fails, and the IF
+  dummy PMOS of the quad at 1.49 V reads +10 mV, in both orders (design
+  review, finding 14). The case also resolves the nodes of hk_lo_path.
+- A VDDLO that is named by ``--supply`` and does not ramp, or is missing
+  from the waveform, fails the run.
 
 The hand figure is taken with the RF source off (pin_dbm = -200), where
 the IF nodes settle at VCM = VDD/6 of the divider. The dummy PMOS MDP1 of

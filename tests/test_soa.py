@@ -193,6 +193,37 @@ def test_device_without_rating():
         soa.scan(devices, {"rf": waveform({"xdut.d": 0.5})}, RATINGS)
 
 
+# Design review finding 14: VDS is rated 1.5 V by the header of the kit's
+# model file, not the 1.6 V of VDS_MAX. The pull-down NMOS of a booster
+# carries the boosted LON as VDS, and the IF dummy PMOS of the quad carries
+# IFP under VSS against VDD. VDD and VDDLO are 0.99 V, and the other devices
+# of the case stay under their ratings.
+@pytest.mark.parametrize("booster_v, dummy_v", [(1.51, 1.49), (1.49, 1.51)])
+def test_vds_just_over_its_rating_fails(tmp_path, booster_v, dummy_v):
+    ratings = soa.read_ratings(root=kit_root())
+    devices, passives = soa.read_devices(CASES / "frontend.spice", CASES / "frontend_bench.spice",
+                                         "hk_frontend", ratings)
+    supply = 0.99
+    levels = {"vdd": supply, "vddlo": supply, "ifp": supply - dummy_v,
+              "xdut.xcore.xp": supply - dummy_v, "xdut.xlo.ph1": supply,
+              "xdut.xlo.x1.x": supply, "xdut.lon": booster_v, "xdut.xlo.x2.x": booster_v}
+    nodes = [name[2:-1] for name in soa.saved(devices, passives, ("vdd", "vddlo"))]
+    assert set(levels) <= set(nodes)
+    names, values = waveform({node: levels.get(node, 0.0) for node in nodes})
+    run = soa.read_waveform(write_raw(tmp_path / "soa_rf1g2.raw", names, values))
+    margins = soa.scan(devices, {"rf1g2": run}, ratings)
+
+    by_device = {margin.device: margin for margin in soa.least_by_device(margins, len(devices))}
+    booster, dummy = by_device["xdut.xlo.x2.xmn1"], by_device["xdut.xcore.xmdp1"]
+    assert (booster.pair, dummy.pair) == ("vds", "vds")
+    assert booster.margin_mv == pytest.approx((1.5 - booster_v) * 1e3, abs=1e-6)
+    assert dummy.margin_mv == pytest.approx((1.5 - dummy_v) * 1e3, abs=1e-6)
+    failing = booster if booster_v > dummy_v else dummy
+    assert margins[0].device == failing.device
+    assert margins[0].margin_mv == pytest.approx(-10, abs=1e-6)
+    assert margins[0].margin_mv < 0 < soa.least_by_device(margins)[1].margin_mv
+
+
 def test_least_by_device_lists_each_device_once():
     devices = [device("xdut.xa", "xdut.a", "xdut.a", "0", "0"),
                device("xdut.xb", "xdut.b", "0", "0", "0")]
@@ -232,6 +263,19 @@ def test_hierarchical_netlist():
     }
     assert [(p.name, p.model) for p in passives] == [("xdut.x3.xr1", "rppd"),
                                                     ("xdut.xc1", "cap_cmim")]
+
+
+def test_frontend_netlist_reaches_the_lo_path():
+    devices, passives = soa.read_devices(CASES / "frontend.spice", CASES / "frontend_bench.spice",
+                                         "hk_frontend", RATINGS)
+    nodes = {d.name: d.nodes for d in devices}
+    assert nodes["xdut.xcore.xmn1"] == {"d": "xdut.xcore.xp", "g": "xdut.lop", "s": "ifp", "b": "0"}
+    assert nodes["xdut.xlo.x2.xmb"] == {"d": "xdut.xlo.x2.x", "g": "xdut.lon", "s": "vddlo",
+                                        "b": "xdut.xlo.x2.x"}
+    assert len(devices) == 9
+    assert [p.name for p in passives] == ["xdut.xlo.x1.xcb", "xdut.xlo.x2.xcb"]
+    vectors = soa.saved(devices, passives, ("vdd", "vddlo"))
+    assert "v(vddlo)" in vectors and "v(vdd)" in vectors
 
 
 def test_saved_vectors_are_the_device_nodes():
@@ -343,6 +387,21 @@ def test_run_checks_supply_and_step():
         soa.check_run(names, values, 0.99, 10e-12, "run")
     with pytest.raises(soa.ScanError, match="expected 0 to"):
         soa.check_run(names, values[:-10], 0.99, 1e-10, "run")
+
+
+def test_run_checks_every_supply():
+    def ramp(time):
+        return np.minimum(time / soa.RAMP_S, 1) * 0.99
+
+    names, values = waveform({"vdd": ramp, "vddlo": ramp}, points=5001, stop=soa.STOP_S)
+    soa.check_run(names, values, 0.99, 1e-10, "run", supplies=("vdd", "vddlo"))
+    names, values = waveform({"vdd": ramp, "vddlo": 0.99}, points=5001, stop=soa.STOP_S)
+    soa.check_run(names, values, 0.99, 1e-10, "run")
+    with pytest.raises(soa.ScanError, match="VDDLO from 0.9900 V"):
+        soa.check_run(names, values, 0.99, 1e-10, "run", supplies=("vdd", "vddlo"))
+    names, values = waveform({"vdd": ramp}, points=5001, stop=soa.STOP_S)
+    with pytest.raises(soa.ScanError, match=r"no v\(vddlo\)"):
+        soa.check_run(names, values, 0.99, 1e-10, "run", supplies=("vdd", "vddlo"))
 
 # ------------------------------------------------------------------------------
 # Command line

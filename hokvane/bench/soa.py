@@ -27,8 +27,9 @@ MOS_PARAMETERS = "sg13g2_moslv_parm.lib"
 MOS_DEVICES    = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS      = ("d", "g", "s", "b")
 
-BENCH = "build/benches/soa.spice"
-CELL  = "hk_downconverter"
+BENCH    = "build/benches/soa.spice"
+CELL     = "hk_downconverter"
+SUPPLIES = ("vdd",)
 
 # run name -> (RF frequency, fixed time step), about 80 steps an RF period
 RUNS = {
@@ -322,9 +323,9 @@ def current_vector(passive):
     return f"i(@n.{passive.name}.nr1[ibody])"
 
 
-def saved(devices, passives):
-    """Vectors that the runs save: every device node, the passives and the supply."""
-    names = {"v(vdd)"}
+def saved(devices, passives, supplies=SUPPLIES):
+    """Vectors that the runs save: every device node, the passives and the supplies."""
+    names = {vector(supply) for supply in supplies}
     for device in devices + passives:
         names.update(vector(node) for node in device.nodes.values() if node != "0")
     names.update(current_vector(passive) for passive in passives if passive.model == "rppd")
@@ -475,20 +476,22 @@ def read_waveform(path):
     return names, values
 
 
-def check_run(names, values, vdd, step, source, stop=STOP_S):
+def check_run(names, values, vdd, step, source, stop=STOP_S, supplies=SUPPLIES):
     time = values[:, 0]
     if time[0] != 0 or time[-1] < stop * (1 - 1e-9):
         raise ScanError(f"{source}: time from {time[0]:g} to {time[-1]:g} s, expected 0 to {stop:g} s")
     largest = np.diff(time).max()
     if largest > step * (1 + 1e-6):
         raise ScanError(f"{source}: time step of {largest * 1e12:.3f} ps, above {step * 1e12:g} ps")
-    if vdd is not None:
-        if "v(vdd)" not in names:
-            raise ScanError(f"{source}: no v(vdd)")
-        supply = values[:, names.index("v(vdd)")]
+    if vdd is None:
+        return
+    for net in supplies:
+        if vector(net) not in names:
+            raise ScanError(f"{source}: no {vector(net)}")
+        supply = values[:, names.index(vector(net))]
         held = supply[time >= RAMP_S]
         if abs(supply[0]) > VDD_TOLERANCE or np.abs(held - vdd).max() > VDD_TOLERANCE:
-            raise ScanError(f"{source}: VDD from {supply[0]:.4f} V to {supply[-1]:.4f} V, "
+            raise ScanError(f"{source}: {net.upper()} from {supply[0]:.4f} V to {supply[-1]:.4f} V, "
                             f"expected a ramp from 0 V to {vdd:g} V held after {RAMP_S * 1e9:g} ns")
 
 # ------------------------------------------------------------------------------
@@ -579,20 +582,20 @@ def passive_margins(passives, waveforms):
 # Command line
 # ------------------------------------------------------------------------------
 
-def run(folder, header, netlist, bench=BENCH, cell=CELL, kit=KIT, vdd=None):
+def run(folder, header, netlist, bench=BENCH, cell=CELL, kit=KIT, vdd=None, supplies=SUPPLIES):
     folder = Path(folder)
     kit_path = kit_folder(kit)
     ratings = read_ratings(kit)
     devices, passives = read_devices(netlist, bench, cell, ratings)
     title, body = bench_body(Path(bench).read_text(), cell, bench)
-    vectors = saved(devices, passives)
+    vectors = saved(devices, passives, supplies)
     waveforms = {}
     for name, (frequency, step) in RUNS.items():
         text = deck(title, body, Path(header).resolve(), Path(netlist).resolve(), vectors,
                     name, frequency, step)
         raw = simulate(folder, name, text, kit, kit_path)
         names, values = read_waveform(raw)
-        check_run(names, values, vdd, step, raw)
+        check_run(names, values, vdd, step, raw, supplies=supplies)
         waveforms[name] = (names, values)
     return ratings, devices, scan(devices, waveforms, ratings), passive_margins(passives, waveforms)
 
@@ -639,6 +642,8 @@ def main(argv=None):
     parser.add_argument("--bench", default=BENCH, help=f"bench deck (default {BENCH})")
     parser.add_argument("--cell", default=CELL, help=f"cell under test (default {CELL})")
     parser.add_argument("--kit", default=KIT, help=f"kit under $PDK_ROOT (default {KIT})")
+    parser.add_argument("--supply", action="append", default=[], metavar="NET",
+                        help="a further supply net of the bench that must ramp with VDD")
     args = parser.parse_args(argv)
 
     environment = {key: os.environ.get(f"SIGNOFF_{key.upper()}")
@@ -649,9 +654,10 @@ def main(argv=None):
         return 1
     try:
         vdd = parse_number(environment["vdd"], "SIGNOFF_VDD")
+        supplies = SUPPLIES + tuple(net.lower() for net in args.supply)
         ratings, devices, margins, passives = run(
             environment["dir"], environment["header"], environment["netlist"],
-            args.bench, args.cell, args.kit, vdd)
+            args.bench, args.cell, args.kit, vdd, supplies)
     except (ScanError, OSError, UnicodeDecodeError) as error:
         print(f"soa: {error}", file=sys.stderr)
         return 1
