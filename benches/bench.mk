@@ -2,7 +2,8 @@
 # bench.mk    ngspice decks of the xschem testbenches
 # ------------------------------------------------------------------------------
 
-BENCHES     := conversion supply pmosring noise match twotone soa dsbnoise volterra
+BENCHES     := conversion supply pmosring noise match twotone soa dsbnoise volterra \
+               conversion_frontend supply_frontend soa_frontend
 BENCH_OUT   := build/benches
 BENCH_TCL   := set top_is_subckt 0; set lvs_netlist 0; set spiceprefix 1; set undo_type memory
 BENCH_DECKS := $(BENCHES:%=$(BENCH_OUT)/%.spice)
