@@ -643,7 +643,7 @@ of the failures below.
    * - ratings
      - a library, subcircuit, model card, rating parameter or stated maximum VDS not found
    * - netlist
-     - no netlist, no hk_downconverter, no or two instances of it in the bench, an unresolved instance or element, a garbled line
+     - no netlist, no hk_downconverter, no or two instances of it in the bench, an unresolved instance or element, an empty subcircuit, a garbled line
    * - bench deck
      - no title line, or a .control block of its own
    * - simulation
@@ -664,8 +664,8 @@ tests/cases/soa (listed in its README).
   device and run in both orders.
 - A missing waveform, a garbled variable line, a garbled point count, a
   truncated waveform, a device node missing from the waveform, a device
-  line with three nodes, an unknown cell, an unknown element and a missing
-  rating each fail.
+  line with three nodes, an unknown cell, an unknown element, an empty
+  subcircuit and a missing rating each fail.
 - The ratings read from the kit are those of section 2, and case libraries
   show that the least card and the stated maximum are taken.
 - A flat case in the form of the extracted view and a hierarchical case in

@@ -298,6 +298,12 @@ def test_unresolved_device_fails(case, says):
         soa.read_devices(CASES / case, CASES / "bench.spice", soa.CELL, RATINGS)
 
 
+def test_empty_cell_fails():
+    with pytest.raises(soa.ScanError, match="xdut.xlo is an empty hk_lo_path"):
+        soa.read_devices(CASES / "empty_cell.spice", CASES / "frontend_bench.spice", "hk_frontend",
+                         RATINGS)
+
+
 def test_netlist_without_cell_fails():
     with pytest.raises(soa.ScanError, match="no .subckt hk_other"):
         soa.read_devices(CASES / "flat.spice", CASES / "bench.spice", "hk_other", RATINGS)

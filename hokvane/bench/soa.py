@@ -230,6 +230,11 @@ def flatten(cells, cell, nets, path, ratings, source):
     ports, body = cells[cell]
     if len(ports) != len(nets):
         raise ScanError(f"{source}: {path} has {len(nets)} nodes, {cell} has {len(ports)} ports")
+
+    # xschem writes an empty .subckt for a placed cell whose schematic it
+    # cannot open, and signoff passes such a copy on, so it is refused here.
+    if not body:
+        raise ScanError(f"{source}: {path} is an empty {cell}")
     mapping = dict(zip(ports, nets))
 
     def node(name):
