@@ -120,8 +120,9 @@ margins as information, and no row holds them.
      - 1.2 mA/um
      - section 2.8 (Rppd), the maximum, for 11 years at 105 C
 
-The cap_cmim figure is the largest voltage between the two terminals of any
-array. The rppd figure is the largest body current of any segment over its
+The scan also knows rhigh, which the LO path uses, as a resistor and holds
+no rating for it. The cap_cmim figure is the largest voltage between the
+two terminals of any array. The rppd figure is the largest body current of any segment over its
 drawn width, read as the output ibody of the kit's r3_cmc device inside
 each rppd (the current of one segment, also in an array with m > 1). The
 rating is a lifetime figure for a steady current, and the scan compares the

@@ -273,9 +273,21 @@ def test_frontend_netlist_reaches_the_lo_path():
     assert nodes["xdut.xlo.x2.xmb"] == {"d": "xdut.xlo.x2.x", "g": "xdut.lon", "s": "vddlo",
                                         "b": "xdut.xlo.x2.x"}
     assert len(devices) == 9
-    assert [p.name for p in passives] == ["xdut.xlo.x1.xcb", "xdut.xlo.x2.xcb"]
+    assert [(p.name, p.model) for p in passives] == [("xdut.xlo.xrf1", "rhigh"),
+                                                    ("xdut.xlo.x1.xcb", "cap_cmim"),
+                                                    ("xdut.xlo.x2.xcb", "cap_cmim")]
     vectors = soa.saved(devices, passives, ("vdd", "vddlo"))
     assert "v(vddlo)" in vectors and "v(vdd)" in vectors
+    assert not any("xrf1" in vector for vector in vectors)
+
+
+def test_rhigh_holds_no_rating():
+    passives = [soa.Device("xdut.xr", "rhigh", {0: "a", 1: "b", 2: "0"}, {"w": "0.5e-6"}),
+                soa.Device("xdut.xc", "cap_cmim", {0: "a", 1: "0"}, {})]
+    run = waveform({"a": 3.0, "b": -3.0})
+    found = soa.passive_margins(passives, {"rf": run})
+    assert set(found) == {"cmim"}
+    assert found["cmim"][0] == pytest.approx(soa.CMIM_BREAKDOWN_V - 3.0)
 
 
 def test_saved_vectors_are_the_device_nodes():

@@ -65,7 +65,8 @@ HEADER_VDS = re.compile(r"^\*\s*Maximum drain-source voltage:\s*(\S+)\s*$")
 CMIM_BREAKDOWN_V   = 15.0
 RPPD_DENSITY_MA_UM = 1.2
 
-PASSIVES = {"rppd": 3, "cap_cmim": 2}
+# rhigh is known so that the scan can pass it, and no rating is held for it
+PASSIVES = {"rppd": 3, "rhigh": 3, "cap_cmim": 2}
 WIRES    = "rcl"
 SHOWN    = 5
 

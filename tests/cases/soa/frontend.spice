@@ -11,6 +11,7 @@ XMDP1 IFP VDD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 .subckt hk_lo_path LO2 LOP LON VDDLO VSS
 XMI PH1 LO2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XRF1 PH1 PH2 VSS rhigh w=0.5e-6 l=20e-6 b=0 m=1
 x1 PH1 LOP VDDLO VSS hk_booster
 x2 PH2 LON VDDLO VSS hk_booster
 .ends hk_lo_path

@@ -12,7 +12,7 @@ themselves, in the binary raw layout that ngspice writes.
 | flat.spice            | hk_downconverter in the form of the finger-merged view: flat nodes, m = N, wires, rppd and cap_cmim |
 | hierarchical.spice    | hk_downconverter in the form of the schematic netlist, devices in subcircuits and a source on node 0 |
 | bench.spice           | a bench deck with the DUT, the balun and its own copy of the cell      |
-| frontend.spice        | hk_frontend in the form of the schematic netlist: two core devices, an LO input device and two boosters with their own X nodes |
+| frontend.spice        | hk_frontend in the form of the schematic netlist: two core devices, an LO input device, an rhigh and two boosters with their own X nodes |
 | frontend_bench.spice  | a bench deck of hk_frontend with VDD and VDDLO from their own ramps    |
 | empty_cell.spice      | hk_frontend with an empty hk_lo_path, as xschem writes it when the schematic is missing |
 | bench_control.spice   | bench.spice with a .control block                                      |
