@@ -121,7 +121,7 @@ meas tran lo_late avg lo_sum from=$&late_start to=100n
 let lo_drift_mv = 1e3*abs(lo_late - lo_early)
 print lo_drift_mv
 if lo_drift_mv > 2
-  echo conversion: the LO of hk_lo_path still moves in the window
+  echo conversion: LOP + LON of hk_lo_path move by more than 2 mV across the window
   quit 1
 end
 
