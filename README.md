@@ -4,14 +4,16 @@ The core is an inductorless downconverter for 0.3 to 1.2 GHz on IHP SG13G2 at 0.
 
 ## 1. Commands
 
-Both commands are run from the repository's root.
+The commands are run from the repository's root.
 
-| Command     | What it does                                                                 |
-|-------------|------------------------------------------------------------------------------|
-| `make`      | builds every view (GDS, LVS netlists) and runs `signoff run signoff/downconverter.toml` |
-| `make test` | runs the pytest tests, the guard-ring check on every built GDS, the short CACE run (`make cace-check`) and the whole signoff run |
+| Command                 | What it does                                                                 |
+|-------------------------|------------------------------------------------------------------------------|
+| `make`                  | builds every view (GDS, LVS netlists) and runs `signoff run signoff/downconverter.toml` and `signoff run signoff/frontend.toml` |
+| `make test`             | runs the pytest tests, the guard-ring check on every built GDS, the short CACE run (`make cace-check`) and the whole signoff runs of the core and then of hk_frontend |
+| `make signoff`          | the whole signoff run of the core (signoff/downconverter.toml)               |
+| `make signoff-frontend` | the whole signoff run of the core with its LO path, hk_frontend (signoff/frontend.toml) |
 
-The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and the list printed by CI says what is still open. `.ci/run` installs what the project uses, builds every view from source, runs `make test` and prints `signoff/pending`.
+The last line that each `signoff` run prints is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and the list printed by CI says what is still open. `.ci/run` installs what the project uses, builds every view from source, runs `make test`, prints `signoff/pending` and the verdicts of both configurations, and fails when either run fails or prints no verdict.
 
 ## 2. Tools
 
@@ -42,13 +44,13 @@ The repository is laid out as below.
 | hokvane/    | layout generators, the layout picture and the net capacitance and pair couplings of an extraction (hokvane.layout), the one reader of SPICE netlists of the tools (hokvane.netlist), the finger-merged view of the core's extraction (hokvane.reduce), the row table of the datasheet (hokvane.datasheet), the guard-ring check, the cell list (hokvane.celllist), the post-processing of the two-tone bench, the safe-operating scan, the transient DSB noise figure, the headroom table of the operating point, the decks and deltas of the layout cost and the loss budget of the core's view (hokvane.bench), the Volterra model of the transconductor (hokvane.volterra), and the templates, corner files, report and agreement check of the CACE characterisation (hokvane.cace) |
 | xschem/     | schematics, symbols and the netlisting rule                        |
 | benches/    | testbenches and study decks                                        |
-| signoff/    | sign-off configuration, the locked limits and the pending list     |
+| signoff/    | sign-off configurations of the core and of hk_frontend, the locked limits and the pending list |
 | doc/        | design review table and reports                                    |
 | tests/      | pytest tests, own cases, fixtures and planted faults               |
 
 ## 4. Cells
 
-Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-24, on the sizes of the sizing study (doc/sizing_study.rst) with the coupling caps of the half's layout document (doc/layout_gm_half.rst, section 4). The one list of cells is the `[library]` table of signoff/downconverter.toml. The Makefile reads it through `python3 -m hokvane.celllist` for the netlists (every cell) and the GDS (every cell without `layout = ""`), and a test holds the layout generators to the same list.
+Every primitive of the core is built. Transistors are drawn on a 2 um unit finger, inside a closed tap ring that is their VSS or VDD port. Resistors are straight rppd segments with a dummy at each row end inside a ptap ring, and capacitors are arrays of one 500 fF cap_cmim unit. The cells and their areas (bounding boxes, rounded) are listed below. The areas are those that `signoff run signoff/downconverter.toml --only drc,lvs,pex` printed on 2026-12-24, on the sizes of the sizing study (doc/sizing_study.rst) with the coupling caps of the half's layout document (doc/layout_gm_half.rst, section 4). The lists of cells are the `[library]` tables of signoff/downconverter.toml and signoff/frontend.toml. The Makefile reads their union through `python3 -m hokvane.celllist` for the netlists (every cell with a schematic in xschem/) and the GDS (every cell without `layout = ""`), and a test holds the layout generators to the same list. A listed cell whose schematic has not landed yet is left out of the netlists with a warning, and signoff fails every item that needs it.
 
 | Cell             | Contents                                                                      | Ports                          | Area      |
 |------------------|-------------------------------------------------------------------------------|--------------------------------|-----------|
@@ -85,18 +87,21 @@ The guard-ring check (`python -m hokvane.guardring`) fails when a MOS gate or an
 
 The half transconductor hk_gm_half (M1, R1, the two Cc, the two Rb, the CS pair, ZL and MP) and the core hk_downconverter (two halves, Cm, Rm, the switch quad and hk_bias) are drawn in xschem from the symbols of the cells above. Both are laid out and pass drc, lvs and pex in the whole signoff run, and every row runs on the extracted core. Magic's netlist of the core takes about 4 minutes for one conversion transient and 14 for one two-tone transient, so the rows run on its finger-merged view, which `make reduced` writes with `python3 -m hokvane.reduce` and signoff takes as the core's `extracted` netlist. Each finger array of the view is one device with m = fingers, the wire between its fingers becomes one resistor of the same resistance, and every other wire and every capacitor is kept. Against Magic's netlist it reads the rows within 0.04 dB (the noise figure 0.010 to 0.014 dB low) at 16 to 18 times the speed (doc/layout_downconverter.rst, section 5). `-D core_extracted=` runs the rows on Magic's netlist instead. What the layout of the half costs is in doc/layout_gm_half.rst, and the datasheet of the core is doc/downconverter.rst. MP is the cell hk_pmos_source, 36 times its replica in hk_bias, and the core has the port VCM besides those of the plan. R1 is 350 ohm and M2:M3 is 7:1, so kappa is 7 (doc/sizing_study.rst). Cc1 of M2 is 4 pF and Cc2 of M3 is 2 pF, and IBCS is 110 uA (doc/layout_downconverter.rst, section 8).
 
-The testbenches are xschem schematics in benches/, netlisted by `make benches`. Their conventions are in benches/README.md and their figures in the documents below. The soa bench is a command of signoff (`python3 -m hokvane.bench.soa`) that writes its own transients around its testbench and scans every MOS terminal pair against the kit's ratings. The dsbnoise bench is a command too (`python3 -m hokvane.bench.dsbnoise`), which sizes noise sources against .noise on the netlist that signoff gives it and reads the DSB noise figure at the IF from two transients.
+The testbenches are xschem schematics in benches/, netlisted by `make benches`. The benches of hk_frontend are those of the core with one LO2 source at 2 flo and its own VDDLO, and signoff/frontend.toml runs them under the names of the core's benches. Their conventions are in benches/README.md and their figures in the documents below. The soa bench is a command of signoff (`python3 -m hokvane.bench.soa`) that writes its own transients around its testbench and scans every MOS terminal pair against the kit's ratings. The dsbnoise bench is a command too (`python3 -m hokvane.bench.dsbnoise`), which sizes noise sources against .noise on the netlist that signoff gives it and reads the DSB noise figure at the IF from two transients.
 
-| Bench      | Rows                                   | Document                      |
-|------------|----------------------------------------|-------------------------------|
-| conversion | conversion_gain, rf_feedthrough; prints lo_leakage_dbm | doc/benches_conversion.rst |
-| supply     | supply_current                         | doc/benches_conversion.rst    |
-| pmosring   | pmos_ring_conversion                   | doc/benches_conversion.rst    |
-| noise      | noise_figure, noise_figure_mismatch    | doc/benches_noise_match.rst   |
-| match      | s11                                    | doc/benches_noise_match.rst   |
-| twotone    | iip3, iip3_mismatch, iip3_mismatch_slow | doc/benches_twotone.rst      |
-| soa        | soa_margin                             | doc/soa_scan.rst              |
-| dsbnoise   | dsb_noise_figure (stretch)             | doc/dsb_noise.rst             |
+| Bench               | Rows                                                             | Document                    |
+|---------------------|------------------------------------------------------------------|-----------------------------|
+| conversion          | conversion_gain, rf_feedthrough; prints lo_leakage_dbm           | doc/benches_conversion.rst  |
+| supply              | supply_current                                                   | doc/benches_conversion.rst  |
+| pmosring            | pmos_ring_conversion                                             | doc/benches_conversion.rst  |
+| noise               | noise_figure, noise_figure_mismatch                              | doc/benches_noise_match.rst |
+| match               | s11                                                              | doc/benches_noise_match.rst |
+| twotone             | iip3, iip3_mismatch, iip3_mismatch_slow                          | doc/benches_twotone.rst     |
+| soa                 | soa_margin                                                       | doc/soa_scan.rst            |
+| dsbnoise            | dsb_noise_figure (stretch)                                       | doc/dsb_noise.rst           |
+| conversion_frontend | conversion_gain, rf_feedthrough and lo_rf_leakage of hk_frontend | doc/benches_conversion.rst  |
+| supply_frontend     | supply_current of hk_frontend, VDD and VDDLO together            | doc/benches_conversion.rst  |
+| soa_frontend        | soa_margin of hk_frontend, VDDLO ramped with VDD                 | doc/soa_scan.rst            |
 
 The sizing for noise margin, the crossings of the supply and temperature ranges and the bias headroom are in doc/sizing_study.rst. The studies below run outside CI, in a configuration of their own (build/studies/crossings.toml) that adds the five crossings of architecture section 4 to the locked corners, so no locked file changes.
 

@@ -1,6 +1,6 @@
 # Testbenches
 
-Every row of the specification is measured by an xschem testbench in this folder. `make benches` netlists each one to `build/benches/NAME.spice` (rule in `bench.mk`), with the first text line of the testbench as the deck's title line. signoff runs the decks as the `[[bench]]` entries of `signoff/downconverter.toml`, and supplies the models, the corner, the temperature and the cells.
+Every row of the specification is measured by an xschem testbench in this folder. `make benches` netlists each one to `build/benches/NAME.spice` (rule in `bench.mk`), with the first text line of the testbench as the deck's title line. signoff runs the decks as the `[[bench]]` entries of `signoff/downconverter.toml` and `signoff/frontend.toml`, and supplies the models, the corner, the temperature and the cells.
 
 ## 1. Conventions
 
@@ -18,6 +18,8 @@ Every bench uses the source, LO and load below.
 | Bias      | ideal currents from VDD into IBCG and IBCS (params ibcg = 60 uA and ibcs = 110 uA)               |
 
 The twotone bench writes its waveform to its run folder, and its post script (`python3 -m hokvane.bench.twotone`) reads the tones by exact-frequency integrals. The soa bench holds no analysis of its own. The scan (`python3 -m hokvane.bench.soa`, a command of signoff) includes signoff's header and netlist, adds the saves and the transients at 0.6 and 1.2 GHz and reads every MOS terminal pair from the waveforms (doc/soa_scan.rst). The dsbnoise bench holds the port noise source VPN and no analysis. Its command (`python3 -m hokvane.bench.dsbnoise`) runs .noise and .ac with the LO static to size a source across every element above its threshold, then the transients with every source and with the port alone, and reads the IF density (doc/dsb_noise.rst). The other benches compute their figures in ngspice.
+
+The benches conversion_frontend, supply_frontend and soa_frontend hold `hk_frontend`, whose ports are, in order, RFP RFN LO2 IBCG IBCS IFP IFN VCM VDD VDDLO VSS, and signoff/frontend.toml runs them under the names conversion, supply and soa. Each is the bench of the core with its LO replaced. One source drives LO2 from 0 V to {vdd} at 2 flo with 20 ps edges, high for the fraction `duty` of its period (0.5 by default), and VDDLO has its own source at {vdd} (in the soa bench, the ramp of VDD). Inner nets of the core are probed through its instance, as `v(xdut.xcore.gmp)`, and the LO phases as `v(xdut.lop)` and `v(xdut.lon)`.
 
 Each deck sets `.option rshunt=1e12`, runs ngspice with `set num_threads=1`, takes the supply from {vdd} and the RF frequency from {frf} with defaults given by `.param`, and prints each figure as `name = number`. Braces in an attribute of a testbench are escaped as `\{` and `\}`.
 
