@@ -120,8 +120,9 @@ margins as information, and no row holds them.
      - 1.2 mA/um
      - section 2.8 (Rppd), the maximum, for 11 years at 105 C
 
-The cap_cmim figure is the largest voltage between the two terminals of any
-array. The rppd figure is the largest body current of any segment over its
+The scan also knows rhigh, which the LO path uses, as a resistor and holds
+no rating for it. The cap_cmim figure is the largest voltage between the
+two terminals of any array. The rppd figure is the largest body current of any segment over its
 drawn width, read as the output ibody of the kit's r3_cmc device inside
 each rppd (the current of one segment, also in an array with m > 1). The
 rating is a lifetime figure for a steady current, and the scan compares the
@@ -198,6 +199,15 @@ at fast, runs to 600 ns read the least margin 1.0 mV lower than at 500 ns
 at 0.6 GHz and 0.7 mV lower at 1.2 GHz, and 500 ns is kept as the length
 with that residue. The largest gate voltage of M3 falls at the end of the
 ramp (100.6 ns), where its gate overshoots through Cc.
+
+The scan of hk_frontend runs the same code on a testbench of its own,
+benches/soa_frontend.sch, as the command ``python3 -m hokvane.bench.soa
+--bench build/benches/soa_frontend.spice --cell hk_frontend --supply
+vddlo``. VDDLO has its own source with the ramp of VDD, and LO2 runs from
+0 V to the corner's VDD at 2 flo with 50 % duty from 0 s, so LOP and LON
+come from hk_lo_path. The runs, steps and length are those of the core.
+Each net named by ``--supply`` is saved and checked like VDD, so a deck
+whose VDDLO does not ramp with VDD stops the scan.
 
 4. Results
 ==========
@@ -634,7 +644,7 @@ of the failures below.
    * - ratings
      - a library, subcircuit, model card, rating parameter or stated maximum VDS not found
    * - netlist
-     - no netlist, no hk_downconverter, no or two instances of it in the bench, an unresolved instance or element, a garbled line
+     - no netlist, no hk_downconverter, no or two instances of it in the bench, an unresolved instance or element, an empty subcircuit, a garbled line
    * - bench deck
      - no title line, or a .control block of its own
    * - simulation
@@ -642,7 +652,7 @@ of the failures below.
    * - waveform
      - no file, not a binary raw file, a garbled header or count, too few bytes, non-finite values, time not increasing
    * - run
-     - time not from 0 to 500 ns, a step above the run's step, VDD not ramped to SIGNOFF_VDD, a device node or rppd current not in the waveform
+     - time not from 0 to 500 ns, a step above the run's step, VDD or a net of --supply not ramped to SIGNOFF_VDD, a device node or rppd current not in the waveform
 
 6. Tests
 ========
@@ -655,12 +665,18 @@ tests/cases/soa (listed in its README).
   device and run in both orders.
 - A missing waveform, a garbled variable line, a garbled point count, a
   truncated waveform, a device node missing from the waveform, a device
-  line with three nodes, an unknown cell, an unknown element and a missing
-  rating each fail.
+  line with three nodes, an unknown cell, an unknown element, an empty
+  subcircuit and a missing rating each fail.
 - The ratings read from the kit are those of section 2, and case libraries
   show that the least card and the stated maximum are taken.
 - A flat case in the form of the extracted view and a hierarchical case in
   the form of the schematic resolve to the expected nodes.
+- In a case of hk_frontend read with the kit's ratings, the pull-down
+  NMOS of a booster at a VDS of 1.51 V reads -10 mV and fails, and the IF
+  dummy PMOS of the quad at 1.49 V reads +10 mV, in both orders (design
+  review, finding 14). The case also resolves the nodes of hk_lo_path.
+- A VDDLO that is named by ``--supply`` and does not ramp, or is missing
+  from the waveform, fails the run.
 
 The hand figure is taken with the RF source off (pin_dbm = -200), where
 the IF nodes settle at VCM = VDD/6 of the divider. The dummy PMOS MDP1 of
