@@ -274,6 +274,34 @@ study-lo-leakage: netlists benches $(LOLEAK_DECK) $(LOLEAK_CONFIG)
 	  --at inject_dbm=$(LOLEAK_LEVELS) -j 2 --out $(LOLEAK_OUT)/injected
 
 # ------------------------------------------------------------------------------
+# LO path by hand
+# ------------------------------------------------------------------------------
+
+# The deck runs on the cells of the lopath bench's netlist, whose kit devices
+# carry the X that ngspice needs (the LVS netlists of build/xschem carry M).
+# A copy of hk_booster with X and B on ports, hk_booster_probed, is added so
+# that the deck can inject current at those nets.
+LOHAND_CELLS := build/studies/lo_hand_cells.spice
+
+.PHONY: study-lo-hand
+
+$(LOHAND_CELLS): $(BENCH_OUT)/lopath.spice
+	mkdir -p $(@D)
+	awk '/^\.subckt / { keep = 1; name = $$2; copy = "" } \
+	  keep { print; if (name == "hk_booster") copy = copy $$0 "\n" } \
+	  keep && /^\.ends/ { keep = 0; if (name == "hk_booster") { \
+	    probed = sub(/^\.subckt hk_booster IN OUT VDDLO VSS\n/, ".subckt hk_booster_probed IN OUT VDDLO VSS X B\n", copy); \
+	    printf "%s", copy } } \
+	  END { if (!probed) { print "no .subckt hk_booster IN OUT VDDLO VSS in $<" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+study-lo-hand: netlists $(LOHAND_CELLS)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/lopath_hand.spice build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b lopath_hand.spice > lopath_hand.out; \
+	  status=$$?; cat lopath_hand.out; exit $$status
+
+# ------------------------------------------------------------------------------
 # Layout of the half
 # ------------------------------------------------------------------------------
 
