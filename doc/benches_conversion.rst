@@ -383,3 +383,134 @@ rises by about 20 dB from 0.3 to 1.2 GHz. The worst figure is -101.40 dBm
 (typical, 1.2 GHz), 41 dB below the -60 dBm that the next release will lock.
 The schematic reads between -173 and -154 dBm, its numerical residue, so the
 leakage of the extracted core comes from its layout.
+
+5. Benches of hk_frontend
+=========================
+
+The conversion and supply benches of hk_frontend
+(benches/conversion_frontend.sch and benches/supply_frontend.sch) are those
+of the core with hk_frontend in place of hk_downconverter. One pulse source
+drives LO2 from 0 V to VDD at 2 flo with 20 ps edges, high for the fraction
+duty of its period (0.5 by default), and VDDLO has its own source at VDD.
+signoff/frontend.toml runs them as the benches conversion and supply, with
+the window, step and solver of section 1.
+
+hk_lo_path starts from rest, so the conversion bench checks that its LO
+has settled before the window. It reads the mean of LOP + LON over the
+first ten and over the last ten LO periods of the window, and it stops the
+run when the two differ by more than 2 mV. On the schematic of hk_lo_path
+of the branch lopath (commit 6a2423b) the mean came within 2 mV of its
+final value 12.5 ns after the start at typical and 1.2 GHz, and 2.5 ns
+after it at fast and 0.3 GHz. It moved by at most 0.06 mV across the window
+wherever the LO ran, so the window stays at 50 to 100 ns.
+
+The benches print the figures of section 1 and those below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 62
+
+   * - Bench
+     - Figure
+     - Meaning
+   * - conversion
+     - lo_early, lo_late
+     - mean of LOP + LON over the first and the last ten LO periods of the
+       window
+   * - conversion
+     - lo_drift_mv
+     - magnitude of their difference, at most 2 mV
+   * - supply
+     - idd_ma
+     - mean current of the VDD and VDDLO sources together from 50 to 100 ns,
+       LO at 1.18 GHz, row supply_current of hk_frontend
+   * - supply
+     - idd_core_ma, idd_lo_ma
+     - the VDD source (with IBCG and IBCS) and the VDDLO source apart
+
+The figures on the schematic of hk_frontend with hk_lo_path of commit
+6a2423b were measured by the commands below.
+
+.. code-block:: sh
+
+   signoff sim signoff/frontend.toml conversion --schematic --corner typical,slow,slow_lowres,fast \
+     --at frf=3e8,6e8,9e8,1.2e9 -j 2 --out build/try_conv_all
+   signoff sim signoff/frontend.toml supply --schematic --corner typical,slow,slow_lowres,fast \
+     -j 2 --out build/try_supply
+
+The gain and the feedthrough in dB are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - 0.3 GHz
+     - 0.6 GHz
+     - 0.9 GHz
+     - 1.2 GHz
+   * - typical
+     - 12.18, -42.3
+     - 12.50, -49.3
+     - 12.81, -46.0
+     - 12.89, -42.9
+   * - slow
+     - 12.23, -61.4
+     - 13.21, -35.2
+     - 13.58, -33.2
+     - no LO
+   * - slow_lowres
+     - 11.40, -47.6
+     - 12.50, -29.8
+     - 9.77, -10.6
+     - no LO
+   * - fast
+     - 12.77, -39.1
+     - 12.69, -38.3
+     - 12.60, -41.6
+     - 12.56, -61.5
+
+At slow and slow_lowres with LO2 at 2.36 GHz the divider of hk_lo_path did
+not toggle. Its outputs stayed between 0.5 and 0.85 V, both LO phases sat
+at about 1.05 V, and the settling check stopped the run. With the check
+taken out of a copy of the deck, slow_lowres at 1.2 GHz read a gain of
+-92 dB, against 9.19 dB for the core with its ideal LO on the schematic.
+The feedthrough follows the duty of the LO, and it misses -30 dB at
+slow_lowres and 0.6 and 0.9 GHz. The LO leakage lay between -159 and
+-132 dBm.
+
+The supply current is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - idd_ma
+     - idd_core_ma
+     - idd_lo_ma
+     - Core alone
+   * - typical
+     - 11.53 mA
+     - 7.88 mA
+     - 3.65 mA
+     -
+   * - slow
+     - 7.54 mA
+     - 6.99 mA
+     - 0.55 mA
+     -
+   * - slow_lowres
+     - 8.01 mA
+     - 7.42 mA
+     - 0.59 mA
+     -
+   * - fast
+     - 13.18 mA
+     - 8.80 mA
+     - 4.38 mA
+     - 8.80 mA
+
+The VDDLO current at slow and slow_lowres is that of a divider that does
+not toggle. At fast the block draws 13.18 mA against the limit of 10 mA,
+and the LO path alone draws more than the 3 mA of lo_supply_current.

@@ -604,6 +604,53 @@ One run of the scan takes 147 s to 158 s on the extracted core (51 s to
 schematic, with three simulations at once on four cores. The sim of the
 four corners of the extracted core with -j 2 took 5 min 18 s.
 
+The scan of hk_frontend ran on its schematic with hk_lo_path of the branch
+lopath (commit 6a2423b), 114 devices, with the command below.
+
+.. code-block:: sh
+
+   signoff sim signoff/frontend.toml soa --schematic \
+       --corner typical,slow,slow_lowres,fast -j 2 --out build/try_soa
+
+The row is met at every corner. The least margins are listed below, each
+set in run rf0g6 by a switch of the quad whose gate takes a boosted LO
+phase and whose drain is a switch node under VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Margin
+     - Device
+     - Pair
+     - Worst
+   * - typical
+     - 192.7 mV
+     - xdut.xcore.x7.xmmn1
+     - VGD
+     - 1.4073 V
+   * - slow
+     - 254.6 mV
+     - xdut.xcore.x7.xmmn4
+     - VGD
+     - 1.3454 V
+   * - slow_lowres
+     - 307.3 mV
+     - xdut.xcore.x7.xmmn2
+     - VGS
+     - 1.2927 V
+   * - fast
+     - 137.4 mV
+     - xdut.xcore.x7.xmmn4
+     - VGD
+     - 1.4626 V
+
+Note that the divider of that hk_lo_path does not toggle at slow and
+slow_lowres with LO2 at 2.36 GHz (doc/benches_conversion.rst, section 5),
+so run rf1g2 at those corners holds both LO phases high. The four corners
+took 8 min 7 s with -j 2, about 4 min of simulation for each corner.
+
 5. Figures and Input Checks
 ===========================
 
