@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {LO path bench, hokvane front end} -400 -700 0 0 0.4 0.4 {}
-T {hk_lo_path driving the switch quad, whose channels sit at VCM. VDDLO ramps over 10 ns and LO2 runs at 2 flo with duty 40 % and then 60 %. The deck writes both records, and hokvane.bench.lopath reads the phase gap, boost, junction bias and VDDLO current from the last 10 LO periods.} -400 -640 0 0 0.25 0.25 {}
+T {hk_lo_path driving the switch quad, whose channels sit at VCM. VDDLO ramps over 10 ns and LO2 runs at 2 flo with duty 40 % and then 60 %. The deck writes both records, and hokvane.bench.lopath reads the phase gap, high times, boost, junction bias and VDDLO current from the last 10 LO periods.} -400 -640 0 0 0.25 0.25 {}
 C {hk_lo_path.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -100 -30 0 0 {name=l1 sig_type=std_logic lab=LO2}
 C {lab_pin.sym} 100 -30 0 1 {name=l2 sig_type=std_logic lab=LOP}

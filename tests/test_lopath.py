@@ -113,6 +113,11 @@ def run_folder(folder, d40=Shape(), d60=Shape(), cells="cells.spice", **setup):
 def figures(folder, **shapes):
     return lopath.run(run_folder(folder, **shapes))[0]
 
+
+def high_times_apart(difference):
+    """LOP high for longer than LON by difference, LON rising that much later."""
+    return Shape(gap_falling=Shape.gap_falling + difference)
+
 # ------------------------------------------------------------------------------
 # Figures at their limits
 # ------------------------------------------------------------------------------
@@ -159,6 +164,16 @@ def test_current_near_3_ma(tmp_path, current):
     assert found["idd_ma"] == pytest.approx(current * 1e3, abs=1e-6)
     assert (found["idd_ma"] <= 3) == (current < 3e-3)
 
+
+@pytest.mark.parametrize("difference", [7.65e-12, 7.75e-12, -7.65e-12, -7.75e-12])
+def test_high_time_difference_near_7_7_ps(tmp_path, difference):
+    shape = high_times_apart(difference)
+    found = figures(tmp_path, d40=shape, d60=shape)
+    assert found["high_time_difference_ps"] == pytest.approx(abs(difference) * 1e12, abs=1e-6)
+    assert found["high_time_difference_d40_ps"] == pytest.approx(difference * 1e12, abs=1e-6)
+    assert found["high_time_difference_d60_ps"] == pytest.approx(difference * 1e12, abs=1e-6)
+    assert (found["high_time_difference_ps"] <= 7.7) == (abs(difference) < 7.7e-12)
+
 # ------------------------------------------------------------------------------
 # Least and greatest from either side
 # ------------------------------------------------------------------------------
@@ -198,14 +213,25 @@ def test_worse_duty_taken(tmp_path, worse):
     assert found["forward_margin_mv"] == pytest.approx(250, abs=1e-6)
 
 
+@pytest.mark.parametrize("worse", [40, 60])
+def test_larger_high_time_difference_taken(tmp_path, worse):
+    better = 100 - worse
+    shapes = {f"d{worse}": high_times_apart(-9e-12), f"d{better}": high_times_apart(3e-12)}
+    found = figures(tmp_path, **shapes)
+    assert found["high_time_difference_ps"] == pytest.approx(9, abs=1e-6)
+    assert found[f"high_time_difference_d{worse}_ps"] == pytest.approx(-9, abs=1e-6)
+    assert found[f"high_time_difference_d{better}_ps"] == pytest.approx(3, abs=1e-6)
+
+
 def test_figures_printed(tmp_path, capsys):
     folder = run_folder(tmp_path)
     assert lopath.main([str(folder)]) == 0
     out, err = capsys.readouterr()
     names = [line.split(" = ")[0] for line in out.splitlines()]
     assert names == ["nonoverlap_ps", "boost_mv", "high_max_v", "forward_margin_mv", "idd_ma",
-                     "x_low_p_mv", "x_low_n_mv", "nonoverlap_d40_ps", "nonoverlap_d60_ps",
-                     "boost_d40_mv", "boost_d60_mv"]
+                     "x_low_p_mv", "x_low_n_mv", "high_time_difference_ps",
+                     "nonoverlap_d40_ps", "nonoverlap_d60_ps", "boost_d40_mv", "boost_d60_mv",
+                     "high_time_difference_d40_ps", "high_time_difference_d60_ps"]
     assert all(NUMBER.match(line.split(" = ")[1]) for line in out.splitlines())
     assert err.startswith("lopath: 40 % duty")
 
@@ -280,6 +306,14 @@ def test_glitch_fails(tmp_path):
     folder = run_folder(tmp_path)
     write_record(folder / lopath.RECORDS[40], Shape(), change=glitch)
     fails(folder, "expected the LO period")
+
+
+def test_missing_crossing_fails(tmp_path):
+    def held(time, vectors):
+        vectors["v(lon)"][time > 10.9e-9] = 1.2
+    folder = run_folder(tmp_path)
+    write_record(folder / lopath.RECORDS[60], Shape(), change=held)
+    fails(folder, "v\\(lop\\) rises 1020.00 ps from the nearest fall of v\\(lon\\)")
 
 
 def test_phases_in_step_fail(tmp_path):
@@ -365,3 +399,4 @@ def test_ngspice_record(tmp_path):
     assert found["boost_mv"] == pytest.approx(300, abs=1e-3)
     assert found["idd_ma"] == pytest.approx(3, abs=1e-6)
     assert found["x_low_p_mv"] == pytest.approx(400, abs=1e-3)
+    assert found["high_time_difference_ps"] == pytest.approx(0, abs=1e-3)

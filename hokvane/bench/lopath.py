@@ -268,21 +268,30 @@ def gaps(falling, rising, period, periods, names, source):
     return found
 
 
-def plateau(time, value, rising, falling, periods, name, source):
-    """Mean of the middle half of each of the last complete high pulses, averaged."""
-    pulses = []
+def pulses(time, rising, falling, periods, name, source):
+    """(rise, fall) of each of the last complete high pulses."""
+    found = []
     for start in rising:
         later = falling[falling > start]
         if len(later) and later[0] <= time[-1]:
-            pulses.append((start, later[0]))
-    if len(pulses) < periods:
-        raise BenchError(f"{source}: {len(pulses)} complete high pulses of v({name}), fewer than "
+            found.append((start, later[0]))
+    if len(found) < periods:
+        raise BenchError(f"{source}: {len(found)} complete high pulses of v({name}), fewer than "
                          f"the {periods} needed")
+    return found[-periods:]
+
+
+def plateau(time, value, high):
+    """Mean of the middle half of each high pulse, averaged."""
     levels = []
-    for start, stop in pulses[-periods:]:
+    for start, stop in high:
         width = stop - start
         levels.append(mean(time, value, start + width / 4, stop - width / 4))
     return float(np.mean(levels))
+
+
+def high_time(high):
+    return float(np.mean([stop - start for start, stop in high]))
 
 
 def measure_record(record, setup, dut, devices, duty, source):
@@ -307,8 +316,10 @@ def measure_record(record, setup, dut, devices, duty, source):
         "rising":  gaps(edges[second][2], edges[first][0], period, periods, (second, first), source),
         "falling": gaps(edges[first][2], edges[second][0], period, periods, (first, second), source),
     }
-    level = {name: plateau(time, phase[name], edges[name][0], edges[name][2], periods, name, source)
-             for name in PHASES}
+    high_pulses = {name: pulses(time, edges[name][0], edges[name][2], periods, name, source)
+                   for name in PHASES}
+    level = {name: plateau(time, phase[name], high_pulses[name]) for name in PHASES}
+    width = {name: high_time(high_pulses[name]) for name in PHASES}
 
     high = max(float(since(time, phase[name], window).max()) for name in PHASES)
     x_low = {}
@@ -334,6 +345,7 @@ def measure_record(record, setup, dut, devices, duty, source):
         "gap_rising":  float(gap["rising"].min()),
         "gap_falling": float(gap["falling"].min()),
         "plateau":     level,
+        "width":       width,
         "high":        high,
         "x_low":       x_low,
         "idd":         idd,
@@ -349,20 +361,26 @@ def figures_of(results, vddlo):
     gap = {duty: min(result["gap_rising"], result["gap_falling"])
            for duty, result in results.items()}
     boost = {duty: min(result["plateau"].values()) - vddlo for duty, result in results.items()}
+    first, second = PHASES
+    difference = {duty: result["width"][first] - result["width"][second]
+                  for duty, result in results.items()}
     forward = max((result["forward"] for result in results.values()), key=lambda item: item.volts)
     figures = {
-        "nonoverlap_ps":     min(gap.values()) * 1e12,
-        "boost_mv":          min(boost.values()) * 1e3,
-        "high_max_v":        max(result["high"] for result in results.values()),
-        "forward_margin_mv": FORWARD_LIMIT_MV - forward.volts * 1e3,
-        "idd_ma":            max(result["idd"] for result in results.values()) * 1e3,
-        "x_low_p_mv":        min(result["x_low"]["p"] for result in results.values()) * 1e3,
-        "x_low_n_mv":        min(result["x_low"]["n"] for result in results.values()) * 1e3,
+        "nonoverlap_ps":           min(gap.values()) * 1e12,
+        "boost_mv":                min(boost.values()) * 1e3,
+        "high_max_v":              max(result["high"] for result in results.values()),
+        "forward_margin_mv":       FORWARD_LIMIT_MV - forward.volts * 1e3,
+        "idd_ma":                  max(result["idd"] for result in results.values()) * 1e3,
+        "x_low_p_mv":              min(result["x_low"]["p"] for result in results.values()) * 1e3,
+        "x_low_n_mv":              min(result["x_low"]["n"] for result in results.values()) * 1e3,
+        "high_time_difference_ps": max(abs(value) for value in difference.values()) * 1e12,
     }
     for duty in results:
         figures[f"nonoverlap_d{duty}_ps"] = gap[duty] * 1e12
     for duty in results:
         figures[f"boost_d{duty}_mv"] = boost[duty] * 1e3
+    for duty in results:
+        figures[f"high_time_difference_d{duty}_ps"] = difference[duty] * 1e12
     return figures, forward
 
 
@@ -370,9 +388,12 @@ def details(results, forward):
     lines = []
     for duty, result in results.items():
         plateaus = ", ".join(f"v({name}) {level:.4f} V" for name, level in result["plateau"].items())
+        widths = ", ".join(f"v({name}) {width * 1e12:.2f} ps"
+                           for name, width in result["width"].items())
         lines.append(f"lopath: {duty} % duty: gap {result['gap_rising'] * 1e12:.2f} ps as "
                      f"v({PHASES[0]}) rises and {result['gap_falling'] * 1e12:.2f} ps as it "
-                     f"falls, plateaus {plateaus}, VDDLO {result['idd'] * 1e3:.4f} mA")
+                     f"falls, plateaus {plateaus}, high times {widths}, "
+                     f"VDDLO {result['idd'] * 1e3:.4f} mA")
     lines.append(f"lopath: largest forward bias {forward.volts * 1e3:.1f} mV, {forward.junction} "
                  f"junction of {forward.device} at {forward.duty} % duty")
     return lines
@@ -399,8 +420,8 @@ def run(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m hokvane.bench.lopath",
-        description="phase gap, boost, junction bias and VDDLO current from the records "
-                    "of the lopath deck")
+        description="phase gap, high times, boost, junction bias and VDDLO current from the "
+                    "records of the lopath deck")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder of the deck (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
