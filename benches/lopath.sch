@@ -49,13 +49,14 @@ let periods = 10
 print flo_hz vddlo_v threshold_v periods > lopath_setup.txt
 
 * runs at 40 and 60 % duty of LO2
-* VDDLO is up at 10 ns, so the last 10 LO periods (8.5 ns) start 21 ns after
-* it. Only the last 12 ns are kept, which hold one period more than the post
+* VDDLO is up at 10 ns, so the last 10 LO periods (8.5 ns) start 11.5 ns
+* after it. Runs to 40 ns gave the same figures to the printed digits at
+* typical and fast. Only the last 12 ns are kept, which hold one period more than the post
 * script reads, so that each record stays near 20 MB. Each plot is destroyed
 * once written, so that a run that fails leaves no time vector behind for the
 * check of the next.
-let stop = 40n
-let start = 28n
+let stop = 30n
+let start = 18n
 alterparam duty = 0.4
 reset
 tran 2p $&stop $&start 2p
