@@ -301,6 +301,17 @@ study-lo-hand: netlists $(LOHAND_CELLS)
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b lopath_hand.spice > lopath_hand.out; \
 	  status=$$?; cat lopath_hand.out; exit $$status
 
+# The conversion bench of hk_frontend with LO2 at 40 and 60 % duty at the
+# locked corners, against the runs at 50 % of the whole signoff run.
+LODUTY_OUT  := build/studies/loduty
+LODUTY_JOBS ?= 2
+
+.PHONY: study-lo-duty
+
+study-lo-duty: netlists benches
+	$(SIGNOFF) sim $(FRONTEND) conversion --schematic --corner typical,slow,slow_lowres,fast \
+	  --at duty=0.4,0.6 --samples 0 -j $(LODUTY_JOBS) --out $(LODUTY_OUT)
+
 # ------------------------------------------------------------------------------
 # Layout of the half
 # ------------------------------------------------------------------------------

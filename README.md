@@ -156,3 +156,23 @@ The limits of the CACE datasheet mirror rows of the locked limits file, which CA
 | `make datasheet`      | every parameter on the extracted core with 4 jobs, the rows at typical (noise and match at every corner) by `signoff sim`, the table, the agreement records and the plots of doc/downconverter.rst, and the agreement check |
 
 `make datasheet` took 52 minutes 42 seconds of wall time on 4 cores (2026-12-24, commit 256caaf), of which the CACE run took 51 minutes. CACE exits 2 when a parameter misses a limit somewhere in its conditions, which the target takes and the report lists. The agreement check (`python3 -m hokvane.cace.agreement`) fails when a point of `signoff sim` differs from CACE's by more than 0.1 dB (IIP3 0.3 dB), and tests/test_cace_agreement.py runs it on the committed records in doc/cace.
+
+## 8. LO path
+
+The LO path hk_lo_path (a CML divider by two, a non-overlapping phase generator and two clock boosters) takes LO2 at twice the LO frequency and drives the switch quad's LOP and LON, and hk_frontend holds it beside the unchanged core. The cells are drawn in xschem and have no layout yet, so signoff/frontend.toml runs its rows on the schematics and every item that needs a layout stands in signoff/pending. The datasheet of the path, with its figures at the four corners, the booster hazards, the hand checks and the attempts at the slow corners, is doc/lo_path.rst, and the design review of the path is section 5 of doc/design_review.rst.
+
+| Cell          | Contents                                                                         | Ports                     |
+|---------------|----------------------------------------------------------------------------------|---------------------------|
+| hk_lo_divider | CML master-slave divider, gain pair, AC-coupled self-biased slicers               | CK, Q, QB, VDDLO, VSS     |
+| hk_nonoverlap | two NAND gates, each phase ANDed with the other input inverted once               | A, AB, P1, P2, VDDLO, VSS |
+| hk_booster    | driver chains, CB (15 um by 15 um cap_cmim), MPO, MB, stacked pull-down, switched well | IN, OUT, VDDLO, VSS  |
+| hk_lo_path    | the divider, the generator and two boosters                                      | LO2, LOP, LON, VDDLO, VSS |
+| hk_frontend   | hk_downconverter and hk_lo_path                                                  | as the core, with LO2 and VDDLO in place of LOP and LON |
+
+The bench lopath (benches/lopath.sch) loads hk_lo_path with the quad's schematic and runs LO2 at 2.36 GHz with 40 % and then 60 % duty, and `python3 -m hokvane.bench.lopath` reads the gap, the boost, the junction forward bias, the VDDLO current and the difference of the high times from its two records.
+
+| Command              | What it does                                                                 |
+|----------------------|------------------------------------------------------------------------------|
+| `make signoff-frontend` | the whole signoff run of hk_frontend                                      |
+| `make study-lo-hand` | the capacitances of the booster from the operating point, the plateau, supply current and gap by hand, with benches/studies/lopath_hand.spice (doc/lo_path.rst, section 7) |
+| `make study-lo-duty` | the conversion bench of hk_frontend with LO2 at 40 and 60 % duty at the four corners, outside CI |
