@@ -51,7 +51,7 @@ print flo_hz vddlo_v threshold_v periods > lopath_setup.txt
 * runs at 40 and 60 % duty of LO2
 * VDDLO is up at 10 ns, so the last 10 LO periods (8.5 ns) start 11.5 ns
 * after it. Runs to 40 ns gave the same figures to the printed digits at
-* typical and fast. Only the last 12 ns are kept, which hold one period more than the post
+* typical and fast, and a step of 2 ps moved the gap by 0.06 ps. Only the last 12 ns are kept, which hold one period more than the post
 * script reads, so that each record stays near 20 MB. Each plot is destroyed
 * once written, so that a run that fails leaves no time vector behind for the
 * check of the next.
@@ -59,7 +59,7 @@ let stop = 30n
 let start = 18n
 alterparam duty = 0.4
 reset
-tran 2p $&stop $&start 2p
+tran 4p $&stop $&start 4p
 if vecmax(time) > stop - 1f
   write lopath_d40.raw
 else
@@ -70,7 +70,7 @@ destroy all
 
 alterparam duty = 0.6
 reset
-tran 2p $&stop $&start 2p
+tran 4p $&stop $&start 4p
 if vecmax(time) > stop - 1f
   write lopath_d60.raw
 else

@@ -283,14 +283,24 @@ def test_short_record_fails(tmp_path):
     fails(folder, "shorter than the 11 LO periods")
 
 
-def test_coarse_step_fails(tmp_path):
-    folder = run_folder(tmp_path)
+def coarse_record(folder, every):
     time, vectors = waveforms(Shape())
-    keep = np.arange(0, len(time), 3)
+    keep = np.arange(0, len(time), every)
     names = list(vectors)
     write_raw(folder / lopath.RECORDS[40], ["time"] + names,
               np.column_stack([time[keep]] + [vectors[name][keep] for name in names]))
-    fails(folder, "time step of 3.0000 ps")
+
+
+def test_coarse_step_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    coarse_record(folder, 5)
+    fails(folder, "time step of 5.0000 ps")
+
+
+def test_step_at_its_limit_is_read(tmp_path):
+    folder = run_folder(tmp_path)
+    coarse_record(folder, 4)
+    assert "nonoverlap_ps" in lopath.run(folder)[0]
 
 
 def test_stuck_phase_fails(tmp_path):

@@ -29,7 +29,7 @@ BOOSTERS = {"p": "xbp", "n": "xbn"}
 SUPPLY   = "vddlo"
 
 FORWARD_LIMIT_MV   = 300
-MAX_STEP_S         = 2e-12
+MAX_STEP_S         = 4e-12
 STEP_TOLERANCE     = 1e-6
 PERIOD_TOLERANCE   = 0.1
 SUPPLY_TOLERANCE_V = 1e-3
