@@ -61,12 +61,7 @@ def test_every_drawn_cell_has_a_generator_and_every_generator_a_cell():
     assert drawn == set(build.registry())
 
 
-@pytest.mark.parametrize("config", [
-    CONFIG,
-    pytest.param(FRONTEND, marks=pytest.mark.xfail(
-        reason="the schematics of hk_lo_path and its cells are drawn on the branch lopath "
-               "and have not landed yet; the Makefile leaves them out of the netlists")),
-])
+@pytest.mark.parametrize("config", [CONFIG, FRONTEND])
 def test_every_cell_has_a_schematic_and_a_symbol(config):
     for name in celllist.cells(config):
         assert (ROOT / "xschem" / f"{name}.sym").is_file(), name
