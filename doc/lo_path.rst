@@ -115,7 +115,7 @@ answered here and where the answer falls short.
 ============
 
 benches/lopath.sch loads hk_lo_path with the quad's own schematic, whose
-channel nodes are held at VCM = 0.15 V, ramps VDDLO from 0 V in 10 ns and
+channel nodes are held at VCM = 0.15 V, ramps VDDLO from 0 V in 4 ns and
 drives LO2 at 2.36 GHz with 40 % and then 60 % duty. The post script
 hokvane.bench.lopath reads the two records and prints the figures below over
 the last 10 LO periods.

@@ -21,6 +21,8 @@ The twotone bench writes its waveform to its run folder, and its post script (`p
 
 The benches conversion_frontend, supply_frontend and soa_frontend hold `hk_frontend`, whose ports are, in order, RFP RFN LO2 IBCG IBCS IFP IFN VCM VDD VDDLO VSS, and signoff/frontend.toml runs them under the names conversion, supply and soa. Each is the bench of the core with its LO replaced. One source drives LO2 from 0 V to {vdd} at 2 flo with 20 ps edges, high for the fraction `duty` of its period (0.5 by default), and VDDLO has its own source at {vdd} (in the soa bench, the ramp of VDD). Inner nets of the core are probed through its instance, as `v(xdut.xcore.gmp)`, and the LO phases as `v(xdut.lop)` and `v(xdut.lon)`.
 
+The lopath bench holds `hk_lo_path` (ports LO2 LOP LON VDDLO VSS) loaded by the quad's schematic, whose channel nodes sit at VCM = 0.15 V. VDDLO ramps from 0 V to {vdd} in 4 ns, and LO2 runs at 2.36 GHz with 40 % and then 60 % duty. The deck writes both records, and its post script (`python3 -m hokvane.bench.lopath`) reads the gap, the boost, the junction forward bias of every device of the path, the VDDLO current and the high times over the last 10 LO periods (doc/lo_path.rst, section 4).
+
 Each deck sets `.option rshunt=1e12`, runs ngspice with `set num_threads=1`, takes the supply from {vdd} and the RF frequency from {frf} with defaults given by `.param`, and prints each figure as `name = number`. Braces in an attribute of a testbench are escaped as `\{` and `\}`.
 
 ## 2. Running a bench
