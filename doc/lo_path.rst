@@ -424,3 +424,22 @@ At slow and slow_lowres every row already fails without a fault, so these
 corners tell nothing of the faults. Without CB the plateau is the charge
 share of X with OUT, about 0.14 V, so the phases never reach the level at
 which the bench reads them.
+
+9. Open Items
+=============
+
+The items below stand open in signoff/pending or in the design review of the
+path (section 5 of the design review).
+
+* No output at slow and slow_lowres from LO2 of about 1.2 GHz up (section 6),
+  so every LO row and every row of hk_frontend from 0.6 GHz up misses there.
+* lo_supply_current misses at fast (3.32 mA), and supply_current of
+  hk_frontend misses at typical (10.63 mA) and fast (12.12 mA).
+* The high times of LOP and LON differ by up to 120.7 ps in 10 mismatch
+  samples at typical (row lo_high_time_mismatch). Two samples at typical
+  also put the boost at 230 to 244 mV, under the 250 mV of lo_boost, which
+  the row holds without mismatch only.
+* On the falling edge MPO conducts for about 30 ps while X is boosted.
+* With LO2 stopped the phases rest in an undefined state and draw 0.94 mA.
+* The plateau depends on COUT, so the wiring of the layout will lower it.
+* No layout, LEF or Verilog-A model, and no IF two-tone bench.
