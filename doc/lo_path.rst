@@ -431,8 +431,9 @@ which the bench reads them.
 The items below stand open in signoff/pending or in the design review of the
 path (section 5 of the design review).
 
-* No output at slow and slow_lowres from LO2 of about 1.2 GHz up (section 6),
-  so every LO row and every row of hk_frontend from 0.6 GHz up misses there.
+* No output at slow and slow_lowres at the frequencies of the rows (at slow
+  LO2 of 0.56 GHz works and 1.16 GHz does not, section 6), so every LO row
+  and every row of hk_frontend from 0.6 GHz up misses there.
 * lo_supply_current misses at fast (3.32 mA), and supply_current of
   hk_frontend misses at typical (10.63 mA) and fast (12.12 mA).
 * The high times of LOP and LON differ by up to 120.7 ps in 10 mismatch
