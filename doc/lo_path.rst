@@ -148,8 +148,9 @@ the last 10 LO periods.
 
 The figures below are on the schematic of hk_lo_path, from `signoff sim
 signoff/frontend.toml lopath --schematic --corner typical,slow,slow_lowres,fast
---samples 0` at commit e1697fa (records to 40 ns; the runs to 30 ns of the
-bench as committed read the same figures at typical and fast).
+--samples 0` at commit e1697fa, with records to 40 ns at a step of 2 ps.
+The bench as committed (a ramp of 4 ns, records to 22 ns, a step of 4 ps)
+reads the same figures within 0.06 ps and 0.4 mV at typical and fast.
 
 5.1 Rows
 --------
@@ -223,7 +224,7 @@ over the last 10 periods is VDDLO over W, 110 to 117 mV at typical and fast
 with 40 and 60 % duty. During the VDDLO ramp the same junction reaches
 286 mV at fast, 289 mV at typical and 300 mV at slow and slow_lowres. The
 row reads the last 10 periods only, and the ramp figures come from plain
-ngspice runs of the same netlist.
+ngspice runs of the same netlist with a ramp of 10 ns.
 
 5.3 hk_frontend
 ---------------
