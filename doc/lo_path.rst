@@ -292,9 +292,10 @@ up to about 0.93 V, more than VDDLO. Half an LO period at 1.18 GHz is
 switch rail to rail, and the small-signal gain of a self-biased inverter at
 1.18 GHz falls to about 1. The divider itself toggles at slow and
 slow_lowres, and at slow the whole path works with LO2 at 0.56 GHz (frf of
-0.3 GHz, section 5.3) but not at 1.16 GHz. The attempts below were made
-with plain ngspice runs of the path loaded by the quad, and each left LOP
-and LON without a crossing of VCM + 0.25 V at slow unless noted.
+0.3 GHz, section 5.3) but not at 1.16 GHz. Attempts 1 to 7 were made with
+plain ngspice runs of the path loaded by the quad at LO2 of 2.36 GHz, and
+each left LOP and LON without a crossing of VCM + 0.25 V at slow unless
+noted. Attempt 8 ran the conversion bench of hk_frontend.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +334,21 @@ and LON without a crossing of VCM + 0.25 V at slow unless noted.
    * - 7
      - Generator gated by the other booster's GP (break before make)
      - Gap of 186 ps at fast, one phase locked at typical
+   * - 8
+     - Divider bias of the first build (RB of 23 um instead of 46 um) on the
+       design as committed
+     - Converts at 0.6 GHz (13.02 dB, feedthrough -37.8 dB) but not at
+       0.9 GHz. slow_lowres converts at 0.6 GHz with -11.0 dB of
+       feedthrough. LO current 2.97 mA at typical and 3.65 mA at fast
+
+The first build (commit 6a2423b, RB of 23 um and the generator with two
+delay inverters) converted at slow up to 0.9 GHz (13.58 dB, -33.2 dB) and at
+slow_lowres up to 0.6 GHz, though its LO bench at 1.18 GHz was dead there
+too (the benches' document, section 5). The bias was halved and the
+generator's delay shortened to bring the LO current at typical under 3 mA
+and the boost over 250 mV, so the design as committed gives up the middle of
+the band at slow. Neither design meets a row at slow at the frequencies of
+the rows.
 
 Attempt 6 shows the conflict. A delay that is short enough to leave a
 pulse at slow is too short to keep the phases apart at fast, because the
