@@ -522,8 +522,9 @@ ratio of CB to its load and a cross-coupled well switch.
        the fault of the generator's delay could not fail; start-up not
        defined
      - medium
-     - The area row stands open until layout. The fault is caught by a
-       signed gap. RLS1 is 3 % longer than RLS2 so that the divider leaves
+     - The area row stands open until layout. With a signed gap the fault's
+       row fails at typical and fast, but signoff lists it as a miss while
+       the row fails at slow without it. RLS1 is 3 % longer than RLS2 so that the divider leaves
        its symmetric state. CI time in section 5.3
 
 The reading's FO4 delays at ss, 0.81 V, 85 C (90 to 97 ps) came from a probe

@@ -426,19 +426,21 @@ the schematic (`signoff sim signoff/frontend.toml lopath --schematic
      - fast
    * - nonoverlap_delay_removed
      - lo_nonoverlap
-     - -0.56 ps (caught)
-     - -8.87 ps (caught)
+     - -0.56 ps (fails)
+     - -8.87 ps (fails)
    * - booster_capacitor_removed
      - lo_boost
-     - no crossing of VCM + 0.25 V, row not measured (caught)
-     - the same (caught)
+     - no crossing of VCM + 0.25 V, row not measured (fails)
+     - the same (fails)
    * - booster_well_on_vdd
      - junction_forward_margin
-     - -47.0 mV (caught)
-     - -64.9 mV (caught)
+     - -47.0 mV (fails)
+     - -64.9 mV (fails)
 
 At slow and slow_lowres every row already fails without a fault, so these
-corners tell nothing of the faults. Without CB the plateau is the charge
+corners tell nothing of the faults. For the same reason signoff finds no
+item that goes from pass to fail under any of the three, and each stands in
+signoff/pending as a listed miss until the path works at the slow corners. Without CB the plateau is the charge
 share of X with OUT, about 0.14 V, so the phases never reach the level at
 which the bench reads them.
 
