@@ -1,21 +1,22 @@
 # ------------------------------------------------------------------------------
-# Makefile    views, checks and sign-off of the downconverter core
+# Makefile    views, checks and sign-off of the downconverter and LO path
 # ------------------------------------------------------------------------------
 
 PYTHON   ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/downconverter.toml
+FRONTEND := signoff/frontend.toml
 GDS_DIR  := build/gds
 
-# The cells come from the configuration's [library] list, every one for the
-# netlists and those with a layout for the GDS.
-ALL_CELLS := $(shell python3 -m hokvane.celllist $(CONFIG))
-CELLS     := $(shell python3 -m hokvane.celllist --drawn $(CONFIG))
+# The cells come from the [library] lists of both configurations, every one
+# for the netlists and those with a layout for the GDS.
+ALL_CELLS := $(shell python3 -m hokvane.celllist $(CONFIG) $(FRONTEND))
+CELLS     := $(shell python3 -m hokvane.celllist --drawn $(CONFIG) $(FRONTEND))
 ifeq ($(strip $(ALL_CELLS)),)
-$(error no cell list read from $(CONFIG))
+$(error no cell list read from $(CONFIG) and $(FRONTEND))
 endif
 ifeq ($(strip $(CELLS)),)
-$(error no drawn cell read from $(CONFIG))
+$(error no drawn cell read from $(CONFIG) and $(FRONTEND))
 endif
 GDS      := $(CELLS:%=$(GDS_DIR)/%.gds)
 
@@ -38,12 +39,12 @@ include xschem/netlist.mk
 include benches/bench.mk
 include benches/layoutcost.mk
 
-.PHONY: all views gds reduced guardring pytest signoff test clean study-switch-ron study-soa-warnings study-cmim-capacitance study-rppd study-operating-point \
+.PHONY: all views gds reduced guardring pytest signoff signoff-frontend test clean study-switch-ron study-soa-warnings study-cmim-capacitance study-rppd study-operating-point \
         study-crossings study-crossings-extracted study-fresh-draw study-noise-share \
         test-volterra study-volterra study-volterra-plot study-volterra-shift study-layout-cost \
         layout-plot study-netcap study-loss-budget
 
-all: views signoff
+all: views signoff signoff-frontend
 
 views: gds netlists benches reduced
 
@@ -76,8 +77,11 @@ pytest:
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
-# the whole run comes last, so its verdict is the last line
-test: pytest guardring cace-check signoff
+signoff-frontend: views
+	$(SIGNOFF) run $(FRONTEND)
+
+# the whole runs come last, the core's first, and each ends on its verdict
+test: pytest guardring cace-check signoff .WAIT signoff-frontend
 
 clean:
 	rm -rf build
@@ -268,6 +272,45 @@ study-lo-leakage: netlists benches $(LOLEAK_DECK) $(LOLEAK_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) conversion --schematic --corner typical --at frf=6e8 -j 1 --out $(LOLEAK_OUT)/bench
 	$(SIGNOFF) sim $(LOLEAK_CONFIG) lo_injection --schematic --corner typical --at frf=6e8 \
 	  --at inject_dbm=$(LOLEAK_LEVELS) -j 2 --out $(LOLEAK_OUT)/injected
+
+# ------------------------------------------------------------------------------
+# LO path by hand
+# ------------------------------------------------------------------------------
+
+# The deck runs on the cells of the lopath bench's netlist, whose kit devices
+# carry the X that ngspice needs (the LVS netlists of build/xschem carry M).
+# A copy of hk_booster with X and B on ports, hk_booster_probed, is added so
+# that the deck can inject current at those nets.
+LOHAND_CELLS := build/studies/lo_hand_cells.spice
+
+.PHONY: study-lo-hand
+
+$(LOHAND_CELLS): $(BENCH_OUT)/lopath.spice
+	mkdir -p $(@D)
+	awk '/^\.subckt / { keep = 1; name = $$2; copy = "" } \
+	  keep { print; if (name == "hk_booster") copy = copy $$0 "\n" } \
+	  keep && /^\.ends/ { keep = 0; if (name == "hk_booster") { \
+	    probed = sub(/^\.subckt hk_booster IN OUT VDDLO VSS\n/, ".subckt hk_booster_probed IN OUT VDDLO VSS X B\n", copy); \
+	    printf "%s", copy } } \
+	  END { if (!probed) { print "no .subckt hk_booster IN OUT VDDLO VSS in $<" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+study-lo-hand: netlists $(LOHAND_CELLS)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/studies/lopath_hand.spice build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b lopath_hand.spice > lopath_hand.out; \
+	  status=$$?; cat lopath_hand.out; exit $$status
+
+# The conversion bench of hk_frontend with LO2 at 40 and 60 % duty at the
+# locked corners, against the runs at 50 % of the whole signoff run.
+LODUTY_OUT  := build/studies/loduty
+LODUTY_JOBS ?= 2
+
+.PHONY: study-lo-duty
+
+study-lo-duty: netlists benches
+	$(SIGNOFF) sim $(FRONTEND) conversion --schematic --corner typical,slow,slow_lowres,fast \
+	  --at duty=0.4,0.6 --samples 0 -j $(LODUTY_JOBS) --out $(LODUTY_OUT)
 
 # ------------------------------------------------------------------------------
 # Layout of the half

@@ -452,3 +452,186 @@ come from the operating point of the core. The operating point of the
 whole core at the four corners is printed by `make study-operating-point`,
 which runs benches/studies/operating_point.spice on the schematic with
 `signoff sim --schematic`.
+
+5. LO Path
+==========
+
+The plan of the LO path (architecture, section 11) was read twice before
+its cells were built. The first reading was of a written proposal and the
+second of the schematics as first built, each against the requirements
+only. The findings are listed below with what was changed and what is
+still open. The probes of both readings are plain ngspice decks on the
+kit's models at the locked corners, with the quad of the core as load.
+
+5.1 First Reading
+-----------------
+
+The proposal held a CMOS input buffer, a CML divider, a cross-coupled NOR
+generator with a delay in each feedback path and a booster with a fixed
+ratio of CB to its load and a cross-coupled well switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 52
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+   * - 23
+     - The booster had no precharge of OUT, so with CB of 0.15 pF the high
+       level reached 0.655 V at 0.81 V
+     - high
+     - CB sized for the unprecharged charge share, 15 um by 15 um (0.34 pF)
+   * - 24
+     - The boost window left out slow_lowres and the parasitics of X (about
+       95 fF)
+     - high
+     - CB chosen on the bench at the locked corners (datasheet of the LO
+       path, section 5)
+   * - 25
+     - A CMOS buffer of LO2 stopped toggling at 2.36 GHz at slow
+     - high
+     - The divider is clocked by LO2 itself and by LO2 through one inverter.
+       Only the slave's clock edge sets the output, so the inverter's delay
+       does not move the duty
+   * - 26
+     - The NOR generator's gap ran from 46 ps to 235 ps over the corners,
+       and at slow a phase was lost with the delay in place
+     - high
+     - Open-loop generator, each phase ANDed with the other input inverted
+       once, so the gap is one inverter delay
+   * - 27
+     - Mismatch of the phases' high times, 27 ps rms at slow, against about
+       7.7 ps that the feedthrough allows
+     - high
+     - Open, see finding 32
+   * - 28
+     - A cross-coupled well switch does not switch, because the boost is
+       under the PMOS threshold
+     - medium
+     - Switches driven by B and GP, with the cross-coupled pair kept for
+       the time in between
+   * - 29
+     - LO current of 2.8 to 3.5 mA, and the whole block over 10 mA
+     - high
+     - Divider bias and tails trimmed; the rows stay open at fast
+       (section 5.3)
+   * - 30
+     - No area plan against the 1,860 um2 that the core leaves; CI time;
+       the fault of the generator's delay could not fail; start-up not
+       defined
+     - medium
+     - The area row stands open until layout. With a signed gap the fault's
+       row fails at typical and fast, but signoff lists it as a miss while
+       the row fails at slow without it. RLS1 is 3 % longer than RLS2 so that the divider leaves
+       its symmetric state. CI time in section 5.3
+
+The reading's FO4 delays at ss, 0.81 V, 85 C (90 to 97 ps) came from a probe
+whose m= on a subcircuit instance was ignored, so they were FO1 delays. With
+explicit widths an FO3 inverter at that corner takes 150 to 170 ps, with
+edges of 160 to 250 ps.
+
+5.2 Second Reading
+------------------
+
+The second reading was of the schematics as first built. Its findings and
+their state in this release are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 52
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change or state
+   * - 31
+     - Boost of 226 mV at typical and 205 mV at fast, and the plateau
+       depends on CB less COUT rather than on a ratio
+     - high
+     - CB from 14 to 15 um, 253 mV at typical and 257 mV at fast. The
+       plateau still depends on COUT, so extraction can move it. Precharge
+       of OUT was tried and given up (datasheet of the LO path, section 6)
+   * - 32
+     - No output at slow and slow_lowres
+     - high
+     - Open, rows pending. Attempts in the datasheet of the LO path,
+       section 6
+   * - 33
+     - LO current 3.16 mA at typical and 3.89 mA at fast
+     - high
+     - 2.75 mA at typical, 3.32 mA at fast; lo_supply_current open at fast
+   * - 34
+     - The fast peak is set by the coupling of GP into X and OUT, and a
+       larger boost puts the quad's VGD near 1.6 V
+     - medium
+     - Peak 1.349 V at fast with CB of 15 um, quad VGD of 1.55 V with the
+       switch nodes 0.2 V under VSS
+   * - 35
+     - High times of LOP and LON differ by 15 to 23 ps at typical in three
+       of four mismatch seeds, and no row sees it
+     - high
+     - Row lo_high_time_mismatch of the project's own, open
+   * - 36
+     - MPO conducts for about 30 ps after GP rises while X is still
+       boosted (hazard 3 on the falling edge)
+     - medium
+     - Open. A NOR of GP with B that orders the edges stretched the high
+       time by about 120 ps and overlapped the phases
+   * - 37
+     - Well forward bias over 300 mV during the VDDLO ramp
+     - medium
+     - Cross-coupled pair MSWC, MSWD and 2 um switches, 286 to 300 mV
+   * - 38
+     - A gap read as the next rise after a fall passes an overlap
+     - high
+     - The bench reads the nearest opposite crossing and prints an overlap
+       as negative; test case in tests/test_lopath.py
+   * - 39
+     - With LO2 stopped, the phases rest at an undefined state and draw
+       0.94 mA
+     - low
+     - Open
+
+5.3 Runs of the Plan's Findings 10 to 14
+----------------------------------------
+
+The plan's review named a run for each of its findings on the LO path. The
+runs and their figures on the schematic are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Finding
+     - Run
+     - Result
+   * - 10
+     - Least X - VDDLO and every junction's forward bias at fast and slow
+       with 40 and 60 % duty (lopath bench, `signoff sim
+       signoff/frontend.toml lopath --schematic`)
+     - fast: X - VDDLO at least -545 mV with both duties, forward margin
+       80.2 mV over the last 10 periods, 286 mV of forward bias during the
+       VDDLO ramp. slow: the path gives no output, the bench cannot read
+       the record, and the ramp reaches 300 mV
+   * - 11
+     - Conversion bench of hk_frontend with 40 and 60 % duty at every
+       corner (`make study-lo-duty`)
+     - typical and fast: feedthrough -39.4 dB or lower with either duty,
+       against -40.6 dB or lower at 50 %; gain within 0.07 dB of 50 %.
+       slow: conversion at 0.3 GHz only, with feedthrough of -15.5 dB
+       (40 %), -21.8 dB (60 %) and -16.6 dB (50 %)
+   * - 12
+     - Supply row at fast with VDDLO counted
+     - 12.12 mA (core 8.80 mA, LO path 3.32 mA), 2.12 mA over the row, in
+       signoff/pending
+   * - 13
+     - CI time on 2 cores with both configurations
+     - the closing run of this release, in the README
+   * - 14
+     - SOA unit case with VDS of 1.51 V; the quad's VGD at fast under the
+       0 dBm tone
+     - tests/test_soa.py, test_vds_just_over_its_rating_fails: 1.51 V
+       fails and 1.49 V passes. Quad NMOS S1 VGD 1.547 V at fast and
+       0.6 GHz, 53 mV under 1.6 V (soa bench of hk_frontend)
