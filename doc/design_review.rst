@@ -628,7 +628,12 @@ runs and their figures on the schematic are below.
        signoff/pending
    * - 13
      - CI time on 2 cores with both configurations
-     - the closing run of this release, in the README
+     - 46 min 28 s for `.ci/run` on a clean clone pinned to 2 cores
+       (commit aecced0), about 32 min for the core and 16 for the frontend,
+       13.5 min under the 60-minute budget. The frontend exceeds its 15-min
+       share by about 1 min; the lopath bench was cut from 40 ns records at
+       2 ps to 22 ns at 4 ps and the frontend configuration leaves the core's
+       cells to the core's run
    * - 14
      - SOA unit case with VDS of 1.51 V; the quad's VGD at fast under the
        0 dBm tone

@@ -463,3 +463,7 @@ path (section 5 of the design review).
 * With LO2 stopped the phases rest in an undefined state and draw 0.94 mA.
 * The plateau depends on COUT, so the wiring of the layout will lower it.
 * No layout, LEF or Verilog-A model, and no IF two-tone bench.
+
+The whole `.ci/run` with both configurations took 46 minutes 28 seconds on
+2 cores on a clean clone of commit aecced0, of which the frontend's
+signoff run took about 16 minutes.

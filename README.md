@@ -176,3 +176,5 @@ The bench lopath (benches/lopath.sch) loads hk_lo_path with the quad's schematic
 | `make signoff-frontend` | the whole signoff run of hk_frontend                                      |
 | `make study-lo-hand` | the capacitances of the booster from the operating point, the plateau, supply current and gap by hand, with benches/studies/lopath_hand.spice (doc/lo_path.rst, section 7) |
 | `make study-lo-duty` | the conversion bench of hk_frontend with LO2 at 40 and 60 % duty at the four corners, outside CI |
+
+`.ci/run` on a clean clone of commit aecced0, with CI=true, an empty HOME and the process pinned to 2 cores, took 46 minutes 28 seconds end to end on 2026-12-24 and printed SIGNOFF OPEN for both configurations. The core's signoff run took about 32 minutes of that (spec 1,299 s, faults 399 s) and the frontend's about 16 (spec 810 s, faults 139 s), so the run leaves 13.5 minutes of the 60-minute budget.
